@@ -1,0 +1,34 @@
+# Lyntrim: benches, tests and sign-off
+
+CONFIG ?= signoff/lyntrim.toml
+CORNER ?= tt
+BENCHES := rail trim vout line loop step quiescent noise
+
+.PHONY: rail test unit signoff pending $(BENCHES)
+
+# MAIN JOB
+rail:
+	signoff sim $(CONFIG) rail --corner $(CORNER)
+
+# TESTS
+test: unit signoff pending
+
+unit:
+	python3 -m pytest -q tests
+
+signoff:
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
+	  signoff run $$config; \
+	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	  python3 tools/bench_times.py $$config; \
+	done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+# ONE BENCH AT ONE CORNER
+$(filter-out rail,$(BENCHES)):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -1,0 +1,69 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SPICE_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[fpnumk])?", re.I)
+FAULT = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|singular matrix"
+                   r"|no such vector|unable to open|cannot open|too (few|many) parameters", re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise BenchError(f"{text!r} is not a SPICE number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match[1] if match[2] is None else match[1] + match[2]) * scale.get((match[3] or "").lower(), 1)
+
+
+def ngspice_faults(log):
+    return [line.strip() for line in log.split("\n") if FAULT.search(line)]
+
+
+def run_ngspice(folder, deck_name):
+    """Run one batch deck in its folder and return its log; any ngspice fault raises."""
+    folder = Path(folder)
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    log_path = folder / (Path(deck_name).stem + ".log")
+    log_path.write_text(log)
+    faults = ngspice_faults(log)
+    if done.returncode != 0 or faults:
+        detail = faults[0] if faults else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed: {detail}; see {log_path}")
+    return log
+
+
+def includes(header, netlist, macro="lyntrim.sp"):
+    """Models and cells from the sign-off tool, then the levels above the listed cells."""
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "circuits" / "core.sp"}"',
+            f'.include "{macro}"']
+
+
+def stimulus(vdd_line, trim_code=0, high=1.8):
+    """Supply, bandgap reference and bias through their source impedances, and the trim pins."""
+    bits = [(trim_code >> bit) & 1 for bit in range(4)]
+    return [
+        "* SUPPLY",
+        vdd_line,
+        "",
+        "* REFERENCE AND BIAS",
+        "vrefsource vrefsource 0 dc 0.8",
+        "rref vrefsource vref 10k",
+        "cref vref 0 1p",
+        "ibias vdd ibias dc 10u",
+        "ribias vdd ibias 10meg",
+        "cibias vdd ibias 1p",
+        "",
+        "* TRIM",
+        *(f"vtrim{bit} trimsource{bit} 0 dc {high if level else 0}" for bit, level in enumerate(bits)),
+        *(f"rtrim{bit} trimsource{bit} trim{bit} 1k" for bit in range(4)),
+        "",
+        "* MACRO",
+        "xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 lyntrim",
+    ]

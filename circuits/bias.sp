@@ -1,0 +1,29 @@
+* Lyntrim bias tree
+.subckt bias VDD VSS IBIAS NB NC PC ISM ISA
+
+* INPUT DIODE
+* same device as one OTA tail candidate, so each tail copies IBIAS 1:1
+xin IBIAS NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* NB FILTER
+* The gate is fed from the drain through one network unit. With the MOS capacitor the
+* pole sits near 7 MHz, which keeps source noise and supply steps out of every tail.
+xfilter IBIAS NB VSS sky130_fd_pr__res_high_po w=0.35 l=31.3
+xfiltercap VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PMOS CASCODE BIAS
+xpcleg PC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcdiode PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* NMOS CASCODE BIAS
+xpbleg pb NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbdiode pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncsrc NC pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncdiode NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* MINIMUM-LOAD SINKS
+* Sized together with the auxiliary load so that both pass devices carry 10:1 at full
+* load, network currents included: I_M = 20.3 IBIAS, I_A = 0.75 IBIAS.
+xsinkm ISM NB VSS VSS sky130_fd_pr__nfet_01v8 w=153 l=2 nf=9 ad=22.2 as=22.2 pd=170 ps=170
+xsinka ISA NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends bias

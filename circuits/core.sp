@@ -1,0 +1,49 @@
+* Lyntrim core: both error amplifiers and their gate guards
+.subckt core VDD VSS VREF X FBA GM GA VA NB NC PC SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
++ SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
+
+* MAIN OTA
+* select held at code 0, the tail that the trimmed amplifier is matched against
+xotam VDD VSS X VREF GM NB NC PC VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS ota
+
+* AUXILIARY OTA
+xotaa VDD VSS FBA X GA NB NC PC SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10
++ SEL11 SEL12 SEL13 SEL14 SEL15 ota
+
+* BIAS SENSE
+* A 2.5 uA copy of the tail bias beats the 0.4 uA pull-up, so biasok rises only once
+* IBIAS is really flowing.
+xsense biaslow NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsenseload biaslow VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsenseinvp biasok biaslow VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsenseinvn biasok biaslow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* GATE PULL-UPS
+* identical on both gates, so they hold both pass devices off until the bias is up
+xpullupm GM biasok VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpullupa GA biasok VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* START-UP DETECTOR
+* valow is high while VA is below about 0.7 V, where the long NMOS cannot beat its 0.4 uA load
+xvasense valow VA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvaload valow VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* START-UP PULL-DOWN
+* While VA is low and the bias is up, GA is pulled down so the auxiliary loop starts even
+* when its inputs sit below the LVT threshold. The twin on GM is held off and only
+* matches the load on GM.
+xstarta GA valow pda VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartenablea pda biasok VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartm GM VSS pdm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstartenablem pdm VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+* Estimates until the core is drawn. X carries two input gates and FBA one, and X sees
+* half the source resistance of FBA, so X gets twice the wire load to keep the time
+* constants matched.
+cwirex X VSS 10f
+cwirefba FBA VSS 5f
+cwiregm GM VSS 20f
+cwirega GA VSS 20f
+.ends core

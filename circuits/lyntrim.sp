@@ -1,0 +1,82 @@
+* Lyntrim regulator macro
+.subckt lyntrim VDD VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3
+
+* CONTROL
+xcore VDD VSS VREF X FBA GM GA VA NB NC PC SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
++ SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 core
+xbias VDD VSS IBIAS NB NC PC VOUT VA bias
+xdecoder VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9
++ SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 decoder
+
+* MAIN PASS DEVICE
+* Ten units of 36/0.15 um. 360 um keeps the device saturated with 50 mV to spare at
+* 2.2 mA, 1.70 V and -40 C, and puts the zero-load output pole near 3 times crossover.
+xpassm0 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+xpassm1 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+xpassm2 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+xpassm3 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+xpassm4 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+xpassm5 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+xpassm6 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+xpassm7 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+xpassm8 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+xpassm9 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+
+* AUXILIARY PASS DEVICE
+xpassa VA GA VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
+
+* GATE EQUALISER
+* GA gets the gate capacitance that the nine extra main units put on GM. The MOS
+* capacitors stand in for their gate-source part (about 20 fF each at 36 um), the MIM
+* for their 2.5 fF each of gate-drain overlap.
+xequal0 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+xequal1 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+xequal2 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+xequal3 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+xequal4 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+xequal5 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+xequal6 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+xequal7 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+xequal8 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+
+* MILLER COMPENSATION
+* 3 pF sets a coupled crossover near 3 MHz at gm 150 uS. The 1 kohm puts the zero in
+* the left half plane at every load.
+xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=6
+xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+xcmillera millera VA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=6
+
+* FEEDBACK NETWORK
+* Every resistor is one 30 kohm unit of narrow res_high_po. X = 2/7 (VOUT + VA) from
+* 3, 3 and 2 units, and FBA = 4/7 VA from 3 and 4 units.
+xroutx0 VOUT outx1 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xroutx1 outx1 outx2 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xroutx2 outx2 X VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrvax0 VA vax1 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrvax1 vax1 vax2 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrvax2 vax2 X VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrxgnd0 X xgnd1 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrxgnd1 xgnd1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrvafba0 VA vafba1 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrvafba1 vafba1 vafba2 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrvafba2 vafba2 FBA VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrfbagnd0 FBA fbagnd1 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrfbagnd1 fbagnd1 fbagnd2 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrfbagnd2 fbagnd2 fbagnd3 VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+xrfbagnd3 fbagnd3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=62.6
+
+* AUXILIARY LOAD
+* one tenth of the front end, 7 kohm and 10 pF
+xload VA VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29.16
+xcaux VA VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=20
+
+* OUTPUT CAPACITOR
+xcout VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=200
+
+* WIRE LOADS
+* estimates for the runs from the core to the pass devices
+cwiregm GM VSS 60f
+cwirega GA VSS 60f
+.ends lyntrim

@@ -1,0 +1,196 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it.
+They worked concrete cases through it and reported only faults that they could show, and the plan was then fixed with no requirement eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 26 20 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Status
+   * - R1
+     - At ss, -40 C and 1.70 V the planned MP_M had exactly 300 mV across it at 2.06 mA with its gate at the OTA's 0.35 V floor. It is then in triode, each loop's P rises 4 to 8 dB, and the OTA's output resistance drops from 14 Mohm to about 1 Mohm. The AR sits at this edge at 1.70 V even when the main load is 0.2 mA.
+     - serious
+     - MP_M is 160 to 390 um wide at L 0.15 um and stays saturated (Vsd - Vdsat at least 50 mV, Vov at most 0.25 V) at ss_cold, 1.70 V and VOUT 1.442 V. GM and GA stay 0.2 V above the output stack's saturation edge.
+     - The vout and line benches print Vsd - Vdsat of both pass units and the GM and GA margins at every corner. An extra ss_cold run at 0.2 mA main load, printing VA, VOUT and PSG at 100 kHz, is not yet written.
+     - bench in place: vout and line print the pass-unit and stack margins
+   * - R2
+     - A 700 ohm res_high_po load draws 1.8 mA at ss_cold with res high and 2.2 mA at ff_hot, so the headroom corner ran 10% below full load.
+     - serious
+     - Full load is a 700 ohm resistor that draws 2.0 mA at every corner. R_A stays the kit's resistor and does not track it, as on silicon. ss_cold takes res low so that the AR draws its highest current there, and ff_hot takes cap high, where the loop is slowest.
+     - The locked corners.
+     - in place: locked corners
+   * - R3
+     - With the other loop closed, each return ratio is (β/2)(s + βω0)/[s(s + βω0/2)]. It crosses near 0.4·ω0, where the pole-zero pair costs 19°. Two loops of 69.5° each gave 49.4° together, and 44.6° with the output pole at twice the crossover.
+     - serious
+     - The budget is taken from the coupled return ratio. The output pole is placed at 3 to 4 times the true crossover at 0.2 mA, R_M adds lead, and narrow low-value units keep the X and FBA poles above 20 MHz.
+     - Loop bench at 0.2, 0.6 and 2 mA at every corner, printing the crossover. The design notes set it beside 0.4·gm_OTA/(2π·C_M).
+     - bench in place: loop
+   * - R4
+     - The step error is about (dI/dt)/(gm_pass·2π·f_c), worst at the 0.2 mA start, and the coupled loops raise it 1.4 to 1.6 times. A pass device sized only for dropout gave 89 mV at tt and about 120 mV at ff_hot, against an 80 mV limit.
+     - serious
+     - MP_M has W/L of about 900 or more, and the crossover is set as in R13.
+     - Step bench at every corner.
+     - bench in place: step
+   * - R5
+     - Mismatch lands on devices by their order in the netlist, so a block deck run apart from the whole circuit draws other values. A first-order model also predicted -51.8 dB where the exact value was -35.5 dB.
+     - serious
+     - The model solves the exact network equations, with input admittances and the resistors' capacitance. It takes every loop's A, P and offset at every code from the same ngspice run and netlist as the whole-circuit figure, with the loops opened by probes switched by alterparam.
+     - model_agreement with 5 samples at every corner. A test of the closed form against .ac of a linear netlist, and a test that scales one tail device by 5% and must predict the PSG change within 1 dB.
+     - open: needs the model
+   * - R6
+     - A good code, near -70 dB at 10 kHz, was expected to fall below what a transient resolves. Trial circuits showed otherwise. The transient agreed with .ac within 0.001 dB at -51.5 dB (0.2 us step, default tolerances) and within 0.02 dB at -71.3 dB (1 us step).
+     - refuted
+     - No fault was shown. The trim bench still runs the tester's procedure literally, with sixteen transients of 50 mV ripple demodulated by the product code, and stops when .ac at any code differs by more than 1 dB.
+     - Trim bench.
+     - bench in place: trim
+   * - R7
+     - A current error δ in the output mirror adds δ·I/gm_OTA of offset to OTA_A, which is 4 to 11 mV at VOUT for each 1% of supply-gain trim. The extreme codes then fell outside the ±42 mV window.
+     - serious
+     - The sixteen candidates are OTA_A's tail transistors. A tail error moves both branches alike and adds almost no offset.
+     - Vout bench at all sixteen codes, 8 samples, every corner.
+     - bench in place: vout at all sixteen codes
+   * - R8
+     - With the candidate spread equal to the pre-trim spread, about 4% of parts had no usable code, and in at least 20% of parts best of sixteen left no code within ±0.2σ. The procedure had no reject limit.
+     - serious
+     - σ_t is at most 1.5% of P, σ_c lies between σ_t and 2·σ_t, the systematic mismatch is well below σ_c, and the procedure has a guard-banded reject limit. A 200,000-part Monte Carlo shows that best of sixteen leaves about 2·σ_t at the 99th percentile for any candidate spread.
+     - The model's yield over at least 1000 samples reports the fraction of parts with no code inside the window and the rejected fraction.
+     - open: needs the model
+   * - R9
+     - The plan took the rail's PSG as the match times one loop's PSG and allowed a 5% match for -45 dB. At 100 kHz the matched floor of R13, which does not depend on the match, is the larger term.
+     - serious
+     - The budget is set by T(100 kHz), and the match term is added in quadrature.
+     - Trim bench at every corner with 8 samples.
+     - bench in place: trim
+   * - R10
+     - Each of the four input gates couples VDD through its Cgd into X, FBA or VREF, and X reaches VOUT doubled. This is about -54 dB at 100 kHz for a 40 um pair with 100 kohm units. With two gates on X and one on FBA, the time constants match only while X sees half the resistance of FBA.
+     - serious
+     - The X and FBA time constants are matched, the units have a low value, X and FBA are routed away from VDD-side nets, and the model includes the input admittance.
+     - Nominal PSG at 100 kHz without mismatch on the extracted core at every corner, the row judged on the core alone.
+     - open: needs the drawn core
+   * - R11
+     - X reaches VOUT with a gain of 3.5 and FBA with 1.75. With 100 kohm units the network alone gives 51 uVrms at 27 C and 60 uVrms at 125 C.
+     - minor
+     - Units are 25 to 40 kohm, traded against quiescent current because the noise row is a stretch row. The flicker noise of the selected tail is counted as well.
+     - Noise bench at every corner, with the network's share printed.
+     - bench in place: noise
+   * - R12
+     - If the AR starts last, X is 2/7 of VOUT and below the LVT threshold at ss_cold, so OTA_A conducts well under 1 uA. GA then takes 10 to 100 us to fall while VOUT sits near VDD, inside the ±3% window for part of that time, with no supply rejection.
+     - serious
+     - A start-up pull-down acts on GA while VA is below about 1 V, and an identical device is held off on GM. The start-up figure needs both VOUT and VA inside their windows.
+     - Rail bench with VREF and IBIAS 50 us after VDD and TRIM at 0 through the ramp, at every corner, printing the peak of VOUT.
+     - bench in place: rail
+   * - R13
+     - Solved exactly, the rail's PSG with P_A equal to P_M is about twice one loop's PSG divided by T_A, which is about 2/T². A transistor sketch without mismatch gave -34.8, -46.5 and -53.3 dB at single-loop crossovers of 1.0, 2.0 and 2.9 MHz, and -31 to -45 dB at ss_cold and 1.70 V. A 3 to 5% mismatch added only 0.4 to 1.1 dB.
+     - serious
+     - T(100 kHz) is at least 25 at every corner, and the true coupled crossover is at least 2.5 MHz at ff_hot with the margin of R3 held. The -60 dB stretch row needs T of 45 and is expected to stay out of reach.
+     - Rail and trim benches at every corner, and the loop bench's crossover.
+     - bench in place: loop
+   * - R14
+     - While the MR regulates, VOUT is 2.8 V - VA. With no tail selected (TRIM undriven or every select low), OTA_A has no current, GA rises, VA falls to 0 V and VOUT goes to VDD.
+     - serious
+     - The decoder asserts SEL0 whenever no other select is high, so OTA_A always has one tail. The datasheet states that TRIM must be driven.
+     - The logic bench checks for exactly one select at every code. The rail bench holds TRIM at 0 through the ramp, and the trim bench checks every code.
+     - bench in place: rail
+   * - R15
+     - With IBIAS late or absent, the tails, sinks and cascodes are off and GM and GA float, so the rail is undefined. With VREF below about 0.6 V the input pair of OTA_M is off.
+     - serious
+     - Identical weak pull-ups on GM and GA hold both pass units off until NB is up, so a late bias or reference acts as a soft start.
+     - Rail bench with late VREF and IBIAS.
+     - bench in place: rail
+   * - R16
+     - An I_M of 60 uA puts the output pole near 1.4 MHz at tt, and a trial model gave 13 to 36° of phase margin at zero load. The vout row reads zero load from an operating point, which cannot show ringing.
+     - serious
+     - I_M is sized so that zero load behaves like the 10% point (about 0.2 mA), within the quiescent budget.
+     - The quiescent bench starts from a supply ramp at zero load and reports ringing. The loop bench prints a zero-load point.
+     - bench in place: loop
+   * - R17
+     - A break at FBA leaves the AR's path through X closed and reads 5 to 10° less than a break at the output of OTA_A. Breaking both OTA outputs in one deck measures Aβ/2 and showed a false 88°.
+     - serious
+     - Each loop is broken on the wire from its OTA's output to its gate node, one loop at a time, and the bench prints which loop it broke.
+     - Loop bench, cross-checked against ringing in the load step.
+     - bench in place: loop
+   * - R18
+     - The choice loss (choice_loss_db) needs the 100 kHz PSG of every one of the sixteen codes at 27 C and 1.80 V, and the plan measured the held code only.
+     - serious
+     - The trim bench runs .ac at 10 kHz and 100 kHz at every code.
+     - Trim bench.
+     - bench in place: trim
+   * - R19
+     - With no constraints, OpenSTA finds no path through the 4 to 16 decoder and reports an infinite worst slack. Both slack rows would then pass with nothing timed.
+     - serious
+     - A virtual clock with input and output delays covers every TRIM to SEL path, and a report without paths fails.
+     - Flow command bench.
+     - open: needs the decoder RTL and flow
+   * - R20
+     - At 10 kHz the DC supply-gain term competes with the capacitive one. In a toy model the chosen code lost more than 3 dB at 100 kHz in 0 to 3% of parts at a single-loop DC supply gain of -65 dB, and in 26 to 42% of parts at -55 dB.
+     - serious
+     - One loop's DC supply gain is -65 dB or lower at 27 C and 1.80 V in every process.
+     - trim_choice with 8 samples at every corner, and the model's choice-loss distribution.
+     - open: the trim bench prints one loop's DC supply gain at -52 to -56 dB, above the -65 dB budget; trim_choice is met at 0.74 dB
+   * - R21
+     - With the kit's res_high_po capacitance, equal errors in both loops leave -46, -32 and -23 dB at 100 kHz for units 0.35, 1 and 2 um wide. This sits in quadrature with P, where the trim cannot remove it. 10 fF from X to VDD alone gives -54.5 dB.
+     - serious
+     - Units are narrow, the X and FBA time constants are matched with the resistors' own capacitance included, and X and FBA have equal capacitance to VDD.
+     - An equal-error injection run on the network, and psg_100k.
+     - open: needs the model and the drawn core
+   * - R22
+     - A 10/1 um LVT pair with a 4/2 um tail at 20 uA put the tail node at 0.171 V against a saturation voltage of 0.209 V at ss and -40 C.
+     - serious
+     - VREF - Vgs (LVT, ss, -40 C) is at least the tail's Vdsat plus 50 mV.
+     - The vout bench prints the tail margin at ss_cold.
+     - bench in place: vout and line print the pass-unit and stack margins
+   * - R23
+     - gm/Id of a small tail device at 10 uA moves by +25% at ss and -40 C and by -22% at ff and 125 C. A correction for a mismatch that drifts differently keeps part of its error at the held code.
+     - minor
+     - The tail is biased at the inversion level of the dominant contributors, and the model carries the temperature dependence of each contributor.
+     - psg_100k at ss_cold and ff_hot.
+     - open: needs the model
+   * - R24
+     - At zero load VOUT can only fall at about 0.6 V/us. A supply that collapses faster than that leaves VOUT above VDD.
+     - minor
+     - Guard rings are placed around the pass array and the core, and a ramp-down bench is added.
+     - A ramp-down make target, with its result recorded.
+     - open: ramp-down make target not yet written
+   * - R25
+     - The decoder netlist written from the routed netlist may order SEL differently from the ports of OTA_A, so a code could switch on another code's tail.
+     - minor
+     - The netlist script maps SEL by name.
+     - The trim bench checks that code k switches on tail k.
+     - bench in place: trim
+   * - R26
+     - A pass unit at L 0.15 um must have its gate no more than 0.38 V below VDD at ff_hot and zero load.
+     - minor
+     - The OTA's high swing is checked, or a longer pass unit is used. At 390 um the budget puts the zero-load gate at VDD - 0.25 V.
+     - The vout bench prints GM at zero load and its margin to the PMOS output stack.
+     - open: at ff_hot the stack runs 0.12 to 0.15 V into triode at zero load, with VOUT still in its window
+   * - R27
+     - The plan had no area line. The capacitors (100 + 10 + 2·C_M pF at 2 fF/um²) take about 0.06 mm², more than ten times the core, and the kit's MIM rules keep them apart from it.
+     - minor
+     - The budgets carry an area line, with the core under 0.01 mm² and the macro about 0.07 mm².
+     - The core's area figure, and the macro's area in the datasheet.
+     - open: needs the drawn core
+   * - R28
+     - The planted faults run last on a few cores each, and a fault aimed at a sampled row reruns every corner and sample of it. The whole run came to 16 min with measured costs and 35 min with 90 s trim runs and a fault on a trim row, and more than twice that on 2 cores.
+     - minor
+     - Trim runs are held near 20 s, and faults are aimed at short benches.
+     - The CI log prints the wall time and each bench's CPU time.
+     - in place: CI log prints wall time and bench CPU time
+   * - C1
+     - The model switches its loop probes with alterparam, which needs a reset that parses the netlist again. If the reset draws every mismatch value anew, the whole-circuit PSG and each loop's parameters come from different draws, and the model's P_A - P_M belongs to no real part. The 3 dB model row would not catch this, because at T = 25 the matched floor is 0.0032 and a 4% mismatch adds 0.0016 in quadrature, giving 0.0036 (about 1 dB).
+     - refuted by a trial run
+     - One draw is kept across all probe settings. The sign-off tool keeps a run's mismatch across alterparam and reset, and the model bench also stops when the closed-loop operating point differs between probe settings.
+     - model_agreement, with the operating-point comparison between probe settings. A trial run of the sign-off tool with 3 mismatch samples, an alterparam and a reset gave the same operating point before and after the reset in every sample, because the run's seed is read again on reset.
+     - refuted for runs of the sign-off tool; the operating-point check stays in the model bench, which is not built yet
+   * - C2
+     - The specification asks the model to cover output noise from .noise, but the planned model leaves noise out. The noise row could pass on the transistors while the model predicts no noise at all.
+     - serious
+     - The model takes the OTA, network and VREF noise spectra from .noise at each corner, passes them through its loop equations, and prints the integrated output noise beside the whole-circuit figure.
+     - The model bench at every corner, printing its output noise beside the noise bench's figure.
+     - open: needs the model

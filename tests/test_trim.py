@@ -1,0 +1,178 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from trim import WaveformError, choose_code, demodulate, read_wrdata, supply_gain
+from trim.__main__ import main
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = 10e3
+
+
+def spice_time(stop=400e-6, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.1e-6, 1e-6, 2000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+def tone(time, amplitude, phase_deg, frequency=FREQUENCY):
+    return amplitude * np.cos(2 * np.pi * frequency * time + np.radians(phase_deg))
+
+
+@pytest.fixture(scope="module")
+def rc_record(tmp_path_factory):
+    # The record is simulated here rather than committed, because waveforms stay out of git
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(CASES / "rc_ripple.cir", folder)
+    subprocess.run(["ngspice", "-b", "rc_ripple.cir"], cwd=folder, check=True, capture_output=True)
+    return folder / "rc_ripple.txt"
+
+
+def rc_answer():
+    ratio = 1 / (1 + 2j * np.pi * FREQUENCY * 1e3 * 10e-9)
+    return 20 * np.log10(abs(ratio)), np.degrees(np.angle(ratio))
+
+
+# LOCK-IN
+def test_tone_with_noise_offset_and_drift():
+    time = spice_time()
+    noise = np.random.default_rng(2).normal(0, 1e-3, len(time))
+    signal = 1.4 + 2e-3 * time / time[-1] + tone(time, 20e-3, 40) + noise
+    result = demodulate(time, signal, FREQUENCY, periods=3)
+    assert result.amplitude == pytest.approx(20e-3, rel=0.005)
+    assert result.phase_deg == pytest.approx(40, abs=0.5)
+
+
+def test_microvolt_tone_on_drifting_level():
+    time = spice_time()
+    window = time >= time[-1] - 300e-6
+    signal = 1.4 + 1e-3 * (time - time[window][0]) / 300e-6 + tone(time, 1e-6, -70)
+    result = demodulate(time, signal, FREQUENCY, periods=3)
+    assert result.amplitude == pytest.approx(1e-6, rel=0.01)
+    assert result.phase_deg == pytest.approx(-70, abs=0.5)
+
+
+def test_settling_time_sets_default_window():
+    time = spice_time()
+    signal = 0.2 * np.exp(-time / 10e-6) + tone(time, 5e-3, 0)
+    result = demodulate(time, signal, FREQUENCY, settle=100e-6)
+    assert result == demodulate(time, signal, FREQUENCY, periods=3)
+    assert result.amplitude == pytest.approx(5e-3, rel=0.005)
+    assert demodulate(time, signal, FREQUENCY).amplitude > 5.5e-3
+
+
+def test_second_harmonic_is_rejected():
+    time = spice_time()
+    result = demodulate(time, tone(time, 10e-3, 25, 2 * FREQUENCY), FREQUENCY, periods=3)
+    assert result.amplitude < 1e-3 * 10e-3
+
+
+def test_uniform_tester_record():
+    time = np.arange(0, 300e-6 + 1e-12, 2e-6)
+    result = demodulate(time, 0.9 + tone(time, 3e-3, 120), FREQUENCY)
+    assert result.amplitude == pytest.approx(3e-3, rel=1e-4)
+    assert result.phase_deg == pytest.approx(120, abs=0.01)
+
+
+# SUPPLY GAIN
+def test_inverted_output_reads_180_degrees():
+    time = spice_time()
+    supply = 1.8 + tone(time, 50e-3, 10)
+    output = 1.4 - tone(time, 50e-6, 10)
+    ratio, gain_db = supply_gain(time, supply, output, FREQUENCY, periods=3)
+    assert gain_db == pytest.approx(-60, abs=0.01)
+    assert abs(np.degrees(np.angle(ratio))) == pytest.approx(180, abs=0.1)
+
+
+def test_supply_gain_with_phase_lag():
+    time = spice_time()
+    supply = 1.8 + tone(time, 50e-3, 0)
+    output = 1.4 + tone(time, 50e-3 * 10 ** (-45 / 20), -30)
+    ratio, gain_db = supply_gain(time, supply, output, FREQUENCY, periods=3)
+    assert gain_db == pytest.approx(-45, abs=0.01)
+    assert np.degrees(np.angle(ratio)) == pytest.approx(-30, abs=0.1)
+
+
+def test_ngspice_rc_record(rc_record):
+    time, (supply, output) = read_wrdata(rc_record, ("v(vdd)", "v(out)"))
+    assert demodulate(time, supply, FREQUENCY, periods=3).amplitude == pytest.approx(50e-3, rel=1e-3)
+    ratio, gain_db = supply_gain(time, supply, output, FREQUENCY, periods=3)
+    gain, phase = rc_answer()
+    assert gain_db == pytest.approx(gain, abs=0.01)
+    assert np.degrees(np.angle(ratio)) == pytest.approx(phase, abs=0.1)
+
+
+def test_command_line(capsys, rc_record):
+    assert main([str(rc_record), "--frequency", "10e3", "--periods", "3"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["supply_gain_db"]) == pytest.approx(rc_answer()[0], abs=0.01)
+
+
+# CODE CHOICE
+def gains(best_code, best=-62.0, others=-55.0):
+    return [best if code == best_code else others - code * 0.1 for code in range(16)]
+
+
+@pytest.mark.parametrize("best_code", [2, 13])
+def test_least_ripple_wins(best_code):
+    choice = choose_code(gains(best_code))
+    assert (choice.code, choice.gain_db, choice.rejected) == (best_code, -62.0, False)
+    linear = {code: 10 ** (value / 20) for code, value in enumerate(gains(best_code))}
+    assert choose_code(linear, linear=True).code == best_code
+
+
+def test_tie_goes_to_lower_code():
+    ripple = [-50.0] * 16
+    ripple[9] = ripple[5] = -60.0
+    assert choose_code(ripple).code == 5
+    assert choose_code([-50.0] * 16).code == 0
+
+
+def test_reject_limit():
+    assert not choose_code(gains(4), limit_db=-61.9).rejected
+    assert not choose_code(gains(4), limit_db=-62.0).rejected
+    choice = choose_code(gains(4), limit_db=-62.1)
+    assert (choice.code, choice.rejected) == (4, True)
+
+
+@pytest.mark.parametrize("ripple", [
+    {code: -50.0 for code in range(15)},
+    {code: -50.0 for code in range(1, 17)},
+    dict({code: -50.0 for code in range(16)}, **{"x": -50.0}),
+    [-50.0] * 15 + [math.nan],
+    [-50.0] * 15 + [math.inf],
+    [-50.0] * 17,
+])
+def test_bad_ripple_table(ripple):
+    with pytest.raises(ValueError):
+        choose_code(ripple)
+
+
+def test_bad_linear_ripple():
+    with pytest.raises(ValueError):
+        choose_code([1e-3] * 15 + [0.0], linear=True)
+
+
+# WAVEFORM FILES
+@pytest.mark.parametrize("name, message", [
+    ("missing.txt", "cannot read"),
+    ("wrdata_empty.txt", "empty"),
+    ("wrdata_cut.txt", "3 fields, expected 4"),
+    ("wrdata_garbled.txt", "non-numeric"),
+    ("wrdata_nan.txt", "NaN"),
+    ("wrdata_backstep.txt", "does not increase"),
+])
+def test_bad_file(name, message):
+    with pytest.raises(WaveformError, match=message):
+        read_wrdata(CASES / name, (0, 1))
+
+
+def test_record_shorter_than_asked(rc_record):
+    time, (output,) = read_wrdata(rc_record, (1,))
+    with pytest.raises(WaveformError, match="periods"):
+        demodulate(time, output, FREQUENCY, periods=3, settle=150e-6)
+    assert main([str(rc_record), "--periods", "5"]) == 1

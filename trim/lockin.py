@@ -1,0 +1,75 @@
+from typing import NamedTuple
+
+import numpy as np
+from scipy.integrate import cumulative_trapezoid, trapezoid
+
+from .waveform import WaveformError
+
+
+class Tone(NamedTuple):
+    amplitude: float
+    phase_deg: float
+
+
+def _phasor(t, v, frequency, periods, settle):
+    time = np.asarray(t, dtype=float)
+    values = np.asarray(v, dtype=float)
+
+    # Arguments
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise WaveformError("t and v must be 1-D arrays of equal length with at least two samples")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise WaveformError("NaN or infinite sample")
+    if (np.diff(time) <= 0).any():
+        raise WaveformError("time does not increase")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"frequency {frequency} must be positive and finite")
+    if not (np.isfinite(settle) and settle >= 0):
+        raise ValueError(f"settling time {settle} must be zero or positive")
+    if periods is not None and (isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 2):
+        raise ValueError(f"periods {periods!r} must be a whole number of at least 2, so that the drift can be removed")
+
+    # Window of whole periods at the end
+    held = (time[-1] - time[0] - settle) * frequency
+    available = int(np.floor(held + 1e-9))
+    needed = available if periods is None else periods
+    if needed < 2 or needed > available:
+        raise WaveformError(
+            f"record holds {max(held, 0):.3f} periods of {frequency:g} Hz after {settle:g} s settling, "
+            f"{max(needed, 2)} needed")
+    period = 1 / frequency
+    edges = time[-1] - period * np.arange(needed, -1, -1)
+    window = np.union1d(time[time > edges[0]], edges)
+    samples = np.interp(window, time, values)
+    if np.diff(window).max() > period / 8:
+        raise WaveformError(f"a time step is longer than an eighth of a period of {frequency:g} Hz")
+
+    # Offset and drift from the period means, which no harmonic of the tone reaches
+    area = cumulative_trapezoid(samples, window, initial=0)
+    means = np.diff(area[np.searchsorted(window, edges)]) / period
+    centers = edges[:-1] + period / 2
+    slope, offset = np.polyfit(centers - centers.mean(), means, 1)
+    ripple = samples - offset - slope * (window - centers.mean())
+
+    # Demodulation
+    product = ripple * np.exp(-2j * np.pi * frequency * window)
+    return complex(2 * trapezoid(product, window) / (needed * period))
+
+
+def demodulate(t, v, frequency, periods=None, settle=0.0):
+    """Amplitude and phase of v as amplitude * cos(2 pi frequency t + phase).
+
+    The window is the last `periods` whole periods, or every whole period after
+    `settle` seconds from the first sample.
+    """
+    phasor = _phasor(t, v, frequency, periods, settle)
+    return Tone(abs(phasor), float(np.degrees(np.angle(phasor))))
+
+
+def supply_gain(t, supply, output, frequency, periods=None, settle=0.0):
+    reference = _phasor(t, supply, frequency, periods, settle)
+    if reference == 0:
+        raise WaveformError(f"no supply tone at {frequency:g} Hz")
+    ratio = _phasor(t, output, frequency, periods, settle) / reference
+    gain_db = 20 * np.log10(abs(ratio)) if ratio else -np.inf
+    return ratio, float(gain_db)

@@ -1,0 +1,71 @@
+# Lyntrim
+
+Lyntrim is a SKY130 hard macro that regulates a 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end. It is a dual op amp regulator: a main regulator drives the rail, an auxiliary regulator drives a one-tenth replica load, and a network of matched res_high_po resistors subtracts the auxiliary loop's supply error from the main loop's. A 4-bit production trim picks one of sixteen tail transistors in the auxiliary error amplifier, so that the two supply gains still match after mismatch. The main figure is a power supply gain of -45 dB or lower at 100 kHz after trim.
+
+```
+ VDD ─────┬──────────────────────────┬────────────────────────────┐
+          │                          │                            │
+      ┌───┴────┐ GM        ┌─────────┴──────┐                     │
+VREF ─┤− OTA_M │──────┬────┤ MP_M, 10 units │── VOUT ──┬── C_OUT 100p ── front end
+   X ─┤+ tail 0│   R_M+C_M to VOUT          │          3Ru
+      └────────┘                                       X ──── 2Ru ── VSS
+      ┌────────┐ GA                                    3Ru
+   X ─┤− OTA_A │──────┬────┤ MP_A, 1 unit   │── VA ────┼── C_A 10p ── R_A 7k
+ FBA ─┤+ tail T│   R_M+C_M to VA, gate equaliser       └── 3Ru ── FBA ── 4Ru ── VSS
+      └────────┘
+ TRIM[3:0] ── decoder ── SEL[15:0] ── OTA_A        IBIAS ── bias tree ── NB, NC, PC, sinks
+```
+
+## Results
+
+Figures from `signoff run signoff/lyntrim.toml` of 2026-12-24, on schematic netlists with estimated wire loads (no block is drawn yet). Trimmed rows use 8 mismatch samples a corner. The worst corner is named.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Whole circuit, 100 kHz ripple, typical corner | -45 dB | -60.8 dB | tt | schematic |
+| Whole circuit, 100 kHz ripple | -45 dB | -54.3 dB | ff_hot | schematic |
+| Start-up after the supply ramp (bias 50 us late) | 100 us | 52.6 us | ff_hot | schematic |
+| Trim choice loss at 100 kHz | 3 dB | 0.74 dB | tt | schematic |
+| PSG at 100 kHz, trimmed, full load | -45 dB | -53.1 dB | ff_hot | schematic (the extracted core is not drawn yet) |
+| PSG at DC, trimmed, full load | -60 dB | -68.1 dB | ff_hot | schematic |
+| Output voltage, any code, zero to full load | 1.358 to 1.442 V | 1.387 to 1.417 V | ff_hot | schematic |
+| Line, 1.70 V against 1.80 V at 2 mA | 1 % | 0.0004 % | ff_hot | schematic |
+| Phase margin, main loop, 0.2 to 2 mA | 45 deg | 51.2 deg | ss_cold | schematic |
+| Phase margin, auxiliary loop, 0.2 to 2 mA | 45 deg | 59.3 deg | ss_cold | schematic |
+| Load step 0.2 to 2 mA, 1 us edges | 80 mV | 19.8 mV | ff_hot | schematic |
+| Quiescent current, zero load | 600 uA | 496 uA | tt | schematic |
+| Model against transistors | 3 dB | not built | | model |
+| Decoder bench, reset test and flow | 0 | not built | | |
+| Stretch: PSG at 100 kHz | -60 dB | -53.1 dB (missed) | ff_hot | schematic |
+| Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 77.3 uVrms (missed) | ff_hot | schematic, from .noise |
+
+Every open item is listed in `signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the SKY130 kit under `PDK_ROOT`. It runs every bench at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch runs where matching matters, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make rail` | the main job: the whole circuit at the typical corner (start-up, code write through the decoder, 100 kHz ripple) |
+| `make test` | the tests: pytest, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
+| `make BENCH CORNER=ss_cold` | one bench at one corner (trim, vout, line, loop, step, quiescent, noise) |
+
+CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest) and runs `make test`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit a block: `ota`, `core`, `bias`, `decoder`, `lyntrim` |
+| `benches/` | ngspice decks, and the Python command benches for trim and loop stability |
+| `trim/` | the production trim procedure: lock-in demodulation and the least-ripple code choice |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design notes |
+| `tests/` | pytest tests and the inputs they use |
+
+## Trim on the tester
+
+Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds 50 mV of 10 kHz ripple to VDD, records VDD and VOUT at each of the sixteen codes, and demodulates both with `trim.supply_gain`. `trim.choose_code` writes the code with the least ripple and rejects a part whose best code still leaves more than -65 dB at 10 kHz. TRIM must always be driven, because an undriven input leaves the selected tail undefined.
