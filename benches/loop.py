@@ -1,14 +1,12 @@
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import ROOT, BenchError, includes, run_ngspice, spice_number, stimulus  # noqa: E402
+from spice import ROOT, BenchError, includes, print_figures, run_bench, run_ngspice, spice_number, stimulus  # noqa: E402
 
 SWEEP = "dec 50 1 1g"
 FIGURE_HZ = 100e3
@@ -267,15 +265,8 @@ def main():
                 figures[f"gain_100k_{loop}"] = magnitude_at(voltage[0], ratio, FIGURE_HZ)
             else:
                 figures[f"pm_zero_{loop}_deg"] = margin
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise LoopError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (LoopError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"loop bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "loop")

@@ -1,5 +1,7 @@
+import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,3 +69,19 @@ def stimulus(vdd_line, trim_code=0, high=1.8):
         "* MACRO",
         "xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 lyntrim",
     ]
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+
+def run_bench(main, label):
+    """Run a command bench; any failure prints its reason and exits non-zero."""
+    try:
+        main()
+    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{label} bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -4,11 +4,10 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from spice import ROOT, BenchError, includes, run_ngspice, spice_number, stimulus  # noqa: E402
+from spice import ROOT, BenchError, includes, print_figures, run_bench, run_ngspice, spice_number, stimulus  # noqa: E402
 from trim import choose_code, read_wrdata, supply_gain  # noqa: E402
 
 CODES = range(16)
@@ -165,15 +164,8 @@ def main():
         "loop_psg_100k_db": decibels(points[("tester", held, "100k")][1] / 2),
         "code_spread_10k_db": max(ripple_db.values()) - min(ripple_db.values()),
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"trim bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "trim")
