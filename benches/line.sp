@@ -17,6 +17,9 @@ iload vout 0 2m
 
 .control
 set num_threads=1
+save v(vdd) v(vout) v(xdut.va) v(xdut.ga) v(xdut.xcore.xotaa.ms)
++ @m.xdut.xpassm0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpassa.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xcore.xotaa.xsinkcas.msky130_fd_pr__nfet_01v8[vdsat]
 let supply_low = @vlow[dc]
 let supply_nominal = @vnominal[dc]
 let out_nominal = 0

@@ -55,16 +55,17 @@ def ac_points(label):
 
 def control_block(environment):
     nominal = environment["nominal"]
-    lines = [".control", "set num_threads=1", "set wr_vecnames",
+    tails = " ".join(f"v(xdut.xcore.xotaa.t{tail})" for tail in CODES)
+    lines = [".control", "set num_threads=1", "set wr_vecnames", f"save v(vdd) v(vout) v(xdut.va) {tails}",
              f"option temp = {environment['trim_temp']}"]
 
     # TESTER CONDITIONS
     # one transient and one AC sweep for every code, at 27 C and 1.80 V
     for code in CODES:
-        tails = " ".join(f"$&tail{tail}" for tail in CODES)
+        report = " ".join(f"$&tail{tail}" for tail in CODES)
         lines += [*set_code(code, nominal), f"tran 1u {(PERIODS + 1) / TRIM_HZ} 0 1u",
                   *(f"let tail{tail} = v(xdut.xcore.xotaa.t{tail})[0]" for tail in CODES),
-                  f'echo "tails {code} {tails}"', f"wrdata code{code}.txt v(vdd) v(vout)", "destroy all",
+                  f'echo "tails {code} {report}"', f"wrdata code{code}.txt v(vdd) v(vout)", "destroy all",
                   *ac_points(f"tester {code}"), "destroy all"]
 
     # CORNER CONDITIONS

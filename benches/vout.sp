@@ -10,6 +10,13 @@ rfrontend vout 0 700
 
 .control
 set num_threads=1
+save v(vdd) v(vout) v(xdut.va) v(xdut.gm) v(xdut.ga) v(xdut.xcore.xotam.ms) v(xdut.xcore.xotaa.ms)
++ v(xdut.xcore.xotam.t0) v(xdut.xcore.xotam.sp)
++ @m.xdut.xpassm0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpassa.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xcore.xotam.xsinkcas.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xotaa.xsinkcas.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xotam.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xcore.xotam.xsrccas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let lowest = 10
 let highest = 0
 let high = @vdd[dc]

@@ -12,8 +12,8 @@ xotaa VDD VSS FBA X GA NB NC PC SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL
 + SEL11 SEL12 SEL13 SEL14 SEL15 ota
 
 * BIAS SENSE
-* A 2.5 uA copy of the tail bias beats the 0.4 uA pull-up, so biasok rises only once
-* IBIAS is really flowing.
+* A 2.5 uA copy of the tail bias beats the long, weak pull-up, so biasok rises only
+* once IBIAS is really flowing.
 xsense biaslow NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsenseload biaslow VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsenseinvp biasok biaslow VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -25,7 +25,7 @@ xpullupm GM biasok VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd
 xpullupa GA biasok VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * START-UP DETECTOR
-* valow is high while VA is below about 0.7 V, where the long NMOS cannot beat its 0.4 uA load
+* valow stays high until VA lifts the long NMOS above its weak load
 xvasense valow VA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvaload valow VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -9,8 +9,8 @@ xdecoder VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 decoder
 
 * MAIN PASS DEVICE
-* Ten units of 36/0.15 um. 360 um keeps the device saturated with 50 mV to spare at
-* 2.2 mA, 1.70 V and -40 C, and puts the zero-load output pole near 3 times crossover.
+* Ten units of 36/0.15 um. 360 um keeps the device saturated, with more than 50 mV to
+* spare, at 2.2 mA, 1.70 V and -40 C.
 xpassm0 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
 xpassm1 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
 xpassm2 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
@@ -41,8 +41,8 @@ xequal8 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2
 xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * MILLER COMPENSATION
-* 3 pF sets a coupled crossover near 3 MHz at gm 150 uS. The 1 kohm puts the zero in
-* the left half plane at every load.
+* 3 pF sets a coupled crossover near 3 MHz at gm 150 uS. The 5 kohm moves the Miller
+* zero into the left half plane, near 10 MHz, for lead at crossover.
 xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
 xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=6
 xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=20.5

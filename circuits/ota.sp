@@ -3,14 +3,14 @@
 + SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 
 * INPUT PAIR
-* weak inversion at 5 uA each for the highest gm/Id; 20 um2 keeps the offset near 1.2 mV
+* weak inversion at 5 uA each for the highest gm/Id; 20 um2 gives 1.2 mV of threshold spread a device
 xinp dp INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xinn dn INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TAIL ARRAY
 * Sixteen candidates, each the full 10 uA tail, one switched in by SEL. A tail error
 * moves both branches alike, so a code changes gm and the supply gain but not the offset.
-* 16 um2 each gives about 2% current spread, the candidate spread the trim needs.
+* 16 um2 each gives about 1% current spread, the candidate spread the trim needs.
 xtail0 t0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xswitch0 TAIL SEL0 t0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail1 t1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
