@@ -47,29 +47,18 @@ def includes(header, netlist, macro="lyntrim.sp"):
             f'.include "{macro}"']
 
 
-def stimulus(vdd_line, trim_code=0, high=1.8):
-    """Supply, bandgap reference and bias through their source impedances, and the trim pins."""
-    bits = [(trim_code >> bit) & 1 for bit in range(4)]
+def stimulus(vdd_line):
+    """Supply, the decks' shared reference, bias and code-0 trim sources, and the macro."""
     return [
         "* SUPPLY",
         vdd_line,
         "",
-        "* REFERENCE AND BIAS",
-        "vrefsource vrefsource 0 dc 0.8",
-        "rref vrefsource vref 10k",
-        "cref vref 0 1p",
-        "ibias vdd ibias dc 10u",
-        "ribias vdd ibias 10meg",
-        "cibias vdd ibias 1p",
-        "",
-        "* TRIM",
-        *(f"vtrim{bit} trimsource{bit} 0 dc {high if level else 0}" for bit, level in enumerate(bits)),
-        *(f"rtrim{bit} trimsource{bit} trim{bit} 1k" for bit in range(4)),
+        f'.include "{ROOT / "benches" / "reference.inc"}"',
+        f'.include "{ROOT / "benches" / "trim_zero.inc"}"',
         "",
         "* MACRO",
         "xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 lyntrim",
     ]
-
 
 def print_figures(figures):
     for name, value in figures.items():

@@ -26,18 +26,18 @@ xpassm9 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.
 xpassa VA GA VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
 
 * GATE EQUALISER
-* GA gets the gate capacitance that the nine extra main units put on GM. The MOS
-* capacitors stand in for their gate-source part (about 20 fF each at 36 um), the MIM
-* for their 2.5 fF each of gate-drain overlap.
-xequal0 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
-xequal1 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
-xequal2 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
-xequal3 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
-xequal4 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
-xequal5 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
-xequal6 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
-xequal7 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
-xequal8 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.3 as=2.3 pd=17.2 ps=17.2
+* GA gets the gate capacitance that the nine extra main units put on GM. A 36 um unit
+* shows about 30 fF to its source and bulk and 2 fF to its drain at full load. Each
+* 29 um MOS capacitor matches the first part, and the MIM the nine drain parts.
+xequal0 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2 ps=30.2
+xequal1 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2 ps=30.2
+xequal2 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2 ps=30.2
+xequal3 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2 ps=30.2
+xequal4 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2 ps=30.2
+xequal5 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2 ps=30.2
+xequal6 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2 ps=30.2
+xequal7 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2 ps=30.2
+xequal8 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2 ps=30.2
 xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * MILLER COMPENSATION

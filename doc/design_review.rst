@@ -133,7 +133,7 @@ They worked concrete cases through it and reported only faults that they could s
      - serious
      - One loop's DC supply gain is -65 dB or lower at 27 C and 1.80 V in every process.
      - trim_choice with 8 samples at every corner, and the model's choice-loss distribution.
-     - open: the trim bench prints one loop's DC supply gain at -52 to -56 dB, above the -65 dB budget; trim_choice is met at 0.74 dB
+     - open: the trim bench prints one loop's DC supply gain at -52 to -56 dB, above the -65 dB budget; trim_choice is met at 0.73 dB
    * - R21
      - With the kit's res_high_po capacitance, equal errors in both loops leave -46, -32 and -23 dB at 100 kHz for units 0.35, 1 and 2 um wide. This sits in quadrature with P, where the trim cannot remove it. 10 fF from X to VDD alone gives -54.5 dB.
      - serious

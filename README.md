@@ -18,20 +18,20 @@ VREF ─┤− OTA_M │──────┬────┤ MP_M, 10 units │�
 
 ## Results
 
-Figures from `signoff run signoff/lyntrim.toml` of 2026-12-24, on schematic netlists with estimated wire loads (no block is drawn yet). Trimmed rows use 8 mismatch samples a corner. The worst corner is named.
+Figures from `signoff run signoff/lyntrim.toml` of 2026-12-24, on schematic netlists with estimated wire loads (no block is drawn yet). Trimmed rows use 8 mismatch samples a corner. The worst corner is named. The same figures come from the CI run of the same commit, since every seed is fixed.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Whole circuit, 100 kHz ripple, typical corner | -45 dB | -60.8 dB | tt | schematic |
-| Whole circuit, 100 kHz ripple | -45 dB | -54.3 dB | ff_hot | schematic |
+| Whole circuit, 100 kHz ripple, typical corner | -45 dB | -60.5 dB | tt | schematic |
+| Whole circuit, 100 kHz ripple | -45 dB | -54.2 dB | ff_hot | schematic |
 | Start-up after the supply ramp (bias 50 us late) | 100 us | 52.6 us | ff_hot | schematic |
-| Trim choice loss at 100 kHz | 3 dB | 0.74 dB | tt | schematic |
+| Trim choice loss at 100 kHz | 3 dB | 0.73 dB | ss_cold | schematic |
 | PSG at 100 kHz, trimmed, full load | -45 dB | -53.1 dB | ff_hot | schematic (the extracted core is not drawn yet) |
 | PSG at DC, trimmed, full load | -60 dB | -68.1 dB | ff_hot | schematic |
 | Output voltage, any code, zero to full load | 1.358 to 1.442 V | 1.387 to 1.417 V | ff_hot | schematic |
 | Line, 1.70 V against 1.80 V at 2 mA | 1 % | 0.0004 % | ff_hot | schematic |
-| Phase margin, main loop, 0.2 to 2 mA | 45 deg | 51.2 deg | ss_cold | schematic |
-| Phase margin, auxiliary loop, 0.2 to 2 mA | 45 deg | 59.3 deg | ss_cold | schematic |
+| Phase margin, main loop, 0.2 to 2 mA | 45 deg | 51.1 deg | ss_cold | schematic |
+| Phase margin, auxiliary loop, 0.2 to 2 mA | 45 deg | 58.9 deg | ss_cold | schematic |
 | Load step 0.2 to 2 mA, 1 us edges | 80 mV | 19.8 mV | ff_hot | schematic |
 | Quiescent current, zero load | 600 uA | 496 uA | tt | schematic |
 | Model against transistors | 3 dB | not built | | model |
@@ -59,7 +59,7 @@ CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest) and
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block: `ota`, `core`, `bias`, `decoder`, `lyntrim` |
+| `circuits/` | one SPICE subcircuit a block: `ota`, `core`, `bias`, `decoder`, `lyntrim` |
 | `benches/` | ngspice decks, and the Python command benches for trim and loop stability |
 | `trim/` | the production trim procedure: lock-in demodulation and the least-ripple code choice |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -11,12 +11,12 @@ Unless stated otherwise, the figures below come from `signoff run signoff/lyntri
 | Figure | Value | Run |
 |---|---|---|
 | One loop's PSG at 100 kHz, code 0, no mismatch | -33.4 dB | `signoff sim signoff/lyntrim.toml trim --corner tt --samples 0`, `loop_psg_100k_db` |
-| Dual PSG at 100 kHz, no mismatch | -60.8 dB | same run, `psg_100k_db`; the rail bench gives -60.8 dB too |
-| Auxiliary loop gain at 100 kHz, 2 mA | 44.6 | loop bench, `gain_100k_aux` |
+| Dual PSG at 100 kHz, no mismatch | -60.5 dB | same run, `psg_100k_db`; the rail bench gives -60.5 dB too |
+| Auxiliary loop gain at 100 kHz, 2 mA | 44.3 | loop bench, `gain_100k_aux` |
 | Floor 2·PSG/T_A predicted from the first and third lines | -60.4 dB | computed |
 | One loop's DC supply gain, code 0 | -54.3 dB | trim bench, `loop_psg_dc_db` |
 
-One loop's figures are taken as half of the auxiliary output's supply gain, because VA carries the sum of both loops' input-referred supply errors while VOUT carries their difference. That is a reading of the same run, not a separate single-loop circuit. The predicted floor of -60.4 dB and the measured -60.8 dB agree within 0.4 dB, so at 100 kHz the matched floor, not the match, sets the main figure, as the plan expected.
+One loop's figures are taken as half of the auxiliary output's supply gain, because VA carries the sum of both loops' input-referred supply errors while VOUT carries their difference. That is a reading of the same run, not a separate single-loop circuit. The predicted floor of -60.4 dB and the measured -60.5 dB agree within 0.2 dB, so at 100 kHz the matched floor, not the match, sets the main figure, as the plan expected.
 
 ## Coupled crossover
 
@@ -24,28 +24,28 @@ Each loop is broken on the wire from its OTA to its gate node, with the other lo
 
 | Corner | Load | Main crossover | Auxiliary crossover | Main margin | Auxiliary margin |
 |---|---|---|---|---|---|
-| tt | 0.2 mA | 3.31 MHz | 3.28 MHz | 52.9 deg | 60.9 deg |
-| tt | 2 mA | 3.45 MHz | 3.31 MHz | 66.9 deg | 66.4 deg |
-| ss_cold | 0.2 mA | 4.38 MHz | 4.30 MHz | 51.2 deg | 59.3 deg |
-| ss_cold | 2 mA | 4.49 MHz | 4.32 MHz | 64.4 deg | 64.6 deg |
-| ff_hot | 0.2 mA | 2.28 MHz | 2.28 MHz | 55.4 deg | 62.6 deg |
-| ff_hot | 2 mA | 2.45 MHz | 2.33 MHz | 68.9 deg | 67.7 deg |
+| tt | 0.2 mA | 3.31 MHz | 3.26 MHz | 52.8 deg | 60.6 deg |
+| tt | 2 mA | 3.44 MHz | 3.29 MHz | 66.8 deg | 66.1 deg |
+| ss_cold | 0.2 mA | 4.37 MHz | 4.27 MHz | 51.1 deg | 58.9 deg |
+| ss_cold | 2 mA | 4.48 MHz | 4.30 MHz | 64.3 deg | 64.2 deg |
+| ff_hot | 0.2 mA | 2.27 MHz | 2.26 MHz | 55.4 deg | 62.3 deg |
+| ff_hot | 2 mA | 2.44 MHz | 2.32 MHz | 68.8 deg | 67.4 deg |
 
-At zero load the main loop keeps 40.1 deg (ss_cold) to 45.1 deg (ff_hot), and the quiescent bench sees no ringing once settled. The crossover at ff_hot is 2.3 to 2.4 MHz, a little under the plan's 2.5 MHz budget, yet the trimmed PSG there is -53.1 dB in the worst of 8 samples. The measured crossover is about 0.7 of the plan's 0.4·gm_OTA/(2π·C_M) at tt.
+At zero load the main loop keeps 40.0 deg (ss_cold) to 45.0 deg (ff_hot), and the quiescent bench sees no ringing once settled. The crossover at ff_hot is 2.3 to 2.4 MHz, a little under the plan's 2.5 MHz budget, yet the trimmed PSG there is -53.1 dB in the worst of 8 samples. The measured crossover is about 0.7 of the plan's 0.4·gm_OTA/(2π·C_M) at tt.
 
 ## CPU time of the benches
 
-Single-threaded ngspice runs, timed from the files each run wrote (`python3 tools/bench_times.py signoff/lyntrim.toml` after the run above). The whole run took 4 min 36 s of wall time and 35 min of CPU on 8 cores.
+Single-threaded ngspice runs, timed from the files each run wrote (`python3 tools/bench_times.py signoff/lyntrim.toml` after the run above). The whole run took 5 min 5 s of wall time and 40 min of CPU on 8 cores.
 
 | Bench | Runs | Total | Slowest run |
 |---|---|---|---|
-| trim | 24 | 1348 s | 72 s |
-| vout | 24 | 635 s | 33 s |
-| loop | 9 | 104 s | 14 s |
-| rail | 3 | 28 s | 11 s |
-| step | 3 | 22 s | 9 s |
-| noise | 3 | 14 s | 6 s |
-| quiescent | 1 | 9 s | 9 s |
+| trim | 24 | 1490 s | 80 s |
+| vout | 24 | 717 s | 38 s |
+| loop | 9 | 108 s | 16 s |
+| rail | 3 | 41 s | 16 s |
+| step | 3 | 20 s | 9 s |
+| noise | 3 | 11 s | 4 s |
+| quiescent | 1 | 8 s | 8 s |
 | line | 3 | 7 s | 3 s |
 
 The trim bench takes 50 to 70 s a run against the plan's 20 s. Each code needs two operating points (one for the transient, one for the AC sweep), and ngspice reaches every one of them only through gmin stepping, at about 0.5 s each.
@@ -56,10 +56,12 @@ The trim bench takes 50 to 70 s a run against the plan's 20 s. Each code needs t
 
 **Phase margin lost with the larger OTA devices.** The larger pair and mirrors raised the crossover from 2.7 to 3.2 MHz at tt, and the main loop fell to 35.7 deg at 0.2 mA (loop bench at tt). R_M was raised from 1 kohm to 5 kohm, which puts the Miller zero near 10 MHz and gives lead at crossover. The main loop then had 52.9 deg at 0.2 mA at tt and 51.2 deg at ss_cold, with the PSG unchanged.
 
-**PMOS mirror length against PSG.** 4/4 um loads gave the same offset as 8/2 um but cost 5 to 7 dB of PSG at 100 kHz (-55.2 dB at tt and -47.7 dB at ff_hot on the rail bench, against -60.8 dB and -54.3 dB with 8/2 um). The longer mirror's slower pole delays the correction that the output branch makes when the supply moves.
+**PMOS mirror length against PSG.** 4/4 um loads gave the same offset as 8/2 um but cost 5 to 7 dB of PSG at 100 kHz (-55.2 dB at tt and -47.7 dB at ff_hot on the rail bench, against -60.8 dB and -54.3 dB with 8/2 um). We did not isolate the cause. The longer mirror's slower pole is the likely one.
+
+**Gate equaliser undersized.** The first equaliser used 16 um MOS capacitors on the guess of 20 fF of gate-source capacitance a pass unit. An operating-point reading at tt and full load gave 30 fF to source and bulk for a 36 um unit and 16.6 fF for a 16 um capacitor, so GA had about 45% less of that capacitance than GM. The capacitors are now 29 um. PSG at 100 kHz moved by 0.3 dB or less at every corner, and the phase margins by 0.4 deg or less.
 
 ## Open against the plan
 
-- One loop's DC supply gain is -52 to -56 dB over the sampled parts, against the plan's budget of -65 dB (R20). The choice loss is still 0.74 dB at worst over 24 parts, inside the 3 dB row. Raising the OTA's output resistance (longer output cascodes) is the next step.
+- One loop's DC supply gain is -52 to -56 dB over the sampled parts, against the plan's budget of -65 dB (R20). The choice loss is still 0.73 dB at worst over 24 parts, inside the 3 dB row. Raising the OTA's output resistance (longer output cascodes) is the next step.
 - At ff_hot and zero load the main gate must sit 0.375 V below VDD, and the OTA's PMOS output stack runs 0.12 to 0.15 V into its triode edge there (vout bench, `gm_high_margin_v`). VOUT stays in its window. The PMOS cascode bias should track the pass device's threshold more closely (R26).
 - The noise stretch row is missed at every corner (60.3 to 77.3 uVrms). Flicker noise of the OTAs' 4/2 um NMOS mirror devices and the network resistors dominate.
