@@ -1,4 +1,4 @@
-Lyntrim quiescent: supply current and output at zero load
+Lyntrim quiescent: supply current at zero load and the response to a small load step
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/lyntrim.sp
 
@@ -21,20 +21,31 @@ cibias vdd ibias 1p
 * MACRO
 xdut vddmacro 0 vout vref ibias trim0 trim1 trim2 trim3 lyntrim
 
+* LOAD STEP
+* 0 to 20 uA at 200 us, after the supply current is read. The 10 ns edge ends well
+* before the first extremum, so the ringing after it is the loop's own.
+iload vout 0 pwl(0 0 200u 0 200.01u 20u)
+
+* TIME GRID
+* A corner every 10 ns from the step on holds the time step under about 5 ns through the
+* ringing, while the start-up keeps its 100 ns step. A 5 ns step throughout takes a minute.
+vgrid grid 0 pwl(0 0 200u 0 200.01u 0 r=200u)
+rgrid grid 0 1k
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vout) i(vammeter)
-tran 20n 200u 0 100n
+tran 20n 210u 0 100n
 
 * SUPPLY CURRENT
 meas tran iq_a avg i(vammeter) from=190u to=200u
 let iq_ua = 1e6 * iq_a
-
-* OUTPUT AT REST
 meas tran vout_zero_v find v(vout) at=200u
-meas tran vout_pp_v pp v(vout) from=180u to=200u
-let vout_pp_mv = 1000 * vout_pp_v
-let ringing = vout_pp_mv gt 1
-print iq_ua vout_pp_mv ringing
+print iq_ua
+
+* STEP RESPONSE
+wrdata quiescent.txt v(vout)
 .endc
 .end
