@@ -35,7 +35,7 @@ def step_response(time, signal, step_time, settle_time, max_step=None):
                            f"coarser than {max_step:g} s")
 
     # LEVELS
-    before = np.interp(step_time, time, signal)
+    before = signal[time < step_time][-1]
     final = signal[time >= settle_time].mean()
 
     # EXCURSIONS
@@ -43,7 +43,7 @@ def step_response(time, signal, step_time, settle_time, max_step=None):
     deviation = signal[after] - final
     first = np.argmax(np.abs(deviation))
     peak = deviation[first]
-    if peak == 0:
+    if np.ptp(signal[after]) <= 1e-9 * max(abs(final), 1.0):
         raise RingingError("signal does not move after the step")
     if time[after][first] >= settle_time:
         raise RingingError(f"largest excursion at {time[after][first]:g} s lies in the settled part of the record")
