@@ -31,7 +31,23 @@ Each loop is broken on the wire from its OTA to its gate node, with the other lo
 | ff_hot | 0.2 mA | 2.27 MHz | 2.26 MHz | 55.4 deg | 62.3 deg |
 | ff_hot | 2 mA | 2.44 MHz | 2.32 MHz | 68.8 deg | 67.4 deg |
 
-At zero load the main loop keeps 40.0 deg (ss_cold) to 45.0 deg (ff_hot), and the quiescent bench sees no ringing once settled. The crossover at ff_hot is 2.3 to 2.4 MHz, a little under the plan's 2.5 MHz budget, yet the trimmed PSG there is -53.1 dB in the worst of 8 samples. The measured crossover is about 0.7 of the plan's 0.4·gm_OTA/(2π·C_M) at tt.
+At zero load the main loop keeps 40.0 deg (ss_cold) to 45.0 deg (ff_hot). Once settled the output is quiet, so ringing shows only when something excites the loop (see the next section). The crossover at ff_hot is 2.3 to 2.4 MHz, a little under the plan's 2.5 MHz budget, yet the trimmed PSG there is -53.1 dB in the worst of 8 samples. The measured crossover is about 0.7 of the plan's 0.4·gm_OTA/(2π·C_M) at tt.
+
+## Ringing at zero load
+
+The quiescent bench steps the load from 0 to 20 uA with a 10 ns edge at 200 us, once the supply current has been read, and records VOUT with a time step under about 5.3 ns for 10 us. The ringing is near 3 MHz. The post script takes the settled level from the last 2 us and prints the first excursion from it, the settled change, and the ring ratio. The ring ratio is the largest excursion of opposite sign after the first excursion, divided by the first excursion.
+
+The bound of 0.233 comes from a known case, not from this circuit. A two-pole loop (dominant pole at 1 kHz, output pole at 2 MHz) with its DC gain set for exactly 45 deg of phase margin has a closed-loop pair whose successive extrema fall by exp(-πσ/ω_d) = 0.2334. The test deck gives 45.00 deg from .ac and 0.2334 from the same measure on its load step.
+
+| Corner | Main margin at zero load | First excursion | Settled change | Ring ratio |
+|---|---|---|---|---|
+| tt | 40.8 deg | -3869 uV | -13.7 uV | 0.315 |
+| ss_cold | 40.0 deg | -3238 uV | -7.1 uV | 0.327 |
+| ff_hot | 45.0 deg | -4619 uV | -406 uV | 0.267 |
+
+The ratio falls as the margin rises, but this loop at 45.0 deg (ff_hot) still reads 0.267, above the two-pole bound. The first excursion also holds the faster poles and the Miller zero, which the two-pole case lacks. The later extrema fall by 0.23 at tt and 0.195 at ff_hot, close to what the margin alone predicts. We expect the main loop to need somewhat more than 45 deg at zero load before the row passes.
+
+With the main Miller resistor drawn 0.5 um long in place of 20.5 um, the ratio at tt rises to 0.497.
 
 ## CPU time of the benches
 
