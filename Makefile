@@ -4,7 +4,7 @@ CONFIG ?= signoff/lyntrim.toml
 CORNER ?= tt
 BENCHES := rail trim vout line loop step quiescent noise
 
-.PHONY: rail test unit signoff pending $(BENCHES)
+.PHONY: rail test unit signoff pending crossings $(BENCHES)
 
 # MAIN JOB
 rail:
@@ -32,3 +32,14 @@ pending:
 # ONE BENCH AT ONE CORNER
 $(filter-out rail,$(BENCHES)):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# CROSSINGS
+# every bench once at the crossings of process, temperature, supply, passives and bias;
+# the verdict may be FAIL, and the table is kept either way
+crossings:
+	python3 runs/crossings_config.py > runs/crossings.toml
+	mkdir -p runs/crossings
+	echo "signoff run runs/crossings.toml" > runs/crossings/command.txt
+	signoff run runs/crossings.toml > runs/crossings/signoff.log 2>&1 || true
+	tail -n 1 runs/crossings/signoff.log
+	cp build/signoff/crossing_sweep/spec/table.md build/signoff/crossing_sweep/spec/values.csv runs/crossings/

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice import ROOT, BenchError, includes, print_figures, run_bench, run_ngspice, spice_number, stimulus  # noqa: E402
 
 SWEEP = "dec 50 1 1g"
+IBIAS = 10e-6
 FIGURE_HZ = 100e3
 TARGET = 1.40
 REGULATION_WINDOW = 0.1
@@ -175,10 +176,11 @@ def probed_macro(text, core_ports, loops):
 
 
 # DECK
-def control_block(loads, names):
+def control_block(loads, names, ibias_scale=1.0):
     # Both probes sit in the one macro copy. The idle probe carries no AC, so its loop stays
     # closed, which matters because opening both loops at once reads a false margin.
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"alter ibias dc={IBIAS * ibias_scale:.6g}"]
     for label, load in loads:
         lines += [f"alter iload dc={load}", "op", "let vout_dc = v(vout)", "let va_dc = v(xdut.va)",
                   f'echo "dc_point {label} $&vout_dc $&va_dc"']
@@ -200,7 +202,7 @@ def deck(environment, loads, names):
         *stimulus(f"vsupply vdd 0 dc {environment['vdd']}"),
         f"iload vout 0 dc {loads[0][1]}",
         "",
-        *control_block(loads, names),
+        *control_block(loads, names, environment["ibias_scale"]),
         ".end",
         "",
     ])
@@ -215,8 +217,13 @@ def settings():
     load = os.environ["SIGNOFF_ILOAD"]
     if spice_number(load) <= 0:
         raise LoopError(f"SIGNOFF_ILOAD = {load} is not a positive load")
+    # A corner may scale the bias current to check the margin at IBIAS +/-20%
+    ibias_scale = spice_number(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
+    if not 0.5 <= ibias_scale <= 2:
+        raise LoopError(f"SIGNOFF_IBIAS_SCALE = {ibias_scale} lies outside 0.5 to 2")
     return {"dir": Path(os.environ["SIGNOFF_DIR"]), "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": spice_number(os.environ["SIGNOFF_VDD"]), "load": load}
+            "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": spice_number(os.environ["SIGNOFF_VDD"]), "load": load,
+            "ibias_scale": ibias_scale}
 
 
 def check_regulation(log, labels):
@@ -265,6 +272,7 @@ def main():
                 figures[f"gain_100k_{loop}"] = magnitude_at(voltage[0], ratio, FIGURE_HZ)
             else:
                 figures[f"pm_zero_{loop}_deg"] = margin
+    figures["ibias_ua"] = IBIAS * environment["ibias_scale"] * 1e6
     print_figures(figures)
 
 

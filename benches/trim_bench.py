@@ -151,12 +151,18 @@ def main():
 
     # FIGURES
     tester_100k = {code: decibels(points[("tester", code, "100k")][0]) for code in CODES}
+    corner_100k = {code: decibels(points[("corner", code, "100k")][0]) for code in CODES}
     figures = {
         "code": held,
         "rejected": int(choice.rejected),
         "ripple_10k_db": choice.gain_db,
         "tran_ac_error_db": worst_disagreement,
         "choice_loss_db": tester_100k[held] - min(tester_100k.values()),
+        # The sixteen codes differ by a few dB at most at 100 kHz, so the loss is also read
+        # at the corner's own temperature and supply, and the gain of the trim at 10 kHz
+        "choice_loss_corner_db": corner_100k[held] - min(corner_100k.values()),
+        "code_spread_100k_db": max(corner_100k.values()) - min(corner_100k.values()),
+        "trim_gain_10k_db": ripple_db[0] - ripple_db[held],
         "psg_100k_db": decibels(points[("corner", held, "100k")][0]),
         "psg_dc_db": decibels(points[("corner", held, "dc")][0]),
         "psg_100k_tester_db": tester_100k[held],

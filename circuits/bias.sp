@@ -23,7 +23,8 @@ xncdiode NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 
 * MINIMUM-LOAD SINKS
 * Sized together with the auxiliary load so that both pass devices carry 10:1 at full
-* load, network currents included: I_M = 20.3 IBIAS, I_A = 0.75 IBIAS.
-xsinkm ISM NB VSS VSS sky130_fd_pr__nfet_01v8 w=153 l=2 nf=9 ad=22.2 as=22.2 pd=170 ps=170
-xsinka ISA NB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* load, network currents included: I_M = 26.2 IBIAS, I_A = 1.33 IBIAS. I_M sets the output
+* pole at zero load, and 262 uA keeps the main loop 45 deg or more there.
+xsinkm ISM NB VSS VSS sky130_fd_pr__nfet_01v8 w=196 l=2 nf=12 ad=28.4 as=28.4 pd=218 ps=218
+xsinka ISA NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends bias

@@ -41,11 +41,12 @@ xequal8 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2
 xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * MILLER COMPENSATION
-* 3 pF sets a coupled crossover near 3 MHz at gm 150 uS. The 5 kohm moves the Miller
-* zero into the left half plane, near 10 MHz, for lead at crossover.
-xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+* 3 pF sets a coupled crossover near 3 MHz at gm 150 uS. The 11.6 kohm puts the Miller
+* zero near 5 MHz, just above crossover, for the lead that zero load and the hot,
+* low-capacitance crossings need. Above 12 kohm the gain margin at ss_cold fell below 10 dB.
+xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=49.2
 xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=6
-xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=49.2
 xcmillera millera VA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=6
 
 * FEEDBACK NETWORK
