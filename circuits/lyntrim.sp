@@ -41,13 +41,14 @@ xequal8 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2
 xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * MILLER COMPENSATION
-* 3 pF sets a coupled crossover near 3 MHz at gm 150 uS. The 11.6 kohm puts the Miller
-* zero near 5 MHz, just above crossover, for the lead that zero load and the hot,
-* low-capacitance crossings need. Above 12 kohm the gain margin at ss_cold fell below 10 dB.
-xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=49.2
-xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=6
-xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=49.2
-xcmillera millera VA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=6
+* 3.5 pF sets a coupled crossover of 2 to 6 MHz over the corners at gm 150 uS. The
+* 7.9 kohm puts the Miller zero near 6 MHz, for the lead that zero load and the hot,
+* low-capacitance crossings need. Near 10 kohm, with res high and IBIAS 20% up at ss_cold,
+* the loop crossed over where the gate pole adds phase, and the gain margin fell to 2 dB.
+xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=33
+xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=7
+xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=33
+xcmillera millera VA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=7
 
 * FEEDBACK NETWORK
 * Every resistor is one 30 kohm unit of narrow res_high_po. X = 2/7 (VOUT + VA) from
