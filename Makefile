@@ -4,7 +4,7 @@ CONFIG ?= signoff/lyntrim.toml
 CORNER ?= tt
 BENCHES := rail trim vout line loop step quiescent noise
 
-.PHONY: rail test unit signoff pending $(BENCHES)
+.PHONY: rail test unit signoff pending layout $(BENCHES)
 
 # MAIN JOB
 rail:
@@ -32,3 +32,9 @@ pending:
 # ONE BENCH AT ONE CORNER
 $(filter-out rail,$(BENCHES)):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# LAYOUT
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds

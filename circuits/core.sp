@@ -1,4 +1,6 @@
 * Lyntrim core: both error amplifiers and their gate guards
+.include "ota.sp"
+
 .subckt core VDD VSS VREF X FBA GM GA VA NB NC PC SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
 + SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 
@@ -37,13 +39,4 @@ xstarta GA valow pda VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 xstartenablea pda biasok VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstartm GM VSS pdm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstartenablem pdm VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-* Estimates until the core is drawn. X carries two input gates and FBA one, and X sees
-* half the source resistance of FBA, so X gets twice the wire load to keep the time
-* constants matched.
-cwirex X VSS 10f
-cwirefba FBA VSS 5f
-cwiregm GM VSS 20f
-cwirega GA VSS 20f
 .ends core

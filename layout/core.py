@@ -1,0 +1,404 @@
+import os
+import sys
+
+import klayout.db as db
+
+# DEVICE SIZES (W, L in um)
+SIZES = {
+    "pair": (20, 1),  # xinp, xinn, drawn as two fingers each
+    "tail": (8, 2),
+    "switch": (2, 0.15),
+    "pload": (8, 2),  # xloadp, xloadn, xsrc1, xsrc2, xturn1, xturn2
+    "pcas": (8, 0.5),  # xsrccas, xturncas
+    "ncas": (4, 0.5),  # xdiodecas, xsinkcas
+    "nmirror": (4, 2),  # xdiode, xsink
+    "sense": (2, 2),
+    "senseload": (0.42, 20),
+    "senseinvp": (0.42, 0.15),
+    "senseinvn": (0.42, 0.15),
+    "pullup": (0.42, 1),  # xpullupm, xpullupa
+    "vasense": (0.42, 4),
+    "vaload": (0.42, 20),
+    "start": (1, 0.5),  # xstarta, xstartenablea, xstartm, xstartenablem
+}
+
+OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
+
+# LAYERS
+layout = db.Layout()
+layout.dbu = 0.001
+LAYER = {name: layout.layer(number, datatype) for name, (number, datatype) in {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44), "label": (68, 5),
+}.items()}
+
+# GEOMETRY (um)
+SD = 0.8  # source and drain column width
+GAP = 0.4  # between islands of a row
+PITCH = 0.6  # metal 2 tracks
+TAP_GAP = 0.4  # diffusion to tap strip
+TAP_H = 0.41
+CUT = 0.17
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Sheet:
+    """Shapes of one cell, with the metal 1 of every net kept for a short check."""
+
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.shapes = {name: db.Region() for name in LAYER}
+        self.metal1 = []
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.shapes[layer].insert(db.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+        if layer == "met1" and net is not None:
+            self.metal1.append((net, db.DBox(x1, y1, x2, y2)))
+
+    def cut(self, layer, x, y, size=CUT):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y, net):
+        self.cut("via", x, y, 0.15)
+        self.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16, net)
+        self.box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def via2(self, x, y):
+        self.cut("via2", x, y, 0.2)
+        self.box("met2", x - 0.185, y - 0.16, x + 0.185, y + 0.16)
+        self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def finish(self):
+        # Implant, npc and threshold gaps below the spacing rules are filled in.
+        for name in ("nsdm", "psdm", "lvtn", "npc", "nwell"):
+            self.shapes[name] = self.shapes[name].merged().sized(200).sized(-200)
+        for name, region in self.shapes.items():
+            self.cell.shapes(LAYER[name]).insert(region.merged())
+        for index, (net, first) in enumerate(self.metal1):
+            for other, second in self.metal1[index + 1:]:
+                if net != other and first.enlarged(0.069, 0.069).overlaps(second.enlarged(0.069, 0.069)):
+                    raise RuntimeError(f"metal 1 of {net} and {other} too close near {first}")
+
+
+class Band:
+    """Metal 2 tracks, one a net, bottom to top from y."""
+
+    def __init__(self, y, nets):
+        self.y = {net: snap(y + index * PITCH) for index, net in enumerate(nets) if net}
+        self.hits = {net: [] for net in self.y}
+
+    def top(self):
+        return max(self.y.values())
+
+    def hit(self, net, x):
+        self.hits[net].append(x)
+
+    def draw(self, sheet, shared=()):
+        spans = {}
+        for net, xs in self.hits.items():
+            if xs:
+                spans[net] = (min(xs) - 0.3, max(xs) + 0.3)
+                sheet.box("met2", spans[net][0], self.y[net] - 0.16, spans[net][1], self.y[net] + 0.16)
+        for net, (x1, x2) in spans.items():
+            for other, (u1, u2) in spans.items():
+                if net < other and self.y[net] == self.y[other] and x1 < u2 + 0.3 and u1 < x2 + 0.3:
+                    raise RuntimeError(f"tracks of {net} and {other} overlap")
+
+
+def island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net):
+    """One diffusion strip: columns of source and drain, gates between them.
+
+    Local v runs from the tap side of the diffusion (v = 0) towards the band."""
+
+    def box(layer, x1, v1, x2, v2, net=None):
+        sheet.box(layer, x1, base + sign * v1, x2, base + sign * v2, net)
+
+    def to_v(y):
+        return (y - base) * sign
+
+    total = SD * len(columns) + sum(length for _, length in gates)
+    box("diff", x, 0, x + total, width)
+    count = max(1, int((width - 0.24 - CUT) / 0.36) + 1)
+    first = snap((width - (count - 1) * 0.36) / 2)
+    rows = [first + 0.36 * index for index in range(count)]
+    centres = []
+    left = x
+    for index, net in enumerate(columns):
+        centre = left + SD / 2
+        centres.append(centre)
+        for v in rows:
+            box("licon", centre - CUT / 2, v - CUT / 2, centre + CUT / 2, v + CUT / 2)
+        low = min(rows[0] - CUT / 2 - 0.1, 0.025) if net != tap_net else -TAP_GAP - TAP_H / 2
+        box("li", centre - CUT / 2, low, centre + CUT / 2, rows[-1] + CUT / 2 + 0.1)
+        if net in band.y:
+            for v in rows:
+                box("mcon", centre - CUT / 2, v - CUT / 2, centre + CUT / 2, v + CUT / 2)
+            track = to_v(band.y[net])
+            box("met1", centre - 0.115, rows[0] - CUT / 2 - 0.06, centre + 0.115, track, net)
+            sheet.via1(centre, band.y[net], net)
+            band.hit(net, centre)
+        left += SD
+        if index < len(gates):
+            net, length = gates[index]
+            middle = left + length / 2
+            box("poly", left, -0.13, left + length, width + 0.5)
+            box("poly", middle - 0.135, width + 0.17, middle + 0.135, width + 0.5)
+            contact = width + 0.25 + CUT / 2
+            box("licon", middle - CUT / 2, contact - CUT / 2, middle + CUT / 2, contact + CUT / 2)
+            box("npc", middle - 0.185, contact - 0.185, middle + 0.185, contact + 0.185)
+            box("li", middle - CUT / 2, contact - CUT / 2 - 0.1, middle + CUT / 2, contact + CUT / 2 + 0.1)
+            box("mcon", middle - CUT / 2, contact - CUT / 2, middle + CUT / 2, contact + CUT / 2)
+            box("met1", middle - 0.115, contact - CUT / 2 - 0.06, middle + 0.115, to_v(band.y[net]), net)
+            sheet.via1(middle, band.y[net], net)
+            band.hit(net, middle)
+            left += length
+    implant = "psdm" if kind.startswith("p") else "nsdm"
+    box(implant, x - 0.125, -TAP_GAP / 2, x + total + 0.125, width + 0.125)
+    if kind.endswith("lvt"):
+        box("lvtn", x - 0.2, -0.15, x + total + 0.2, width + 0.2)
+    return total, centres, rows
+
+
+def row(sheet, x, base, sign, kind, islands, band, tap=True):
+    """Islands left to right; neighbours that end on the same net are joined in li."""
+    tap_net = "VDD" if kind.startswith("p") else "VSS"
+    start = x
+    previous = None
+    for columns, gates, width in islands:
+        total, centres, rows = island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net)
+        if previous and previous[0] == columns[0]:
+            v = rows[0] if width <= previous[2] else previous[3]
+            sheet.box("li", previous[1], base + sign * (v - CUT / 2), centres[0], base + sign * (v + CUT / 2))
+        previous = (columns[-1], centres[-1], width, rows[0])
+        x += total + GAP
+    end = x - GAP
+    if tap:
+        strip(sheet, start, end, base - sign * (TAP_GAP + TAP_H), base - sign * TAP_GAP,
+              "n" if kind.startswith("p") else "p")
+    if kind.startswith("p"):
+        height = max(width for _, _, width in islands)
+        sheet.box("nwell", start - 0.3, base - sign * (TAP_GAP + TAP_H + 0.3), end + 0.3, base + sign * (height + 0.18))
+    return end
+
+
+def strip(sheet, x1, x2, y1, y2, kind):
+    y1, y2 = sorted((y1, y2))
+    middle = (y1 + y2) / 2
+    sheet.box("tap", x1, y1, x2, y2)
+    sheet.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - TAP_GAP / 2, x2 + 0.125, y2 + TAP_GAP / 2)
+    x = x1 + 0.2
+    while x + CUT + 0.2 <= x2:
+        sheet.cut("licon", x + CUT / 2, middle)
+        x += 0.5
+    sheet.box("li", x1 + 0.1, middle - CUT / 2, x2 - 0.1, middle + CUT / 2)
+
+
+# OTA
+# Drawn for the right-hand side, with its inner edge (towards the other OTA) at x = 0.
+ota = Sheet("ota")
+INNER = 3.0
+OUTER = 1.5
+RISERS = {"TAIL": 0.6, "md": 1.3, "OUT": 2.0}
+
+pair_w, pair_l = SIZES["pair"]
+tail_w, tail_l = SIZES["tail"]
+switch_w, switch_l = SIZES["switch"]
+pload_w, pload_l = SIZES["pload"]
+pcas_w, pcas_l = SIZES["pcas"]
+ncas_w, ncas_l = SIZES["ncas"]
+nmirror_w, nmirror_l = SIZES["nmirror"]
+
+# tail row: dummy, switch, pair of tails, switch pair, ..., switch, dummy
+tails = [(["VSS", "VSS"], [("VSS", tail_l)], tail_w), (["TAIL", "t0"], [("SEL0", switch_l)], switch_w)]
+for index in range(0, 16, 2):
+    first, second = f"t{index}", f"t{index + 1}"
+    tails.append(([first, "VSS", second], [("NB", tail_l), ("NB", tail_l)], tail_w))
+    if index + 2 < 16:
+        tails.append(([second, "TAIL", f"t{index + 2}"],
+                      [(f"SEL{index + 1}", switch_l), (f"SEL{index + 2}", switch_l)], switch_w))
+tails += [(["t15", "TAIL"], [("SEL15", switch_l)], switch_w), (["VSS", "VSS"], [("VSS", tail_l)], tail_w)]
+
+band2 = Band(tail_w + 0.95, [f"SEL{index}" for index in range(16)] + ["NB", "TAIL", "VSS", "NC", "md", "OUT"])
+tail_end = row(ota, INNER, 0, 1, "n", tails, band2)
+width = tail_end + OUTER
+
+mirror_top = band2.top() + 0.95 + ncas_w
+row(ota, INNER, mirror_top, -1, "n",
+    [(["md", "mc", "VSS", "ms", "OUT"],
+      [("NC", ncas_l), ("md", nmirror_l), ("md", nmirror_l), ("NC", ncas_l)], ncas_w)], band2)
+
+pair_bottom = mirror_top + 2 * TAP_GAP + TAP_H
+band1 = Band(pair_bottom + pair_w + 0.95, ["INP", "INN", "TAIL", "dp", "dn", "OUT", "md", "sp", "sn", "PC", "VDD"])
+
+pmos_top = band1.top() + 0.95 + pload_w
+pmos_end = row(ota, INNER, pmos_top, -1, "plvt",
+    [(["OUT", "sp"], [("PC", pcas_l)], pcas_w),
+     (["sp", "VDD", "sn"], [("dp", pload_l), ("dn", pload_l)], pload_w),
+     (["dp", "VDD", "dn"], [("dp", pload_l), ("dn", pload_l)], pload_w),
+     (["sn", "VDD", "sp"], [("dn", pload_l), ("dp", pload_l)], pload_w),
+     (["sn", "md"], [("PC", pcas_l)], pcas_w)], band1)
+
+# The pair sits under the middle of the PMOS row, which keeps its dn strap clear of the dp straps coming down.
+pair_span = 5 * SD + 4 * pair_l
+pair_x = snap((INNER + pmos_end - pair_span) / 2)
+row(ota, pair_x, pair_bottom, 1, "nlvt",
+    [(["dp", "TAIL", "dn", "TAIL", "dp"],
+      [("INP", pair_l), ("INN", pair_l), ("INN", pair_l), ("INP", pair_l)], pair_w / 2)], band1, tap=False)
+
+# risers and track ends
+for net, x in RISERS.items():
+    for band in (band1, band2):
+        ota.via2(x, band.y[net])
+        band.hit(net, x)
+    ota.box("met3", x - 0.2, band2.y[net] - 0.2, x + 0.2, band1.y[net] + 0.2)
+for net in ("INP", "INN", "PC", "VDD", "OUT"):
+    band1.hit(net, 0.3)
+for net in ("NB", "NC", "VSS", "OUT"):
+    band2.hit(net, 0.3)
+for index in range(16):
+    band2.hit(f"SEL{index}", width - 0.3)
+band2.hit("VSS", width - 0.3)
+band1.hit("VDD", width - 0.3)
+band1.draw(ota)
+band2.draw(ota)
+ota.finish()
+ota_height = pmos_top + TAP_GAP + TAP_H
+
+# CORE
+core = Sheet("core")
+CHANNEL = 6.0
+CENTRE = {"GM": -2.4, "VDD": -1.2, "X": 0.0, "NB": 1.2, "GA": 2.4}
+
+small = SIZES
+band3 = Band(max(small[name][0] for name in ("sense", "start")) + 0.95,
+             ["biaslow", "biasok", "valow", "VA", "GMGA", "NB", "VDD", "VSS"])
+band3.y["GM"] = band3.y["GA"] = band3.y.pop("GMGA")
+band3.hits = {net: [] for net in band3.y}
+
+start_w, start_l = small["start"]
+pullup_w, pullup_l = small["pullup"]
+start_span = 3 * SD + 2 * start_l
+pullup_span = 2 * SD + pullup_l
+a = CHANNEL / 2
+row(core, -a - start_span, 0, 1, "n", [(["VSS", "pdm", "GM"], [("VSS", start_l), ("VSS", start_l)], start_w)], band3)
+row(core, a, 0, 1, "n", [(["GA", "pda", "VSS"], [("valow", start_l), ("biasok", start_l)], start_w)], band3)
+row(core, -a - start_span - 3 - pullup_span, 0, 1, "p", [(["VDD", "GM"], [("biasok", pullup_l)], pullup_w)], band3)
+x = row(core, a + start_span + 3, 0, 1, "p",
+        [(["GA", "VDD"], [("biasok", pullup_l)], pullup_w),
+         (["VDD", "biasok"], [("biaslow", small["senseinvp"][1])], small["senseinvp"][0]),
+         (["VDD", "biaslow"], [("VSS", small["senseload"][1])], small["senseload"][0]),
+         (["VDD", "valow"], [("VSS", small["vaload"][1])], small["vaload"][0])], band3)
+small_end = row(core, x + 3, 0, 1, "n",
+                [(["biaslow", "VSS"], [("NB", small["sense"][1])], small["sense"][0]),
+                 (["VSS", "biasok"], [("biaslow", small["senseinvn"][1])], small["senseinvn"][0]),
+                 (["VSS", "valow"], [("VA", small["vasense"][1])], small["vasense"][0])], band3)
+
+ota_y = band3.top() + 1.5 + TAP_GAP + TAP_H
+left_edge = -a - width
+right_edge = a + width
+core.cell.insert(db.DCellInstArray(ota.cell.cell_index(), db.DTrans(a, ota_y)))
+core.cell.insert(db.DCellInstArray(ota.cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(-a, ota_y))))
+
+
+def y1(net):
+    return ota_y + band1.y[net]
+
+
+def y2(net):
+    return ota_y + band2.y[net]
+
+
+# shared nets straight across the channel
+for net in ("PC", "VDD"):
+    core.box("met2", -a - 0.3, y1(net) - 0.16, a + 0.3, y1(net) + 0.16)
+for net in ("NB", "NC", "VSS"):
+    core.box("met2", -a - 0.3, y2(net) - 0.16, a + 0.3, y2(net) + 0.16)
+
+# X joins the main OTA's INP to the auxiliary OTA's INN
+core.box("met2", -a - 0.3, y1("INP") - 0.16, CENTRE["X"] + 0.2, y1("INP") + 0.16)
+core.box("met2", CENTRE["X"] - 0.2, y1("INN") - 0.16, a + 0.3, y1("INN") + 0.16)
+core.via2(CENTRE["X"], y1("INP"))
+core.via2(CENTRE["X"], y1("INN"))
+core.box("met3", CENTRE["X"] - 0.2, y1("INP") - 0.2, CENTRE["X"] + 0.2, y1("INN") + 0.2)
+
+# risers from the small-device tracks up to the OTAs
+core.box("met2", -a - 0.3, y2("OUT") - 0.16, CENTRE["GM"] + 0.2, y2("OUT") + 0.16)
+core.box("met2", CENTRE["GA"] - 0.2, y2("OUT") - 0.16, a + 0.3, y2("OUT") + 0.16)
+for net, top in (("GM", y2("OUT")), ("GA", y2("OUT")), ("NB", y2("NB")), ("VDD", y1("VDD"))):
+    x = CENTRE[net]
+    core.via2(x, band3.y[net])
+    core.via2(x, top)
+    band3.hit(net, x)
+    core.box("met3", x - 0.2, band3.y[net] - 0.2, x + 0.2, top + 0.2)
+
+# main OTA's select inputs: SEL0 to VDD, the others to VSS
+tie = left_edge + 0.5
+core.box("met1", tie - 0.16, y2("SEL1") - 0.16, tie + 0.16, y2("VSS") + 0.16, "VSS")
+for index in range(1, 16):
+    core.via1(tie, y2(f"SEL{index}"), "VSS")
+core.via1(tie, y2("VSS"), "VSS")
+tie = left_edge + 1.0
+core.box("met1", tie - 0.16, y2("SEL0") - 0.16, tie + 0.16, y1("VDD") + 0.16, "VDD")
+core.via1(tie, y2("SEL0"), "VDD")
+core.via1(tie, y1("VDD"), "VDD")
+
+# guard ring on VSS
+low_x = snap(min(left_edge, -a - start_span - 3 - pullup_span) - 2.0)
+high_x = snap(max(right_edge, small_end) + 2.0)
+low_y = -TAP_GAP - TAP_H - 2.0
+high_y = ota_y + ota_height + 2.0
+span_x = round((high_x - low_x) / 0.5) * 0.5
+span_y = round((high_y - low_y) / 0.5) * 0.5
+high_x, high_y = low_x + span_x, low_y + span_y
+ring = [(low_x, low_y, high_x, low_y), (low_x, high_y, high_x, high_y),
+        (low_x, low_y, low_x, high_y), (high_x, low_y, high_x, high_y)]
+points = set()
+for x1, ya, x2, yb in ring:
+    core.box("tap", x1 - 0.3, ya - 0.3, x2 + 0.3, yb + 0.3)
+    core.box("psdm", x1 - 0.425, ya - 0.425, x2 + 0.425, yb + 0.425)
+    core.box("li", x1 - 0.165, ya - 0.165, x2 + 0.165, yb + 0.165)
+    core.box("met1", x1 - 0.3, ya - 0.3, x2 + 0.3, yb + 0.3, "VSS")
+    steps = int(round(max(x2 - x1, yb - ya) / 0.5))
+    for step in range(steps + 1):
+        points.add((snap(x1 + (x2 - x1) * step / steps), snap(ya + (yb - ya) * step / steps)))
+for x, y in points:
+    core.cut("licon", x, y)
+    core.cut("mcon", x, y)
+for y in (y2("VSS"),):
+    core.box("met2", low_x - 0.3, y - 0.16, left_edge + 0.3, y + 0.16)
+    core.box("met2", right_edge - 0.3, y - 0.16, high_x + 0.3, y + 0.16)
+    core.via1(low_x, y, "VSS")
+    core.via1(high_x, y, "VSS")
+band3.hit("VSS", low_x)
+band3.hit("VSS", high_x)
+core.via1(low_x, band3.y["VSS"], "VSS")
+core.via1(high_x, band3.y["VSS"], "VSS")
+band3.hit("VA", small_end + 0.8)
+band3.draw(core)
+
+# PORTS
+ports = {
+    "VDD": (a + 0.5, y1("VDD")), "VREF": (-a - 0.5, y1("INN")), "X": (a + 0.5, y1("INN")),
+    "FBA": (a + 0.5, y1("INP")), "GM": (-a - 0.5, y2("OUT")), "GA": (a + 0.5, y2("OUT")),
+    "NB": (a + 0.5, y2("NB")), "NC": (a + 0.5, y2("NC")), "PC": (a + 0.5, y1("PC")),
+    "VA": (small_end + 0.8, band3.y["VA"]),
+}
+for index in range(16):
+    ports[f"SEL{index}"] = (right_edge - 0.5, y2(f"SEL{index}"))
+for name, (x, y) in ports.items():
+    core.via1(x, y, name)
+    core.cell.shapes(LAYER["label"]).insert(db.DText(name, db.DTrans(x, y)))
+core.cell.shapes(LAYER["label"]).insert(db.DText("VSS", db.DTrans(low_x, (low_y + high_y) / 2)))
+core.finish()
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
+box = core.cell.dbbox()
+print(f"core {box.width():.2f} x {box.height():.2f} um")
