@@ -31,13 +31,15 @@ rtrim3 trimsource3 trim3 1k
 xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 lyntrim
 rfrontend vout 0 700
 
+* The tails are probed by their names in the extracted core (xotaa_t10), because signoff
+* flattens inner names only below a cell that this deck instantiates itself.
 .control
 set num_threads=1
-save v(vdd) v(vout) v(xdut.va) v(xdut.xcore.xotaa.t10) v(xdut.xcore.xotaa.t0)
+save v(vdd) v(vout) v(xdut.va) v(xdut.xcore.xotaa_t10) v(xdut.xcore.xotaa_t0)
 tran 20n 260u 0 100n
 wrdata rail.txt v(vdd) v(vout) v(xdut.va)
 meas tran peak_vout_v max v(vout) from=0 to=150u
-meas tran tail_selected_v find v(xdut.xcore.xotaa.t10) at=160u
-meas tran tail_zero_v find v(xdut.xcore.xotaa.t0) at=160u
+meas tran tail_selected_v find v(xdut.xcore.xotaa_t10) at=160u
+meas tran tail_zero_v find v(xdut.xcore.xotaa_t0) at=160u
 .endc
 .end
