@@ -205,7 +205,7 @@ def strip(sheet, x1, x2, y1, y2, kind):
 ota = Sheet("ota")
 INNER = 3.0
 OUTER = 1.5
-RISERS = {"TAIL": 0.6, "md": 1.3, "OUT": 2.0}
+RISERS = {"md": 0.6, "TAIL": 1.3, "OUT": 2.0}
 
 pair_w, pair_l = SIZES["pair"]
 tail_w, tail_l = SIZES["tail"]
@@ -225,7 +225,7 @@ for index in range(0, 16, 2):
                       [(f"SEL{index + 1}", switch_l), (f"SEL{index + 2}", switch_l)], switch_w))
 tails += [(["t15", "TAIL"], [("SEL15", switch_l)], switch_w), (["VSS", "VSS"], [("VSS", tail_l)], tail_w)]
 
-band2 = Band(tail_w + 0.95, [f"SEL{index}" for index in range(16)] + ["NB", "TAIL", "VSS", "NC", "md", "OUT"])
+band2 = Band(tail_w + 0.95, [f"SEL{index}" for index in range(16)] + ["NB", "TAIL", "VSS", "md", "NC", "OUT"])
 tail_end = row(ota, INNER, 0, 1, "n", tails, band2)
 width = tail_end + OUTER
 
@@ -235,7 +235,7 @@ row(ota, INNER, mirror_top, -1, "n",
       [("NC", ncas_l), ("md", nmirror_l), ("md", nmirror_l), ("NC", ncas_l)], ncas_w)], band2)
 
 pair_bottom = mirror_top + 2 * TAP_GAP + TAP_H
-band1 = Band(pair_bottom + pair_w + 0.95, ["INP", "INN", "TAIL", "dp", "dn", "OUT", "md", "sp", "sn", "PC", "VDD"])
+band1 = Band(pair_bottom + pair_w + 0.95, ["INP", "INN", "TAIL", "dp", "dn", "md", "sn", "sp", "OUT", "PC", "VDD"])
 
 pmos_top = band1.top() + 0.95 + pload_w
 pmos_end = row(ota, INNER, pmos_top, -1, "plvt",
@@ -274,11 +274,12 @@ ota_height = pmos_top + TAP_GAP + TAP_H
 # CORE
 core = Sheet("core")
 CHANNEL = 6.0
-CENTRE = {"GM": -2.4, "VDD": -1.2, "X": 0.0, "NB": 1.2, "GA": 2.4}
+CENTRE = {"GM": -2.4, "X": 0.0, "GA": 2.4}
+BIAS = (-1.2, 1.2)  # NB risers, one each side so that GM and GA see the same neighbour
 
 small = SIZES
 band3 = Band(max(small[name][0] for name in ("sense", "start")) + 0.95,
-             ["biaslow", "biasok", "valow", "VA", "GMGA", "NB", "VDD", "VSS"])
+             ["biaslow", "valow", "VA", "NB", "biasok", "VDD", "VSS", "GMGA"])
 band3.y["GM"] = band3.y["GA"] = band3.y.pop("GMGA")
 band3.hits = {net: [] for net in band3.y}
 
@@ -331,8 +332,12 @@ core.box("met3", CENTRE["X"] - 0.2, y1("INP") - 0.2, CENTRE["X"] + 0.2, y1("INN"
 # risers from the small-device tracks up to the OTAs
 core.box("met2", -a - 0.3, y2("OUT") - 0.16, CENTRE["GM"] + 0.2, y2("OUT") + 0.16)
 core.box("met2", CENTRE["GA"] - 0.2, y2("OUT") - 0.16, a + 0.3, y2("OUT") + 0.16)
-for net, top in (("GM", y2("OUT")), ("GA", y2("OUT")), ("NB", y2("NB")), ("VDD", y1("VDD"))):
-    x = CENTRE[net]
+# VDD comes down outside both OTAs, away from GM and GA
+core.box("met2", left_edge - 1.0, y1("VDD") - 0.16, left_edge + 0.3, y1("VDD") + 0.16)
+core.box("met2", right_edge - 0.3, y1("VDD") - 0.16, right_edge + 1.0, y1("VDD") + 0.16)
+for net, x, top in (("GM", CENTRE["GM"], y2("OUT")), ("GA", CENTRE["GA"], y2("OUT")),
+                    ("NB", BIAS[0], y2("NB")), ("NB", BIAS[1], y2("NB")),
+                    ("VDD", left_edge - 0.8, y1("VDD")), ("VDD", right_edge + 0.8, y1("VDD"))):
     core.via2(x, band3.y[net])
     core.via2(x, top)
     band3.hit(net, x)
