@@ -2,6 +2,7 @@
 
 CONFIG ?= signoff/lyntrim.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
 BENCHES := rail trim vout line loop step quiescent noise
 
 .PHONY: rail test unit signoff pending layout $(BENCHES)
@@ -16,7 +17,7 @@ test: unit signoff pending
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -34,7 +35,5 @@ $(filter-out rail,$(BENCHES)):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # LAYOUT
-PYTHON_EXE ?= python3
-
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
