@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 BENCHES := rail trim vout line loop step quiescent noise
 
-.PHONY: rail test unit signoff pending layout $(BENCHES)
+.PHONY: rail test unit signoff pending layout layout-png $(BENCHES)
 
 # MAIN JOB
 rail:
@@ -37,3 +37,6 @@ $(filter-out rail,$(BENCHES)):
 # LAYOUT
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core_layout.png

@@ -52,6 +52,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make rail` | the main job: the whole circuit at the typical corner (start-up, code write through the decoder, 100 kHz ripple) |
 | `make test` | the tests: pytest, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
 | `make BENCH CORNER=ss_cold` | one bench at one corner (trim, vout, line, loop, step, quiescent, noise) |
+| `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
+| `make layout-png` | renders that GDS into `doc/core_layout.png`, which is committed with its generator `layout/picture.py` |
 
 CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest) and runs `make test`.
 
@@ -60,6 +62,7 @@ CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest) and
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `ota`, `core`, `bias`, `decoder`, `lyntrim` |
+| `layout/` | the klayout.db script that draws the core, and its picture script |
 | `benches/` | ngspice decks, and the Python command benches for trim and loop stability |
 | `trim/` | the production trim procedure: lock-in demodulation and the least-ripple code choice |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
