@@ -83,6 +83,7 @@ class Sheet:
             self.cell.shapes(LAYER[name]).insert(region.merged())
         for index, (net, first) in enumerate(self.metal1):
             for other, second in self.metal1[index + 1:]:
+                # 0.14 um spacing
                 if net != other and first.enlarged(0.069, 0.069).overlaps(second.enlarged(0.069, 0.069)):
                     raise RuntimeError(f"metal 1 of {net} and {other} too close near {first}")
 
@@ -91,7 +92,11 @@ class Band:
     """Metal 2 tracks, one a net, bottom to top from y."""
 
     def __init__(self, y, nets):
-        self.y = {net: snap(y + index * PITCH) for index, net in enumerate(nets) if net}
+        # nets in a tuple share a track height, each on its own side
+        self.y = {}
+        for index, entry in enumerate(nets):
+            for net in entry if isinstance(entry, tuple) else (entry,):
+                self.y[net] = snap(y + index * PITCH)
         self.hits = {net: [] for net in self.y}
 
     def top(self):
@@ -100,7 +105,7 @@ class Band:
     def hit(self, net, x):
         self.hits[net].append(x)
 
-    def draw(self, sheet, shared=()):
+    def draw(self, sheet):
         spans = {}
         for net, xs in self.hits.items():
             if xs:
@@ -277,35 +282,33 @@ CHANNEL = 6.0
 CENTRE = {"GM": -2.4, "X": 0.0, "GA": 2.4}
 BIAS = (-1.2, 1.2)  # NB risers, one each side so that GM and GA see the same neighbour
 
-small = SIZES
-band3 = Band(max(small[name][0] for name in ("sense", "start")) + 0.95,
-             ["biaslow", "valow", "VA", "NB", "biasok", "VDD", "VSS", "GMGA"])
-band3.y["GM"] = band3.y["GA"] = band3.y.pop("GMGA")
-band3.hits = {net: [] for net in band3.y}
+small_w = max(SIZES[name][0] for name in ("sense", "senseload", "senseinvp", "senseinvn", "pullup",
+                                           "vasense", "vaload", "start"))
+band3 = Band(small_w + 0.95, ["biaslow", "valow", "VA", "NB", "biasok", "VDD", "VSS", ("GM", "GA")])
 
-start_w, start_l = small["start"]
-pullup_w, pullup_l = small["pullup"]
+start_w, start_l = SIZES["start"]
+pullup_w, pullup_l = SIZES["pullup"]
 start_span = 3 * SD + 2 * start_l
 pullup_span = 2 * SD + pullup_l
-a = CHANNEL / 2
-row(core, -a - start_span, 0, 1, "n", [(["VSS", "pdm", "GM"], [("VSS", start_l), ("VSS", start_l)], start_w)], band3)
-row(core, a, 0, 1, "n", [(["GA", "pda", "VSS"], [("valow", start_l), ("biasok", start_l)], start_w)], band3)
-row(core, -a - start_span - 3 - pullup_span, 0, 1, "p", [(["VDD", "GM"], [("biasok", pullup_l)], pullup_w)], band3)
-x = row(core, a + start_span + 3, 0, 1, "p",
+half = CHANNEL / 2
+row(core, -half - start_span, 0, 1, "n", [(["VSS", "pdm", "GM"], [("VSS", start_l), ("VSS", start_l)], start_w)], band3)
+row(core, half, 0, 1, "n", [(["GA", "pda", "VSS"], [("valow", start_l), ("biasok", start_l)], start_w)], band3)
+row(core, -half - start_span - 3 - pullup_span, 0, 1, "p", [(["VDD", "GM"], [("biasok", pullup_l)], pullup_w)], band3)
+x = row(core, half + start_span + 3, 0, 1, "p",
         [(["GA", "VDD"], [("biasok", pullup_l)], pullup_w),
-         (["VDD", "biasok"], [("biaslow", small["senseinvp"][1])], small["senseinvp"][0]),
-         (["VDD", "biaslow"], [("VSS", small["senseload"][1])], small["senseload"][0]),
-         (["VDD", "valow"], [("VSS", small["vaload"][1])], small["vaload"][0])], band3)
+         (["VDD", "biasok"], [("biaslow", SIZES["senseinvp"][1])], SIZES["senseinvp"][0]),
+         (["VDD", "biaslow"], [("VSS", SIZES["senseload"][1])], SIZES["senseload"][0]),
+         (["VDD", "valow"], [("VSS", SIZES["vaload"][1])], SIZES["vaload"][0])], band3)
 small_end = row(core, x + 3, 0, 1, "n",
-                [(["biaslow", "VSS"], [("NB", small["sense"][1])], small["sense"][0]),
-                 (["VSS", "biasok"], [("biaslow", small["senseinvn"][1])], small["senseinvn"][0]),
-                 (["VSS", "valow"], [("VA", small["vasense"][1])], small["vasense"][0])], band3)
+                [(["biaslow", "VSS"], [("NB", SIZES["sense"][1])], SIZES["sense"][0]),
+                 (["VSS", "biasok"], [("biaslow", SIZES["senseinvn"][1])], SIZES["senseinvn"][0]),
+                 (["VSS", "valow"], [("VA", SIZES["vasense"][1])], SIZES["vasense"][0])], band3)
 
 ota_y = band3.top() + 1.5 + TAP_GAP + TAP_H
-left_edge = -a - width
-right_edge = a + width
-core.cell.insert(db.DCellInstArray(ota.cell.cell_index(), db.DTrans(a, ota_y)))
-core.cell.insert(db.DCellInstArray(ota.cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(-a, ota_y))))
+left_edge = -half - width
+right_edge = half + width
+core.cell.insert(db.DCellInstArray(ota.cell.cell_index(), db.DTrans(half, ota_y)))
+core.cell.insert(db.DCellInstArray(ota.cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(-half, ota_y))))
 
 
 def y1(net):
@@ -318,20 +321,20 @@ def y2(net):
 
 # shared nets straight across the channel
 for net in ("PC", "VDD"):
-    core.box("met2", -a - 0.3, y1(net) - 0.16, a + 0.3, y1(net) + 0.16)
+    core.box("met2", -half - 0.3, y1(net) - 0.16, half + 0.3, y1(net) + 0.16)
 for net in ("NB", "NC", "VSS"):
-    core.box("met2", -a - 0.3, y2(net) - 0.16, a + 0.3, y2(net) + 0.16)
+    core.box("met2", -half - 0.3, y2(net) - 0.16, half + 0.3, y2(net) + 0.16)
 
 # X joins the main OTA's INP to the auxiliary OTA's INN
-core.box("met2", -a - 0.3, y1("INP") - 0.16, CENTRE["X"] + 0.2, y1("INP") + 0.16)
-core.box("met2", CENTRE["X"] - 0.2, y1("INN") - 0.16, a + 0.3, y1("INN") + 0.16)
+core.box("met2", -half - 0.3, y1("INP") - 0.16, CENTRE["X"] + 0.2, y1("INP") + 0.16)
+core.box("met2", CENTRE["X"] - 0.2, y1("INN") - 0.16, half + 0.3, y1("INN") + 0.16)
 core.via2(CENTRE["X"], y1("INP"))
 core.via2(CENTRE["X"], y1("INN"))
 core.box("met3", CENTRE["X"] - 0.2, y1("INP") - 0.2, CENTRE["X"] + 0.2, y1("INN") + 0.2)
 
 # risers from the small-device tracks up to the OTAs
-core.box("met2", -a - 0.3, y2("OUT") - 0.16, CENTRE["GM"] + 0.2, y2("OUT") + 0.16)
-core.box("met2", CENTRE["GA"] - 0.2, y2("OUT") - 0.16, a + 0.3, y2("OUT") + 0.16)
+core.box("met2", -half - 0.3, y2("OUT") - 0.16, CENTRE["GM"] + 0.2, y2("OUT") + 0.16)
+core.box("met2", CENTRE["GA"] - 0.2, y2("OUT") - 0.16, half + 0.3, y2("OUT") + 0.16)
 # VDD comes down outside both OTAs, away from GM and GA
 core.box("met2", left_edge - 1.0, y1("VDD") - 0.16, left_edge + 0.3, y1("VDD") + 0.16)
 core.box("met2", right_edge - 0.3, y1("VDD") - 0.16, right_edge + 1.0, y1("VDD") + 0.16)
@@ -355,7 +358,7 @@ core.via1(tie, y2("SEL0"), "VDD")
 core.via1(tie, y1("VDD"), "VDD")
 
 # guard ring on VSS
-low_x = snap(min(left_edge, -a - start_span - 3 - pullup_span) - 2.0)
+low_x = snap(min(left_edge, -half - start_span - 3 - pullup_span) - 2.0)
 high_x = snap(max(right_edge, small_end) + 2.0)
 low_y = -TAP_GAP - TAP_H - 2.0
 high_y = ota_y + ota_height + 2.0
@@ -376,11 +379,10 @@ for x1, ya, x2, yb in ring:
 for x, y in points:
     core.cut("licon", x, y)
     core.cut("mcon", x, y)
-for y in (y2("VSS"),):
-    core.box("met2", low_x - 0.3, y - 0.16, left_edge + 0.3, y + 0.16)
-    core.box("met2", right_edge - 0.3, y - 0.16, high_x + 0.3, y + 0.16)
-    core.via1(low_x, y, "VSS")
-    core.via1(high_x, y, "VSS")
+core.box("met2", low_x - 0.3, y2("VSS") - 0.16, left_edge + 0.3, y2("VSS") + 0.16)
+core.box("met2", right_edge - 0.3, y2("VSS") - 0.16, high_x + 0.3, y2("VSS") + 0.16)
+core.via1(low_x, y2("VSS"), "VSS")
+core.via1(high_x, y2("VSS"), "VSS")
 band3.hit("VSS", low_x)
 band3.hit("VSS", high_x)
 core.via1(low_x, band3.y["VSS"], "VSS")
@@ -390,9 +392,9 @@ band3.draw(core)
 
 # PORTS
 ports = {
-    "VDD": (a + 0.5, y1("VDD")), "VREF": (-a - 0.5, y1("INN")), "X": (a + 0.5, y1("INN")),
-    "FBA": (a + 0.5, y1("INP")), "GM": (-a - 0.5, y2("OUT")), "GA": (a + 0.5, y2("OUT")),
-    "NB": (a + 0.5, y2("NB")), "NC": (a + 0.5, y2("NC")), "PC": (a + 0.5, y1("PC")),
+    "VDD": (half + 0.5, y1("VDD")), "VREF": (-half - 0.5, y1("INN")), "X": (half + 0.5, y1("INN")),
+    "FBA": (half + 0.5, y1("INP")), "GM": (-half - 0.5, y2("OUT")), "GA": (half + 0.5, y2("OUT")),
+    "NB": (half + 0.5, y2("NB")), "NC": (half + 0.5, y2("NC")), "PC": (half + 0.5, y1("PC")),
     "VA": (small_end + 0.8, band3.y["VA"]),
 }
 for index in range(16):
