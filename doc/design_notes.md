@@ -50,6 +50,23 @@ Single-threaded ngspice runs, timed from the files each run wrote (`python3 tool
 
 The trim bench takes 50 to 70 s a run against the plan's 20 s. Each code needs two operating points (one for the transient, one for the AC sweep), and ngspice reaches every one of them only through gmin stepping, at about 0.5 s each.
 
+## Core layout
+
+The core is drawn by `layout/core.py` (`make layout`), and `doc/core_layout.png` shows it. One OTA is drawn once as a subcell and placed twice, mirrored about the core's centre line, with the main OTA on the left. From the bottom, an OTA holds the sixteen tails with their switches and a dummy at each end, the NMOS mirror, the input pair, and the PMOS loads and mirrors in their n-well. The input pair is four 10 um fingers in the order ABBA, and the PMOS row puts the mirror outputs on both sides of the two loads. Each row is strapped to one metal 2 track a net in the band beside it, and metal 3 risers join the bands. The sense, start-up and pull-up devices sit in one row under the OTAs, with the GM and GA parts mirrored. A p-tap ring on VSS encloses the core, and every n-well has an n-tap on VDD.
+
+We kept GM and GA alike by giving them the same neighbours: NB risers on both sides of the channel between the OTAs, VDD brought down outside the OTAs, and the GM and GA track next to VSS. X and FBA leave the OTAs on the tracks farthest from VDD.
+
+| Figure | Value |
+|---|---|
+| Area | 15541 um2 (196 x 79 um) |
+| Wiring capacitance on X | 16.5 fF |
+| Wiring capacitance on FBA | 7.7 fF |
+| Wiring capacitance on GM | 16.3 fF |
+| Wiring capacitance on GA | 16.4 fF |
+| Rail ripple at 100 kHz, extracted core | -60.3 dB (tt), -63.9 dB (ss_cold), -54.1 dB (ff_hot) |
+
+Each capacitance is the sum of every extracted capacitor with a terminal on the net, coupling included, in the netlist of `signoff extract signoff/core.toml core`. X carries two input gates and the link across the channel, so it has about twice the capacitance of FBA, as the removed wire-load estimates had (10 and 5 fF). The ripple comes from `signoff run signoff/core.toml`. The schematic with estimated wire loads gave -60.5 dB at tt and -54.2 dB at ff_hot, so the drawn core costs 0.2 dB or less.
+
 ## Design failures
 
 **Output voltage spread too wide.** With 4/1 um LVT PMOS loads and a 10/1 um pair, VOUT over 8 samples at tt spread with a sigma of 15.4 mV, so a larger sample would leave the 1.358 to 1.442 V window. The threshold spread of the small PMOS loads (10.9 mV·um for pfet_01v8_lvt) dominated the OTA offset. A second run with the network resistors made very large showed that the 0.35 um network units gave 9.8 mV of the sigma. We moved to 8/2 um loads and mirrors, a 20/1 um pair, and 0.69 um network units, and the sigma fell to 8.9 mV (vout bench, `signoff sim ... vout --corner tt`, 8 samples).
@@ -65,3 +82,4 @@ The trim bench takes 50 to 70 s a run against the plan's 20 s. Each code needs t
 - One loop's DC supply gain is -52 to -56 dB over the sampled parts, against the plan's budget of -65 dB (R20). The choice loss is still 0.73 dB at worst over 24 parts, inside the 3 dB row. Raising the OTA's output resistance (longer output cascodes) is the next step.
 - At ff_hot and zero load the main gate must sit 0.375 V below VDD, and the OTA's PMOS output stack runs 0.12 to 0.15 V into its triode edge there (vout bench, `gm_high_margin_v`). VOUT stays in its window. The PMOS cascode bias should track the pass device's threshold more closely (R26).
 - The noise stretch row is missed at every corner (60.3 to 77.3 uVrms). Flicker noise of the OTAs' 4/2 um NMOS mirror devices and the network resistors dominate.
+- The vout and line benches read device parameters of the core (`@m.xdut.xcore.xotaa.xsinkcas...`), and the trim and vout benches probe the OTAs' inner nets by their schematic names. On the extracted core the devices are renumbered and the inner nets are flat (`xotaa_t10`), and signoff translates probe names only below a cell that the deck instantiates itself. These benches need the flat names, or their margins from another source, before `signoff run signoff/lyntrim.toml` can pass on the drawn core.
