@@ -117,7 +117,7 @@ class Band:
                     raise RuntimeError(f"tracks of {net} and {other} overlap")
 
 
-def island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net):
+def island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net, dummy=False):
     """One diffusion strip: columns of source and drain, gates between them.
 
     Local v runs from the tap side of the diffusion (v = 0) towards the band."""
@@ -164,20 +164,27 @@ def island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net):
             sheet.via1(middle, band.y[net], net)
             band.hit(net, middle)
             left += length
+    # dummy poly off both ends, so that the outer fingers see a neighbour gate like the inner ones
+    margin = 0.2
+    if dummy:
+        length = gates[0][1]
+        box("poly", x - 0.2 - length, -0.13, x - 0.2, width + 0.13)
+        box("poly", x + total + 0.2, -0.13, x + total + 0.2 + length, width + 0.13)
+        margin += 0.2 + length
     implant = "psdm" if kind.startswith("p") else "nsdm"
     box(implant, x - 0.125, -TAP_GAP / 2, x + total + 0.125, width + 0.125)
     if kind.endswith("lvt"):
-        box("lvtn", x - 0.2, -0.15, x + total + 0.2, width + 0.2)
+        box("lvtn", x - margin, -0.15, x + total + margin, width + 0.2)
     return total, centres, rows
 
 
-def row(sheet, x, base, sign, kind, islands, band, tap=True):
+def row(sheet, x, base, sign, kind, islands, band, tap=True, dummy=False):
     """Islands left to right; neighbours that end on the same net are joined in li."""
     tap_net = "VDD" if kind.startswith("p") else "VSS"
     start = x
     previous = None
     for columns, gates, width in islands:
-        total, centres, rows = island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net)
+        total, centres, rows = island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net, dummy)
         if previous and previous[0] == columns[0]:
             v = rows[0] if width <= previous[2] else previous[3]
             sheet.box("li", previous[1], base + sign * (v - CUT / 2), centres[0], base + sign * (v + CUT / 2))
@@ -255,7 +262,7 @@ pair_span = 5 * SD + 4 * pair_l
 pair_x = snap((INNER + pmos_end - pair_span) / 2)
 row(ota, pair_x, pair_bottom, 1, "nlvt",
     [(["dp", "TAIL", "dn", "TAIL", "dp"],
-      [("INP", pair_l), ("INN", pair_l), ("INN", pair_l), ("INP", pair_l)], pair_w / 2)], band1, tap=False)
+      [("INP", pair_l), ("INN", pair_l), ("INN", pair_l), ("INP", pair_l)], pair_w / 2)], band1, tap=False, dummy=True)
 
 # risers and track ends
 for net, x in RISERS.items():

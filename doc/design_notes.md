@@ -52,7 +52,7 @@ The trim bench takes 50 to 70 s a run against the plan's 20 s. Each code needs t
 
 ## Core layout
 
-The core is drawn by `layout/core.py` (`make layout`), and `doc/core_layout.png` shows it. One OTA is drawn once as a subcell and placed twice, mirrored about the core's centre line, with the main OTA on the left. From the bottom, an OTA holds the sixteen tails with their switches and a dummy at each end, the NMOS mirror, the input pair, and the PMOS loads and mirrors in their n-well. The input pair is four 10 um fingers in the order ABBA, and the PMOS row puts the mirror outputs on both sides of the two loads. Each row is strapped to one metal 2 track a net in the band beside it, and metal 3 risers join the bands. The sense, start-up and pull-up devices sit in one row under the OTAs, with the GM and GA parts mirrored. A p-tap ring on VSS encloses the core, and every n-well has an n-tap on VDD.
+The core is drawn by `layout/core.py` (`make layout`), and `doc/core_layout.png` shows it. One OTA is drawn once as a subcell and placed twice, mirrored about the core's centre line, with the main OTA on the left. From the bottom, an OTA holds the sixteen tails with their switches and a dummy at each end, the NMOS mirror, the input pair, and the PMOS loads and mirrors in their n-well. The input pair is four 10 um fingers in the order ABBA between dummy poly stripes, and the PMOS row puts the mirror outputs on both sides of the two loads. Each row is strapped to one metal 2 track a net in the band beside it, and metal 3 risers join the bands. The sense, start-up and pull-up devices sit in one row under the OTAs, with the GM and GA parts mirrored. A p-tap ring on VSS encloses the core, and every n-well has an n-tap on VDD.
 
 We kept GM and GA alike by giving them the same neighbours: NB risers on both sides of the channel between the OTAs, VDD brought down outside the OTAs, and the GM and GA track next to VSS. X and FBA leave the OTAs on the tracks farthest from VDD.
 
