@@ -2,9 +2,10 @@
 
 CONFIG ?= signoff/lyntrim.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
 BENCHES := rail trim vout line loop step quiescent noise
 
-.PHONY: rail test unit signoff pending crossings $(BENCHES)
+.PHONY: rail test unit signoff pending crossings layout layout-png $(BENCHES)
 
 # MAIN JOB
 rail:
@@ -16,7 +17,7 @@ test: unit signoff pending
 unit:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -43,3 +44,10 @@ crossings:
 	signoff run runs/crossings.toml > runs/crossings/signoff.log 2>&1 || true
 	tail -n 1 runs/crossings/signoff.log
 	cp build/signoff/crossing_sweep/spec/table.md build/signoff/crossing_sweep/spec/values.csv runs/crossings/
+
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core_layout.png

@@ -42,9 +42,8 @@ def run_ngspice(folder, deck_name):
 
 
 def includes(header, netlist, macro="lyntrim.sp"):
-    """Models and cells from the sign-off tool, then the levels above the listed cells."""
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "circuits" / "core.sp"}"',
-            f'.include "{macro}"']
+    """Models and the listed cells (core, bias, decoder) from the sign-off tool, then the macro."""
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{macro}"']
 
 
 def stimulus(vdd_line):

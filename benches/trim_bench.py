@@ -55,7 +55,7 @@ def ac_points(label):
 
 def control_block(environment):
     nominal = environment["nominal"]
-    tails = " ".join(f"v(xdut.xcore.xotaa.t{tail})" for tail in CODES)
+    tails = " ".join(f"v(xdut.xcore.xotaa_t{tail})" for tail in CODES)
     lines = [".control", "set num_threads=1", "set wr_vecnames", f"save v(vdd) v(vout) v(xdut.va) {tails}",
              f"option temp = {environment['trim_temp']}"]
 
@@ -64,7 +64,7 @@ def control_block(environment):
     for code in CODES:
         report = " ".join(f"$&tail{tail}" for tail in CODES)
         lines += [*set_code(code, nominal), f"tran 1u {(PERIODS + 1) / TRIM_HZ} 0 1u",
-                  *(f"let tail{tail} = v(xdut.xcore.xotaa.t{tail})[0]" for tail in CODES),
+                  *(f"let tail{tail} = v(xdut.xcore.xotaa_t{tail})[0]" for tail in CODES),
                   f'echo "tails {code} {report}"', f"wrdata code{code}.txt v(vdd) v(vout)", "destroy all",
                   *ac_points(f"tester {code}"), "destroy all"]
 

@@ -10,13 +10,11 @@ rfrontend vout 0 700
 
 .control
 set num_threads=1
-save v(vdd) v(vout) v(xdut.va) v(xdut.gm) v(xdut.ga) v(xdut.xcore.xotam.ms) v(xdut.xcore.xotaa.ms)
-+ v(xdut.xcore.xotam.t0) v(xdut.xcore.xotam.sp)
+* The core is simulated as extracted, with flat net names and renumbered devices, so the
+* OTA's output stack and tail are read as drain-source voltages, not as margins.
+save v(vdd) v(vout) v(xdut.va) v(xdut.gm) v(xdut.ga) v(xdut.xcore.xotam_ms) v(xdut.xcore.xotaa_ms)
++ v(xdut.xcore.xotam_tail) v(xdut.xcore.xotam_sp)
 + @m.xdut.xpassm0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpassa.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xdut.xcore.xotam.xsinkcas.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xotaa.xsinkcas.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xotam.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xcore.xotam.xsrccas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let lowest = 10
 let highest = 0
 let high = @vdd[dc]
@@ -62,19 +60,19 @@ alter rfrontend = 700
 op
 let pass_main_margin_v = v(vdd) - v(vout) - abs(@m.xdut.xpassm0.msky130_fd_pr__pfet_01v8[vdsat])
 let pass_aux_margin_v = v(vdd) - v(xdut.va) - abs(@m.xdut.xpassa.msky130_fd_pr__pfet_01v8[vdsat])
-let gm_low_margin_v = v(xdut.gm) - v(xdut.xcore.xotam.ms) - @m.xdut.xcore.xotam.xsinkcas.msky130_fd_pr__nfet_01v8[vdsat]
-let ga_low_margin_v = v(xdut.ga) - v(xdut.xcore.xotaa.ms) - @m.xdut.xcore.xotaa.xsinkcas.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin_v = v(xdut.xcore.xotam.t0) - @m.xdut.xcore.xotam.xtail0.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_cascode_vds_v = v(xdut.gm) - v(xdut.xcore.xotam_ms)
+let ga_cascode_vds_v = v(xdut.ga) - v(xdut.xcore.xotaa_ms)
+let tail_node_v = v(xdut.xcore.xotam_tail)
 echo "pass_main_margin_v = $&pass_main_margin_v"
 echo "pass_aux_margin_v = $&pass_aux_margin_v"
-echo "gm_low_margin_v = $&gm_low_margin_v"
-echo "ga_low_margin_v = $&ga_low_margin_v"
-echo "tail_margin_v = $&tail_margin_v"
+echo "gm_cascode_vds_v = $&gm_cascode_vds_v"
+echo "ga_cascode_vds_v = $&ga_cascode_vds_v"
+echo "tail_node_v = $&tail_node_v"
 destroy
 alter rfrontend = 1e12
 op
-let gm_high_margin_v = v(xdut.xcore.xotam.sp) - abs(@m.xdut.xcore.xotam.xsrccas.msky130_fd_pr__pfet_01v8_lvt[vdsat]) - v(xdut.gm)
+let gm_pmos_cascode_vsd_v = v(xdut.xcore.xotam_sp) - v(xdut.gm)
 echo "gm_zero_load_v = $&v(xdut.gm)"
-echo "gm_high_margin_v = $&gm_high_margin_v"
+echo "gm_pmos_cascode_vsd_v = $&gm_pmos_cascode_vsd_v"
 .endc
 .end

@@ -9,10 +9,10 @@ BIAS_SCALES = {"bias_low": 0.8, "bias_high": 1.2}
 
 BENCHES = [
     ("rail", 'deck = "benches/rail.sp"\npost = "python3 benches/rail_post.py"'),
-    ("trim", 'command = "python3 benches/trim_bench.py"\ncell = ["ota", "bias", "decoder"]'),
+    ("trim", 'command = "python3 benches/trim_bench.py"\ncell = ["core", "bias", "decoder"]'),
     ("vout", 'deck = "benches/vout.sp"'),
     ("line", 'deck = "benches/line.sp"'),
-    ("loop", 'command = "python3 benches/loop.py"\ncell = ["ota", "bias", "decoder"]'),
+    ("loop", 'command = "python3 benches/loop.py"\ncell = ["core", "bias", "decoder"]'),
     ("step", 'deck = "benches/step.sp"'),
     ("quiescent", 'deck = "benches/quiescent.sp"\npost = "python3 benches/quiescent_post.py"'),
 ]
@@ -48,7 +48,8 @@ def main():
     out = ["# Written by runs/crossings_config.py; edit that script, not this file.",
            'name = "crossing_sweep"', 'kind = "models"', 'kit = "sky130"', "",
            "[models]", 'no_liberty = "the regulator has no timing arcs; these rows judge the transistors at the crossings"', "",
-           "[library]", 'cells = ["ota", "bias", "decoder"]', 'schematic = "circuits/{cell}.sp"', "",
+           "[library]", 'cells = ["core", "bias", "decoder"]', 'schematic = "circuits/{cell}.sp"', "",
+           "[[cell]]", 'name = "core"', 'layout = "build/gds/core.gds"', "",
            "[spice]", 'options = "reltol=1e-4"', ""]
     nominal = []
     for name, process, temp, vdd, passive, scale in corners():
