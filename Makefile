@@ -37,7 +37,7 @@ $(filter-out rail,$(BENCHES)):
 # CROSSINGS
 # every bench once at the crossings of process, temperature, supply, passives and bias;
 # the verdict may be FAIL, and the table is kept either way
-crossings:
+crossings: layout
 	python3 runs/crossings_config.py > runs/crossings.toml
 	mkdir -p runs/crossings
 	echo "signoff run runs/crossings.toml" > runs/crossings/command.txt

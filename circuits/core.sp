@@ -27,8 +27,10 @@ xpullupm GM biasok VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd
 xpullupa GA biasok VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * START-UP DETECTOR
-* valow stays high until VA lifts the long NMOS above its weak load
-xvasense valow VA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* valow stays high until VA lifts the long NMOS above its weak load, near 0.85 V.
+* At 16 um it let go nearer 1.0 V with less overshoot, but its higher low level left
+* the start-up NMOS leaking from GA alone, which cost 6 dB of DC supply gain at ff_hot.
+xvasense valow VA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvaload valow VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * START-UP PULL-DOWN

@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they could show, and the plan was then fixed with no requirement eased.
+F1 to F7 come from a later review of the first cut, which read its netlists and waveforms and ran single benches at crossings of the specification's ranges that the three locked corners leave out.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +74,7 @@ They worked concrete cases through it and reported only faults that they could s
      - serious
      - The X and FBA time constants are matched, the units have a low value, X and FBA are routed away from VDD-side nets, and the model includes the input admittance.
      - Nominal PSG at 100 kHz without mismatch on the extracted core at every corner, the row judged on the core alone.
-     - open: needs the drawn core
+     - in place: rail_core on the extracted core, met at the three corners
    * - R11
      - X reaches VOUT with a gain of 3.5 and FBA with 1.75. With 100 kohm units the network alone gives 51 uVrms at 27 C and 60 uVrms at 125 C.
      - minor
@@ -108,8 +109,8 @@ They worked concrete cases through it and reported only faults that they could s
      - An I_M of 60 uA puts the output pole near 1.4 MHz at tt, and a trial model gave 13 to 36° of phase margin at zero load. The vout row reads zero load from an operating point, which cannot show ringing.
      - serious
      - I_M is sized so that zero load behaves like the 10% point (about 0.2 mA), within the quiescent budget.
-     - The quiescent bench starts from a supply ramp at zero load and reports ringing. The loop bench prints a zero-load point.
-     - bench in place: loop
+     - The quiescent bench steps the load by 20 uA at zero load and prints the ring ratio, a row at every corner. The loop bench's zero-load margins are rows in the models configuration and at the crossings.
+     - in place: I_M of 262 uA, zero-load margin rows and the zero-load ringing row
    * - R17
      - A break at FBA leaves the AR's path through X closed and reads 5 to 10° less than a break at the output of OTA_A. Breaking both OTA outputs in one deck measures Aβ/2 and showed a false 88°.
      - serious
@@ -169,13 +170,13 @@ They worked concrete cases through it and reported only faults that they could s
      - minor
      - The OTA's high swing is checked, or a longer pass unit is used. At 390 um the budget puts the zero-load gate at VDD - 0.25 V.
      - The vout bench prints GM at zero load and its margin to the PMOS output stack.
-     - open: at ff_hot the stack runs 0.12 to 0.15 V into triode at zero load, with VOUT still in its window
+     - open: recorded as F6
    * - R27
      - The plan had no area line. The capacitors (100 + 10 + 2·C_M pF at 2 fF/um²) take about 0.06 mm², more than ten times the core, and the kit's MIM rules keep them apart from it.
      - minor
      - The budgets carry an area line, with the core under 0.01 mm² and the macro about 0.07 mm².
      - The core's area figure, and the macro's area in the datasheet.
-     - open: needs the drawn core
+     - in place: the core's area is reported by the analog configuration (core.area_um2)
    * - R28
      - The planted faults run last on a few cores each, and a fault aimed at a sampled row reruns every corner and sample of it. The whole run came to 16 min with measured costs and 35 min with 90 s trim runs and a fault on a trim row, and more than twice that on 2 cores.
      - minor
@@ -194,3 +195,45 @@ They worked concrete cases through it and reported only faults that they could s
      - The model takes the OTA, network and VREF noise spectra from .noise at each corner, passes them through its loop equations, and prints the integrated output noise beside the whole-circuit figure.
      - The model bench at every corner, printing its output noise beside the noise bench's figure.
      - open: needs the model
+   * - F1
+     - At ss, 125 C, 1.95 V with res and cap low and 0.2 mA, the main loop kept 45.6° with no mismatch and 44.4° with IBIAS at 12 uA. The locked corners take cap low only at -40 C, where the margin was 51°.
+     - serious
+     - R_M is 7.9 kohm with C_M of 3.5 pF in both loops, so the Miller zero sits near 6 MHz, and I_M is 262 uA. A first try with 11.6 kohm and 3 pF had ample phase margin but only 2 dB of gain margin at ss, -40 C, res high and IBIAS 12 uA, which the phase margin row alone did not show.
+     - The crossing stays as rows of ``signoff/crossings.toml`` (loop bench at 0.2 and 2 mA, nominal IBIAS and ±20%). ``make crossings`` runs the loop bench at all sixteen crossings with IBIAS ±20%.
+     - met: see the design notes for the figures of the crossings run
+   * - F2
+     - The main loop had 33° at zero load at the hot, low-capacitance crossing and 40° at ss_cold. A 20 uA step at zero load undershot by 3.9 mV against a settled drop of 35 uV and rang near 3 MHz. The quiescent bench read VOUT long after start-up with nothing exciting the loop, so its ringing figure could not fail.
+     - serious
+     - The quiescent bench steps the load by 20 uA at zero load and prints the ring ratio, bounded by 0.233, the ratio of a two-pole loop with exactly 45° of margin. I_M rose from 203 to 262 uA and I_A from 7.6 to 13.3 uA, which keeps the 10:1 current ratio and the quiescent current at 559 uA.
+     - zero_load_ringing, pm_zero_main and pm_zero_aux in the models configuration and at the crossings. The planted shorted Miller resistor must fail zero_load_ringing.
+     - met
+   * - F3
+     - The part's output noise near 240 nV/√Hz at 10 kHz hides the ripple differences between codes in three periods of 50 mV.
+     - serious
+     - The ripple amplitude and record length are to be set from the part's .noise, and the trim bench is to add seeded noise of the part's own spectrum before demodulation.
+     - Trim bench with seeded noise, a known-answer test of the choice under noise, the model's yield with tester noise.
+     - open: needs the model
+   * - F4
+     - choice_loss_db is judged at 27 C and 1.80 V, and at 100 kHz the sixteen codes span only 0.1 to 3.3 dB, so the 3 dB row cannot tell a good choice from a random one.
+     - serious
+     - The trim bench prints, beside choice_loss_db, the loss at the corner's own temperature and supply (choice_loss_corner_db), the spread of the sixteen codes at 100 kHz there (code_spread_100k_db), and the trim's gain at 10 kHz (trim_gain_10k_db). How often the choice beats a random code is left to the model.
+     - Trim bench at every corner with 8 samples.
+     - bench in place: trim prints the corner loss and the 10 kHz gain; the model's comparison with a random code is open
+   * - F5
+     - VOUT peaked at 1.52 to 1.58 V when VREF and IBIAS arrived after the supply, and near 1.63 V on a 1 us supply ramp with the bias present.
+     - minor
+     - With a late bias, the start-up pull-down let go of GA with VA near 0.8 V and chattered there, while the main loop drove VOUT towards 2.8 V - VA. The detector's NMOS is now 16 um long, so it lets go near 1.0 V, and the peak fell by 45 to 65 mV. On a 1 us supply ramp with the bias present, both OTAs cannot slew their gates up with the supply, so both pass devices conduct hard until the ramp ends. No small change was found for that case.
+     - Rail bench's peak_vout_v at every corner and crossing. The 1 us ramp was run once outside CI and is recorded in the design notes.
+     - reduced for a late bias; the fast-ramp peak stays and is recorded
+   * - F6
+     - At ff and zero load the OTA's PMOS cascode was 81 to 131 mV into triode, with 29 to 38 mV left on the output mirror.
+     - minor
+     - Not fixed. At ff, 125 C and zero load the pass unit needs its gate only 0.39 V below VDD, while the PMOS mirror and cascode need about 0.5 V by the model's saturation voltage. Moving PC only shifts the shortfall between the two devices, and a longer or narrower pass unit takes the headroom that ss_cold needs at full load. The OTA's output resistance there falls to about 6 Mohm and its gain stays near 58 dB, and VOUT stays in its window.
+     - Vout bench prints the PMOS cascode's source-drain voltage at zero load (gm_pmos_cascode_vsd_v) at every corner and crossing.
+     - open: needs a wider PMOS output stack in the OTA, which changes the drawn core
+   * - F7
+     - Because the codes move PSG at 100 kHz by a few dB at most, any systematic difference that layout adds between OTA_M and OTA_A lands on the main figure untrimmed.
+     - serious
+     - One OTA is drawn once and placed twice, mirrored, and X, FBA, GM and GA are routed alike and away from VDD. GM and GA each see 16.3 to 16.4 fF of wiring capacitance, and X 16.5 fF against FBA's 7.7 fF, close to the 2:1 that matches their time constants.
+     - rail_core in ``signoff/core.toml`` at the three corners, and psg_100k with its samples on the extracted core.
+     - met

@@ -17,7 +17,7 @@ SIZES = {
     "senseinvp": (0.42, 0.15),
     "senseinvn": (0.42, 0.15),
     "pullup": (0.42, 1),  # xpullupm, xpullupa
-    "vasense": (0.42, 16),
+    "vasense": (0.42, 8),
     "vaload": (0.42, 20),
     "start": (1, 0.5),  # xstarta, xstartenablea, xstartm, xstartenablem
 }

@@ -54,8 +54,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make BENCH CORNER=ss_cold` | one bench at one corner (trim, vout, line, loop, step, quiescent, noise) |
 | `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
 | `make layout-png` | renders that GDS into `doc/core_layout.png`, which is committed with its generator `layout/picture.py` |
+| `make crossings` | every bench once at the sixteen crossings of process, temperature, supply and passives, the loop bench also at IBIAS ±20%; the table, failures included, goes to `runs/crossings/` |
 
-CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest) and runs `make test`.
+CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest, and klayout for the layout script) and runs `make test`.
 
 ## Layout of the project
 
@@ -65,7 +66,8 @@ CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest) and
 | `layout/` | the klayout.db script that draws the core, and its picture script |
 | `benches/` | ngspice decks, and the Python command benches for trim and loop stability |
 | `trim/` | the production trim procedure: lock-in demodulation and the least-ripple code choice |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`lyntrim`, `core` and `crossings`), the locked limits and the pending list |
+| `runs/` | the crossings configuration, its generator and the recorded results of `make crossings` |
 | `doc/` | design review and design notes |
 | `tests/` | pytest tests and the inputs they use |
 

@@ -33,21 +33,50 @@ Each loop is broken on the wire from its OTA to its gate node, with the other lo
 
 At zero load the main loop keeps 40.0 deg (ss_cold) to 45.0 deg (ff_hot). Once settled the output is quiet, so ringing shows only when something excites the loop (see the next section). The crossover at ff_hot is 2.3 to 2.4 MHz, a little under the plan's 2.5 MHz budget, yet the trimmed PSG there is -53.1 dB in the worst of 8 samples. The measured crossover is about 0.7 of the plan's 0.4·gm_OTA/(2π·C_M) at tt.
 
+## Corners closed at the crossings
+
+The first cut met every locked row, but a review at crossings of the specification's ranges found too little margin at zero load and at the hot, low-capacitance crossing (F1 and F2 of the review table). We changed three things, all outside the drawn core:
+
+| Item | First cut | Now | Reason |
+|---|---|---|---|
+| R_M, both loops | 5.0 kohm (1.41/20.5 um) | 7.9 kohm (1.41/33 um) | Miller zero near 6 MHz, lead at crossover |
+| C_M, both loops | 3.0 pF (6 units) | 3.5 pF (7 units) | keeps the crossover out of the gate pole with the larger R_M |
+| I_M | 203 uA (20.3 IBIAS) | 262 uA (26.2 IBIAS) | output pole at zero load |
+| I_A | 7.6 uA | 13.3 uA | keeps both pass devices at 10:1 at full load (226.8 against 226.9 uA a unit at tt) |
+
+A first try with 11.6 kohm and 3 pF gave 64 deg or more at 0.2 mA and 50 deg or more at zero load, but the sixteen-crossing run showed the main loop at only 48 deg at ss, -40 C, res high and IBIAS 12 uA, with a gain margin of 2 dB. With res high, R_M is larger, and with the cold process gm_OTA is larger, so the loop crossed over where the pole of R_M with the gate capacitance adds phase. The phase margin figure hid this, because above the Miller zero the phase first rises past 90 deg. We backed R_M off and took the lost lead from a larger C_M, at the cost of about 3 dB of matched floor at ff_hot (-50.9 dB on the rail bench against -54.1 dB).
+
+The sweep is `make crossings`, which writes `runs/crossings.toml` from `runs/crossings_config.py` and runs every bench once at the sixteen crossings, with the loop bench also at IBIAS 8 and 12 uA. Its table, failures included, is in `runs/crossings/`. The worst figures of its last run are below. The hot, low-capacitance crossing, with IBIAS nominal and ±20%, stays as rows of `signoff/crossings.toml`, which CI runs.
+
+CROSSINGS_TABLE
+
 ## Ringing at zero load
 
-The quiescent bench steps the load from 0 to 20 uA with a 10 ns edge at 200 us, once the supply current has been read, and records VOUT with a time step under about 5.3 ns for 10 us. The ringing is near 3 MHz. The post script takes the settled level from the last 2 us and prints the first excursion from it, the settled change, and the ring ratio. The ring ratio is the largest excursion of opposite sign after the first excursion, divided by the first excursion.
+The quiescent bench steps the load from 0 to 20 uA with a 10 ns edge at 200 us, once the supply current has been read, and records VOUT with a time step under about 5.3 ns for 10 us. The post script takes the settled level from the last 2 us and prints the first excursion from it, the settled change, and the ring ratio. The ring ratio is the largest excursion of opposite sign after the first excursion, divided by the first excursion.
 
 The bound of 0.233 comes from a known case, not from this circuit. A two-pole loop (dominant pole at 1 kHz, output pole at 2 MHz) with its DC gain set for exactly 45 deg of phase margin has a closed-loop pair whose successive extrema fall by exp(-πσ/ω_d) = 0.2334. The test deck gives 45.00 deg from .ac and 0.2334 from the same measure on its load step.
 
-| Corner | Main margin at zero load | First excursion | Settled change | Ring ratio |
-|---|---|---|---|---|
-| tt | 40.8 deg | -3869 uV | -13.7 uV | 0.315 |
-| ss_cold | 40.0 deg | -3238 uV | -7.1 uV | 0.327 |
-| ff_hot | 45.0 deg | -4619 uV | -406 uV | 0.267 |
+On the first cut the ratio was 0.315 (tt), 0.327 (ss_cold) and 0.267 (ff_hot), with 40.8, 40.0 and 45.0 deg at zero load. The first excursion also holds the faster poles and the Miller zero, which the two-pole case lacks, so 45.0 deg at ff_hot still read above the bound. With the changes above the ratio is 0.105 at tt on the extracted core (`signoff sim signoff/lyntrim.toml quiescent --corner tt`). With the main Miller resistor drawn 0.5 um long, the planted circuit fault, the ratio rose to 0.32 to 0.39 at the three corners in a schematic run of an earlier R_M.
 
-The ratio falls as the margin rises, but this loop at 45.0 deg (ff_hot) still reads 0.267, above the two-pole bound. The first excursion also holds the faster poles and the Miller zero, which the two-pole case lacks. The later extrema fall by 0.23 at tt and 0.195 at ff_hot, close to what the margin alone predicts. We expect the main loop to need somewhat more than 45 deg at zero load before the row passes.
+## Start-up overshoot
 
-With the main Miller resistor drawn 0.5 um long in place of 20.5 um, the ratio at tt rises to 0.497.
+With VREF and IBIAS arriving 50 us after the supply, the start-up pull-down turns GA on as soon as the bias is up, and VA jumps to the detector's threshold, near 0.8 V, where the detector chatters at about 20 MHz. The auxiliary loop regulates VA towards VOUT, which is still at 0 V, and holds it there. When VREF rises, the main loop regulates VOUT towards 2.8 V - VA, so VOUT overshoots until the auxiliary loop has pulled VA up. We lengthened the detector's NMOS from 4 to 16 um, which moves its threshold from 0.71 to 0.81 V to 0.95 to 1.09 V over the process and temperature corners, still well below the 1.40 V at which it must let go.
+
+| Corner | Peak VOUT, first cut detector | Peak VOUT, 16 um detector |
+|---|---|---|
+| tt | 1.485 V | 1.439 V |
+| ss_cold | 1.544 V | 1.479 V |
+| ff_hot | 1.467 V | 1.424 V |
+
+These come from rail bench runs on the schematic core at the three corners with R_M of 11.6 kohm, before the final compensation (`signoff sim signoff/lyntrim.toml rail` on copies of the project). On a 1 us supply ramp with the bias present from the start, VOUT still peaks at 1.57 V (tt), 1.54 V (ss_cold) and 1.62 V (ff_hot), and VA at up to 1.70 V. There the OTAs cannot slew GM and GA up as fast as the supply rises, so both pass devices conduct hard until the ramp ends. We found no small change for that case. The peak stays below the supply and lasts about 0.5 us.
+
+## Output stack at zero load
+
+At ff, 125 C and zero load the main pass unit needs its gate only 0.39 V below VDD (GM at 1.558 V at 1.95 V). The OTA's PMOS mirror and cascode in series need about 0.5 V there by the model's saturation voltage, so the cascode sits in triode, with an intrinsic gain of 1.3 against 11 at full load. The OTA's output resistance falls to about 6 Mohm and its gain stays near 58 dB, so VOUT only moves by a few millivolts. Moving PC only shifts the shortfall between mirror and cascode (operating points at ff_hot with the PC diode 0.42, 0.7 and 1 um wide), and a longer or narrower pass unit takes the headroom that the NMOS side needs at ss_cold and full load (GA 0.27 V above the sink cascode's edge there). The fix is a wider PMOS output stack in the OTA, which changes the drawn core, so it is left open.
+
+## Trim figures
+
+At 100 kHz the sixteen codes differ by little, because the matched floor sets the figure there. The trim bench therefore prints, beside choice_loss_db at 27 C and 1.80 V, the loss at the corner's own temperature and supply (choice_loss_corner_db), the spread of all codes there (code_spread_100k_db) and the trim's gain at 10 kHz, the ripple at code 0 less the ripple at the chosen code (trim_gain_10k_db).
 
 ## CPU time of the benches
 
@@ -93,9 +122,15 @@ Each capacitance is the sum of every extracted capacitor with a terminal on the 
 
 **Gate equaliser undersized.** The first equaliser used 16 um MOS capacitors on the guess of 20 fF of gate-source capacitance a pass unit. An operating-point reading at tt and full load gave 30 fF to source and bulk for a 36 um unit and 16.6 fF for a 16 um capacitor, so GA had about 45% less of that capacitance than GM. The capacitors are now 29 um. PSG at 100 kHz moved by 0.3 dB or less at every corner, and the phase margins by 0.4 deg or less.
 
+**Gain margin lost with a large Miller resistor.** With R_M at 11.6 kohm the loop bench showed 60 deg or more at every crossing of the first sweep, yet at ss, -40 C, res high and IBIAS 12 uA the main loop read 48 deg at 2 mA and its return ratio crossed -180 deg only 2 dB below unity near 21 MHz. The high resistor corner and the cold process both raise gm_OTA·R_M, which pushed the crossover towards the gate pole. The fix was 7.9 kohm with 3.5 pF, which keeps 10.7 dB or more of gain margin at the same crossings (loop bench on copies of the project, return ratios read from its records).
+
+## Probing the extracted core
+
+The extracted core is flat, so its inner nets take names such as `xotaa_t10`, and its devices are renumbered. signoff translates a probe name into the extracted one only when the deck instantiates the listed cell itself, and here the core sits inside the macro (`xdut.xcore`), which is not a listed cell. The rail and trim benches therefore probe the tails by their flat names, and the vout and line benches print the OTA's output-stack and tail voltages instead of margins against the model's saturation voltage, which needs the device. A run with `--schematic` of those benches would need the hierarchical names again. The margins quoted for F6 come from operating points of the schematic.
+
 ## Open against the plan
 
-- One loop's DC supply gain is -52 to -56 dB over the sampled parts, against the plan's budget of -65 dB (R20). The choice loss is still 0.73 dB at worst over 24 parts, inside the 3 dB row. Raising the OTA's output resistance (longer output cascodes) is the next step.
-- At ff_hot and zero load the main gate must sit 0.375 V below VDD, and the OTA's PMOS output stack runs 0.12 to 0.15 V into its triode edge there (vout bench, `gm_high_margin_v`). VOUT stays in its window. The PMOS cascode bias should track the pass device's threshold more closely (R26).
-- The noise stretch row is missed at every corner (60.3 to 77.3 uVrms). Flicker noise of the OTAs' 4/2 um NMOS mirror devices and the network resistors dominate.
-- The vout and line benches read device parameters of the core (`@m.xdut.xcore.xotaa.xsinkcas...`), and the trim and vout benches probe the OTAs' inner nets by their schematic names. On the extracted core the devices are renumbered and the inner nets are flat (`xotaa_t10`), and signoff translates probe names only below a cell that the deck instantiates itself. These benches need the flat names, or their margins from another source, before `signoff run signoff/lyntrim.toml` can pass on the drawn core.
+- One loop's DC supply gain is -52 to -56 dB over the sampled parts, against the plan's budget of -65 dB (R20). The choice loss stays well inside the 3 dB row. Raising the OTA's output resistance (longer output cascodes) is the next step, and it changes the drawn core.
+- At ff and zero load the OTA's PMOS output stack runs in triode (F6, R26). VOUT stays in its window.
+- On a 1 us supply ramp with the bias present, VOUT peaks at up to 1.62 V (F5).
+- The noise stretch row is missed at every corner. Flicker noise of the OTAs' 4/2 um NMOS mirror devices and the network resistors dominate.
