@@ -222,7 +222,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
    * - F5
      - VOUT peaked at 1.52 to 1.58 V when VREF and IBIAS arrived after the supply, and near 1.63 V on a 1 us supply ramp with the bias present.
      - minor
-     - With a late bias, the start-up pull-down let go of GA with VA near 0.8 V and chattered there, while the main loop drove VOUT towards 2.8 V - VA. The detector's NMOS is now 16 um long, so it lets go near 1.0 V, and the peak fell by 45 to 65 mV. On a 1 us supply ramp with the bias present, both OTAs cannot slew their gates up with the supply, so both pass devices conduct hard until the ramp ends. No small change was found for that case.
+     - With a late bias, the start-up pull-down let go of GA with VA near 0.8 V and chattered there, while the main loop drove VOUT towards 2.8 V - VA. The detector's NMOS is now 8 um long, so it lets go at 0.82 to 0.91 V, and the peak fell by 18 to 35 mV. A 16 um NMOS took 45 to 65 mV off, but its start-up NMOS then leaked from GA alone and cost 6 dB of DC supply gain at ff_hot. On a 1 us supply ramp with the bias present, both OTAs cannot slew their gates up with the supply, so both pass devices conduct hard until the ramp ends. No small change was found for that case.
      - Rail bench's peak_vout_v at every corner and crossing. The 1 us ramp was run once outside CI and is recorded in the design notes.
      - reduced for a late bias; the fast-ramp peak stays and is recorded
    * - F6

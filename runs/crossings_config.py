@@ -9,10 +9,10 @@ BIAS_SCALES = {"bias_low": 0.8, "bias_high": 1.2}
 
 BENCHES = [
     ("rail", 'deck = "benches/rail.sp"\npost = "python3 benches/rail_post.py"'),
-    ("trim", 'command = "python3 benches/trim_bench.py"\ncell = ["core", "bias", "decoder"]'),
+    ("trim", 'command = "python3 benches/trim_bench.py"\ncell = ["core"]'),
     ("vout", 'deck = "benches/vout.sp"'),
     ("line", 'deck = "benches/line.sp"'),
-    ("loop", 'command = "python3 benches/loop.py"\ncell = ["core", "bias", "decoder"]'),
+    ("loop", 'command = "python3 benches/loop.py"\ncell = ["core"]'),
     ("step", 'deck = "benches/step.sp"'),
     ("quiescent", 'deck = "benches/quiescent.sp"\npost = "python3 benches/quiescent_post.py"'),
 ]
@@ -48,9 +48,10 @@ def main():
     out = ["# Written by runs/crossings_config.py; edit that script, not this file.",
            'name = "crossing_sweep"', 'kind = "models"', 'kit = "sky130"', "",
            "[models]", 'no_liberty = "the regulator has no timing arcs; these rows judge the transistors at the crossings"', "",
-           "[library]", 'cells = ["core", "bias", "decoder"]', 'schematic = "circuits/{cell}.sp"', "",
-           "[[cell]]", 'name = "core"', 'layout = "build/gds/core.gds"', "",
-           "[spice]", 'options = "reltol=1e-4"', ""]
+           "[library]", 'cells = ["core"]', 'layout = "build/gds/core.gds"', 'schematic = "circuits/{cell}.sp"', "",
+           "[spice]", 'options = "reltol=1e-4"',
+           'include = ["circuits/bias.sp", "circuits/decoder.sp", '
+           '"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]', ""]
     nominal = []
     for name, process, temp, vdd, passive, scale in corners():
         params = "vdd_low = 1.70, vdd_nominal = 1.80, trim_temp = 27"

@@ -4,9 +4,9 @@
 
 The first cut follows the plan block for block. Each OTA is a current-mirror OTA with an nfet_01v8_lvt input pair (20/1 um, 5 uA a side), pfet_01v8_lvt loads and mirrors (8/2 um, ratio 2), PMOS and NMOS cascodes at the output, and sixteen 8/2 um tail candidates of 10 uA behind 2/0.15 um switches. The main pass device is ten 36/0.15 um units, the auxiliary one a single unit. Each loop has 3 pF of Miller capacitance in series with 5 kohm. The network and the auxiliary divider use one 30 kohm res_high_po unit (0.69/62.6 um). The minimum-load sinks draw 203 uA on VOUT and 7.6 uA on VA, so that both pass devices carry 10:1 at full load.
 
-Unless stated otherwise, the figures below come from `signoff run signoff/lyntrim.toml` of 2026-12-24 on schematic netlists, and from `signoff sim` runs of single benches named beside them.
+The first-cut figures below come from `signoff run signoff/lyntrim.toml` of 2026-12-24 on schematic netlists, and from `signoff sim` runs of single benches named beside them.
 
-## Measured at tt
+## Measured at tt on the first cut
 
 | Figure | Value | Run |
 |---|---|---|
@@ -18,7 +18,7 @@ Unless stated otherwise, the figures below come from `signoff run signoff/lyntri
 
 One loop's figures are taken as half of the auxiliary output's supply gain, because VA carries the sum of both loops' input-referred supply errors while VOUT carries their difference. That is a reading of the same run, not a separate single-loop circuit. The predicted floor of -60.4 dB and the measured -60.5 dB agree within 0.2 dB, so at 100 kHz the matched floor, not the match, sets the main figure, as the plan expected.
 
-## Coupled crossover
+## Coupled crossover of the first cut
 
 Each loop is broken on the wire from its OTA to its gate node, with the other loop closed (loop bench, Tian's method).
 
@@ -60,15 +60,19 @@ On the first cut the ratio was 0.315 (tt), 0.327 (ss_cold) and 0.267 (ff_hot), w
 
 ## Start-up overshoot
 
-With VREF and IBIAS arriving 50 us after the supply, the start-up pull-down turns GA on as soon as the bias is up, and VA jumps to the detector's threshold, near 0.8 V, where the detector chatters at about 20 MHz. The auxiliary loop regulates VA towards VOUT, which is still at 0 V, and holds it there. When VREF rises, the main loop regulates VOUT towards 2.8 V - VA, so VOUT overshoots until the auxiliary loop has pulled VA up. We lengthened the detector's NMOS from 4 to 16 um, which moves its threshold from 0.71 to 0.81 V to 0.95 to 1.09 V over the process and temperature corners, still well below the 1.40 V at which it must let go.
+With VREF and IBIAS arriving 50 us after the supply, the start-up pull-down turns GA on as soon as the bias is up, and VA jumps to the detector's threshold, near 0.8 V, where the detector chatters at about 20 MHz. The auxiliary loop regulates VA towards VOUT, which is still at 0 V, and holds it there. When VREF rises, the main loop regulates VOUT towards 2.8 V - VA, so VOUT overshoots until the auxiliary loop has pulled VA up.
 
-| Corner | Peak VOUT, first cut detector | Peak VOUT, 16 um detector |
-|---|---|---|
-| tt | 1.485 V | 1.439 V |
-| ss_cold | 1.544 V | 1.479 V |
-| ff_hot | 1.467 V | 1.424 V |
+A higher detector threshold lets VA start closer to its target. A DC sweep of the detector alone put its threshold at 0.71 to 0.81 V with the first cut's 4 um NMOS, 0.82 to 0.91 V at 8 um and 0.95 to 1.09 V at 16 um, over ss and ff at -40, 27 and 125 C, all well below the 1.40 V at which it must let go. The rail bench on copies of the project (schematic core, R_M of 11.6 kohm, before the final compensation) gave these peaks:
 
-These come from rail bench runs on the schematic core at the three corners with R_M of 11.6 kohm, before the final compensation (`signoff sim signoff/lyntrim.toml rail` on copies of the project). On a 1 us supply ramp with the bias present from the start, VOUT still peaks at 1.57 V (tt), 1.54 V (ss_cold) and 1.62 V (ff_hot), and VA at up to 1.70 V. There the OTAs cannot slew GM and GA up as fast as the supply rises, so both pass devices conduct hard until the ramp ends. We found no small change for that case. The peak stays below the supply and lasts about 0.5 us.
+| Corner | 4 um (first cut) | 8 um | 16 um |
+|---|---|---|---|
+| tt | 1.485 V | 1.467 V | 1.439 V |
+| ss_cold | 1.544 V | 1.509 V | 1.479 V |
+| ff_hot | 1.467 V | 1.449 V | 1.424 V |
+
+We first took 16 um, but the schematic run of all rows then read a trimmed DC supply gain of -62.7 dB at ff_hot, sample 4, against -68.1 dB on the first cut. With the weaker NMOS, valow rests at 0.18 V instead of 0.04 V once VA is up, and the start-up NMOS on GA leaks 0.84 nA, which its twin on GM, held off at 0 V, does not match. The nominal DC supply gain at ff_hot fell from -82.7 dB (4 um) to -76.9 dB (16 um), and 8 um gives -82.2 dB (operating points with .ac at 1 Hz). The detector is therefore 8 um long, which takes 18 to 35 mV off the peak. The final figures at the three corners are printed by the rail bench as peak_vout_v.
+
+On a 1 us supply ramp with the bias present from the start, VOUT still peaked at 1.57 V (tt), 1.54 V (ss_cold) and 1.62 V (ff_hot), and VA at up to 1.70 V, with the 16 um detector. There the OTAs cannot slew GM and GA up as fast as the supply rises, so both pass devices conduct hard until the ramp ends. We found no small change for that case. The peak stays below the supply and lasts about 0.5 us.
 
 ## Output stack at zero load
 
