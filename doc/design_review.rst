@@ -200,7 +200,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - serious
      - R_M is 7.9 kohm with C_M of 3.5 pF in both loops, so the Miller zero sits near 6 MHz, and I_M is 262 uA. A first try with 11.6 kohm and 3 pF had ample phase margin but only 2 dB of gain margin at ss, -40 C, res high and IBIAS 12 uA, which the phase margin row alone did not show.
      - The crossing stays as rows of ``signoff/crossings.toml`` (loop bench at 0.2 and 2 mA, nominal IBIAS and ±20%). ``make crossings`` runs the loop bench at all sixteen crossings with IBIAS ±20%.
-     - met: see the design notes for the figures of the crossings run
+     - met: 60.3 deg at worst over the sixteen crossings with IBIAS ±20%, 49.4 deg at zero load, 10.9 dB of gain margin
    * - F2
      - The main loop had 33° at zero load at the hot, low-capacitance crossing and 40° at ss_cold. A 20 uA step at zero load undershot by 3.9 mV against a settled drop of 35 uV and rang near 3 MHz. The quiescent bench read VOUT long after start-up with nothing exciting the loop, so its ringing figure could not fail.
      - serious

@@ -18,26 +18,33 @@ VREF ─┤− OTA_M │──────┬────┤ MP_M, 10 units │�
 
 ## Results
 
-Figures from `signoff run signoff/lyntrim.toml` of 2026-12-24, on schematic netlists with estimated wire loads (no block is drawn yet). Trimmed rows use 8 mismatch samples a corner. The worst corner is named. The same figures come from the CI run of the same commit, since every seed is fixed.
+Figures from the CI run (`.ci/run`, which runs `signoff run` on each configuration in `signoff/`) of 2026-12-24 on a clean clone. The core is extracted from its layout, and the bias tree, decoder and macro level are simulated as schematics. Trimmed rows use 8 mismatch samples a corner. The worst corner is named. The same figures come from any run of the same commit, since every seed is fixed.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Whole circuit, 100 kHz ripple, typical corner | -45 dB | -60.5 dB | tt | schematic |
-| Whole circuit, 100 kHz ripple | -45 dB | -54.2 dB | ff_hot | schematic |
-| Start-up after the supply ramp (bias 50 us late) | 100 us | 52.6 us | ff_hot | schematic |
-| Trim choice loss at 100 kHz | 3 dB | 0.73 dB | ss_cold | schematic |
-| PSG at 100 kHz, trimmed, full load | -45 dB | -53.1 dB | ff_hot | schematic (the extracted core is not drawn yet) |
-| PSG at DC, trimmed, full load | -60 dB | -68.1 dB | ff_hot | schematic |
-| Output voltage, any code, zero to full load | 1.358 to 1.442 V | 1.387 to 1.417 V | ff_hot | schematic |
-| Line, 1.70 V against 1.80 V at 2 mA | 1 % | 0.0004 % | ff_hot | schematic |
-| Phase margin, main loop, 0.2 to 2 mA | 45 deg | 51.1 deg | ss_cold | schematic |
-| Phase margin, auxiliary loop, 0.2 to 2 mA | 45 deg | 58.9 deg | ss_cold | schematic |
-| Load step 0.2 to 2 mA, 1 us edges | 80 mV | 19.8 mV | ff_hot | schematic |
-| Quiescent current, zero load | 600 uA | 496 uA | tt | schematic |
+| Whole circuit, 100 kHz ripple, typical corner | -45 dB | -58.0 dB | tt | extracted core |
+| Whole circuit, 100 kHz ripple | -45 dB | -51.8 dB | ff_hot | extracted core |
+| Whole circuit, 100 kHz ripple, core configuration | -45 dB | -51.8 dB | ff_hot | extracted core |
+| Start-up after the supply ramp (bias 50 us late) | 100 us | 52.7 us | ff_hot | extracted core |
+| Trim choice loss at 100 kHz | 3 dB | 1.75 dB | ss_cold, sample 7 | extracted core |
+| PSG at 100 kHz, trimmed, full load | -45 dB | -50.3 dB | ff_hot, sample 7 | extracted core |
+| PSG at DC, trimmed, full load | -60 dB | -66.9 dB | ff_hot, sample 6 | extracted core |
+| Output voltage, any code, zero to full load | 1.358 to 1.442 V | 1.387 to 1.420 V | ff_hot | extracted core |
+| Line, 1.70 V against 1.80 V at 2 mA | 1 % | 0.0004 % | ff_hot | extracted core |
+| Phase margin, main loop, 0.2 to 2 mA | 45 deg | 67.5 deg | ss_cold, 0.2 mA | extracted core |
+| Phase margin, auxiliary loop, 0.2 to 2 mA | 45 deg | 74.4 deg | ss_cold, 0.2 mA | extracted core |
+| Load step 0.2 to 2 mA, 1 us edges | 80 mV | 18.4 mV | ff_hot | extracted core |
+| Quiescent current, zero load | 600 uA | 559 uA | tt | extracted core |
+| Phase margin at zero load, main and auxiliary (own rows) | 45 deg | 59.2 and 71.0 deg | ss_cold | extracted core |
+| Ring ratio of a 20 uA step at zero load (own row) | 0.233 | 0.115 | ss_cold | extracted core |
+| Phase margin at ss, 125 C, 1.95 V, res and cap low, IBIAS 8 to 12 uA (own rows) | 50 deg | see `signoff/crossings.toml` | | extracted core |
+| Core DRC, LVS and area | clean | clean, 15541 um2 | | layout |
 | Model against transistors | 3 dB | not built | | model |
 | Decoder bench, reset test and flow | 0 | not built | | |
-| Stretch: PSG at 100 kHz | -60 dB | -53.1 dB (missed) | ff_hot | schematic |
-| Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 77.3 uVrms (missed) | ff_hot | schematic, from .noise |
+| Stretch: PSG at 100 kHz | -60 dB | -50.3 dB (missed) | ff_hot, sample 7 | extracted core |
+| Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 77.3 uVrms (missed) | ff_hot | extracted core, from .noise |
+
+The figures of every bench at the sixteen crossings of process, temperature, supply and passives are in `runs/crossings/`, from `make crossings`.
 
 Every open item is listed in `signoff/pending`, which CI prints.
 

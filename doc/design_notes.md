@@ -48,7 +48,50 @@ A first try with 11.6 kohm and 3 pF gave 64 deg or more at 0.2 mA and 50 deg or 
 
 The sweep is `make crossings`, which writes `runs/crossings.toml` from `runs/crossings_config.py` and runs every bench once at the sixteen crossings, with the loop bench also at IBIAS 8 and 12 uA. Its table, failures included, is in `runs/crossings/`. The worst figures of its last run are below. The hot, low-capacitance crossing, with IBIAS nominal and ±20%, stays as rows of `signoff/crossings.toml`, which CI runs.
 
-CROSSINGS_TABLE
+Worst figures of `make crossings` of 2026-12-24 on the extracted core (`runs/crossings/table.md`, SIGNOFF PASS). The loop rows take 50 deg, the plan's margin at the crossings, and every bench runs without mismatch.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Rail ripple at 100 kHz | -45 dB | -51.5 dB | ff, 125 C, 1.70 V, high |
+| Start-up | 100 us | 52.8 us | ss, -40 C, 1.95 V, high |
+| PSG at 100 kHz, trimmed | -45 dB | -51.6 dB | ff, 125 C, 1.70 V, high |
+| PSG at DC, trimmed | -60 dB | -78.0 dB | ff, 125 C, 1.95 V, high |
+| VOUT, any code, zero to full load | 1.358 to 1.442 V | 1.400 to 1.403 V | ff, 125 C |
+| Line | 1 % | 0.0004 % | ff, 125 C, 1.70 V, high |
+| Main loop margin, 0.2 and 2 mA, IBIAS 8 to 12 uA | 50 deg | 60.3 deg | ss, 125 C, 1.95 V, low, IBIAS 8 uA |
+| Auxiliary loop margin, same points | 50 deg | 67.7 deg | ss, 125 C, 1.70 V, low, IBIAS 8 uA |
+| Main loop margin at zero load | 45 deg | 49.4 deg | ss, 125 C, 1.95 V, low, IBIAS 8 uA |
+| Auxiliary loop margin at zero load | 45 deg | 62.5 deg | same |
+| Load step | 80 mV | 18.4 mV | ff, 125 C, 1.95 V, high |
+| Ring ratio at zero load | 0.233 | 0.197 | ss, 125 C, 1.95 V, low |
+
+The gain margin, read from the same run's return ratios (not a row), is 10.9 dB at worst, at ss, -40 C, 1.95 V, res high and IBIAS 12 uA.
+
+## Schematic against extracted
+
+The extracted column is the CI run on a clean clone. The schematic column is `signoff run signoff/lyntrim.toml --only spec` on a copy of the project with the core's layout key removed and the benches' probes set back to hierarchical names. That schematic core carries no wire loads, since the estimates were removed when the core was drawn. Both use the same 8 mismatch samples a corner.
+
+| Row | Limit | Schematic | Extracted | Worst corner |
+|---|---|---|---|---|
+| Rail ripple at 100 kHz, tt | -45 dB | -58.2 dB | -58.0 dB | tt |
+| Rail ripple at 100 kHz | -45 dB | -51.9 dB | -51.8 dB | ff_hot |
+| Start-up | 100 us | 52.7 us | 52.7 us | ff_hot |
+| Trim choice loss | 3 dB | 0.53 dB | 1.75 dB | ss_cold |
+| PSG at 100 kHz, trimmed | -45 dB | -50.9 dB | -50.3 dB | ff_hot |
+| PSG at DC, trimmed | -60 dB | -68.2 dB | -66.9 dB | ff_hot |
+| VOUT minimum | 1.358 V | 1.387 V | 1.387 V | ff_hot |
+| VOUT maximum | 1.442 V | 1.416 V | 1.420 V | ff_hot |
+| Line | 1 % | 0.0004 % | 0.0004 % | ff_hot |
+| Main loop margin | 45 deg | 69.8 deg | 67.5 deg | ss_cold, 0.2 mA |
+| Auxiliary loop margin | 45 deg | 76.6 deg | 74.4 deg | ss_cold, 0.2 mA |
+| Load step | 80 mV | 18.2 mV | 18.4 mV | ff_hot |
+| Quiescent current | 600 uA | 559 uA | 559 uA | tt |
+| Main loop margin at zero load | 45 deg | 61.4 deg | 59.2 deg | ss_cold |
+| Auxiliary loop margin at zero load | 45 deg | 73.4 deg | 71.0 deg | ss_cold |
+| Ring ratio at zero load | 0.233 | 0.103 | 0.115 | ss_cold |
+| Output noise (stretch) | 60 uVrms | 77.3 uVrms | 77.3 uVrms | ff_hot |
+
+Extraction costs about 2 deg of margin and 0.6 dB of trimmed PSG at 100 kHz. The extracted netlist also changes which devices draw which mismatch values, because its devices are numbered afresh, so the sampled rows (choice loss, DC supply gain, VOUT) move by more than the wiring alone explains.
 
 ## Ringing at zero load
 
@@ -56,7 +99,7 @@ The quiescent bench steps the load from 0 to 20 uA with a 10 ns edge at 200 us, 
 
 The bound of 0.233 comes from a known case, not from this circuit. A two-pole loop (dominant pole at 1 kHz, output pole at 2 MHz) with its DC gain set for exactly 45 deg of phase margin has a closed-loop pair whose successive extrema fall by exp(-πσ/ω_d) = 0.2334. The test deck gives 45.00 deg from .ac and 0.2334 from the same measure on its load step.
 
-On the first cut the ratio was 0.315 (tt), 0.327 (ss_cold) and 0.267 (ff_hot), with 40.8, 40.0 and 45.0 deg at zero load. The first excursion also holds the faster poles and the Miller zero, which the two-pole case lacks, so 45.0 deg at ff_hot still read above the bound. With the changes above the ratio is 0.105 at tt on the extracted core (`signoff sim signoff/lyntrim.toml quiescent --corner tt`). With the main Miller resistor drawn 0.5 um long, the planted circuit fault, the ratio rose to 0.32 to 0.39 at the three corners in a schematic run of an earlier R_M.
+On the first cut the ratio was 0.315 (tt), 0.327 (ss_cold) and 0.267 (ff_hot), with 40.8, 40.0 and 45.0 deg at zero load. The first excursion also holds the faster poles and the Miller zero, which the two-pole case lacks, so 45.0 deg at ff_hot still read above the bound. With the changes above the ratio is 0.095 to 0.115 over the three corners on the extracted core (CI run). With the main Miller resistor drawn 0.5 um long, the planted circuit fault, the ratio rose to 0.32 to 0.39 at the three corners in a schematic run of an earlier R_M.
 
 ## Start-up overshoot
 
@@ -84,20 +127,20 @@ At 100 kHz the sixteen codes differ by little, because the matched floor sets th
 
 ## CPU time of the benches
 
-Single-threaded ngspice runs, timed from the files each run wrote (`python3 tools/bench_times.py signoff/lyntrim.toml` after the run above). The whole run took 5 min 5 s of wall time and 40 min of CPU on 8 cores.
+Single-threaded ngspice runs, timed from the files each run wrote (`tools/bench_times.py`, printed by CI). The CI run on a clean clone took 4 min 21 s of wall time on 8 cores, 216 s of it for `signoff/lyntrim.toml`, including its planted fault.
 
 | Bench | Runs | Total | Slowest run |
 |---|---|---|---|
-| trim | 24 | 1490 s | 80 s |
-| vout | 24 | 717 s | 38 s |
-| loop | 9 | 108 s | 16 s |
-| rail | 3 | 41 s | 16 s |
-| step | 3 | 20 s | 9 s |
-| noise | 3 | 11 s | 4 s |
-| quiescent | 1 | 8 s | 8 s |
-| line | 3 | 7 s | 3 s |
+| trim | 24 | 907 s | 52 s |
+| vout | 24 | 462 s | 22 s |
+| loop | 9 | 71 s | 10 s |
+| quiescent | 3 | 36 s | 12 s |
+| rail | 3 | 35 s | 13 s |
+| step | 3 | 17 s | 6 s |
+| noise | 3 | 10 s | 3 s |
+| line | 3 | 5 s | 2 s |
 
-The trim bench takes 50 to 70 s a run against the plan's 20 s. Each code needs two operating points (one for the transient, one for the AC sweep), and ngspice reaches every one of them only through gmin stepping, at about 0.5 s each.
+The trim bench takes about 40 to 50 s a run against the plan's 20 s. Each code needs two operating points (one for the transient, one for the AC sweep), and ngspice reaches every one of them only through gmin stepping.
 
 ## Core layout
 
@@ -112,9 +155,9 @@ We kept GM and GA alike by giving them the same neighbours: NB risers on both si
 | Wiring capacitance on FBA | 7.7 fF |
 | Wiring capacitance on GM | 16.3 fF |
 | Wiring capacitance on GA | 16.4 fF |
-| Rail ripple at 100 kHz, extracted core | -60.3 dB (tt), -63.9 dB (ss_cold), -54.1 dB (ff_hot) |
+| Rail ripple at 100 kHz, extracted core | -58.0 dB (tt), -61.9 dB (ss_cold), -51.8 dB (ff_hot) |
 
-Each capacitance is the sum of every extracted capacitor with a terminal on the net, coupling included, in the netlist of `signoff extract signoff/core.toml core`. X carries two input gates and the link across the channel, so it has about twice the capacitance of FBA, as the removed wire-load estimates had (10 and 5 fF). The ripple comes from `signoff run signoff/core.toml`. The schematic with estimated wire loads gave -60.5 dB at tt and -54.2 dB at ff_hot, so the drawn core costs 0.2 dB or less.
+Each capacitance is the sum of every extracted capacitor with a terminal on the net, coupling included, in the netlist of `signoff extract signoff/core.toml core`. X carries two input gates and the link across the channel, so it has about twice the capacitance of FBA, as the removed wire-load estimates had (10 and 5 fF). The ripple comes from `signoff run signoff/core.toml` in the CI run. On the compensation of the first cut, the extracted core gave -60.3 dB at tt and -54.1 dB at ff_hot against -60.5 and -54.2 dB for the schematic with estimated wire loads, so the drawn core costs 0.2 dB or less. The 3.5 pF Miller capacitors cost about 2.5 dB more.
 
 ## Design failures
 
