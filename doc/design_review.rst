@@ -230,7 +230,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - minor
      - Not fixed. At ff, 125 C and zero load the pass unit needs its gate only 0.39 V below VDD, while the PMOS mirror and cascode need about 0.5 V by the model's saturation voltage. Moving PC only shifts the shortfall between the two devices, and a longer or narrower pass unit takes the headroom that ss_cold needs at full load. The OTA's output resistance there falls to about 6 Mohm and its gain stays near 58 dB, and VOUT stays in its window.
      - Vout bench prints the PMOS cascode's source-drain voltage at zero load (gm_pmos_cascode_vsd_v) at every corner and crossing.
-     - open: needs a wider PMOS output stack in the OTA, which changes the drawn core
+     - open: a 24/0.5 um cascode with 16/2 um loads and mirrors only reaches the edge, and a slower mirror costs PSG at 100 kHz, so the stack is kept
    * - F7
      - Because the codes move PSG at 100 kHz by a few dB at most, any systematic difference that layout adds between OTA_M and OTA_A lands on the main figure untrimmed.
      - serious

@@ -37,7 +37,9 @@ Figures from the CI run (`.ci/run`, which runs `signoff run` on each configurati
 | Quiescent current, zero load | 600 uA | 559 uA | tt | extracted core |
 | Phase margin at zero load, main and auxiliary (own rows) | 45 deg | 59.2 and 71.0 deg | ss_cold | extracted core |
 | Ring ratio of a 20 uA step at zero load (own row) | 0.233 | 0.115 | ss_cold | extracted core |
-| Phase margin at ss, 125 C, 1.95 V, res and cap low, IBIAS 8 to 12 uA (own rows) | 50 deg | see `signoff/crossings.toml` | | extracted core |
+| Phase margin at ss, 125 C, 1.95 V, res and cap low, IBIAS 8 to 12 uA, main and auxiliary (`crossings` rows) | 50 deg | 60.3 and 67.7 deg | IBIAS 8 uA, 0.2 mA | extracted core |
+| The same crossing at zero load, main and auxiliary (`crossings` rows) | 45 deg | 49.4 and 62.5 deg | IBIAS 8 uA | extracted core |
+| The same crossing, ring ratio at zero load (`crossings` row) | 0.233 | 0.197 | IBIAS 10 uA | extracted core |
 | Core DRC, LVS and area | clean | clean, 15541 um2 | | layout |
 | Model against transistors | 3 dB | not built | | model |
 | Decoder bench, reset test and flow | 0 | not built | | |

@@ -119,7 +119,7 @@ On a 1 us supply ramp with the bias present from the start, VOUT still peaked at
 
 ## Output stack at zero load
 
-At ff, 125 C and zero load the main pass unit needs its gate only 0.39 V below VDD (GM at 1.558 V at 1.95 V). The OTA's PMOS mirror and cascode in series need about 0.5 V there by the model's saturation voltage, so the cascode sits in triode, with an intrinsic gain of 1.3 against 11 at full load. The OTA's output resistance falls to about 6 Mohm and its gain stays near 58 dB, so VOUT only moves by a few millivolts. Moving PC only shifts the shortfall between mirror and cascode (operating points at ff_hot with the PC diode 0.42, 0.7 and 1 um wide), and a longer or narrower pass unit takes the headroom that the NMOS side needs at ss_cold and full load (GA 0.27 V above the sink cascode's edge there). The fix is a wider PMOS output stack in the OTA, which changes the drawn core, so it is left open.
+At ff, 125 C and zero load the main pass unit needs its gate only 0.39 V below VDD (GM at 1.558 V at 1.95 V). The OTA's PMOS mirror and cascode in series need about 0.5 V there by the model's saturation voltage, so the cascode sits in triode, with an intrinsic gain of 1.3 against 11 at full load. The OTA's output resistance falls to about 6 Mohm and its gain stays near 58 dB, so VOUT only moves by a few millivolts. Moving PC only shifts the shortfall between mirror and cascode (operating points at ff_hot with the PC diode 0.42, 0.7 and 1 um wide), and a longer or narrower pass unit takes the headroom that the NMOS side needs at ss_cold and full load (GA 0.27 V above the sink cascode's edge there). The remaining lever is a wider PMOS output stack in the OTA. Operating points at ff_hot and zero load put the sum of both margins at -0.12 V with the 8/0.5 um cascodes and 8/2 um mirrors, -0.06 V with 24 um cascodes, and +0.01 V with 24 um cascodes and 16/2 um loads and mirrors, so even that only reaches the edge. Wider loads and mirrors also lower the mirror pole, and on the first cut a slower mirror (4/4 um) cost 5 to 7 dB of PSG at 100 kHz, where the trimmed figure now keeps 5 dB to the row at ff_hot. We therefore keep the stack, and the item stays open against the plan.
 
 ## Trim figures
 
@@ -127,18 +127,18 @@ At 100 kHz the sixteen codes differ by little, because the matched floor sets th
 
 ## CPU time of the benches
 
-Single-threaded ngspice runs, timed from the files each run wrote (`tools/bench_times.py`, printed by CI). The CI run on a clean clone took 4 min 21 s of wall time on 8 cores, 216 s of it for `signoff/lyntrim.toml`, including its planted fault.
+Single-threaded ngspice runs, timed from the files each run wrote (`tools/bench_times.py`, printed by CI). The last CI run on a clean clone took 4 min 21 s of wall time on 8 cores, 223 s of it for `signoff/lyntrim.toml` with its planted fault, 17 s for `signoff/crossings.toml` and 10 s for `signoff/core.toml`.
 
 | Bench | Runs | Total | Slowest run |
 |---|---|---|---|
-| trim | 24 | 907 s | 52 s |
-| vout | 24 | 462 s | 22 s |
-| loop | 9 | 71 s | 10 s |
-| quiescent | 3 | 36 s | 12 s |
-| rail | 3 | 35 s | 13 s |
-| step | 3 | 17 s | 6 s |
-| noise | 3 | 10 s | 3 s |
-| line | 3 | 5 s | 2 s |
+| trim | 24 | 1009 s | 49 s |
+| vout | 24 | 420 s | 20 s |
+| loop | 9 | 73 s | 10 s |
+| quiescent | 3 | 36 s | 13 s |
+| rail | 3 | 35 s | 12 s |
+| step | 3 | 16 s | 6 s |
+| line | 3 | 6 s | 3 s |
+| noise | 3 | 8 s | 3 s |
 
 The trim bench takes about 40 to 50 s a run against the plan's 20 s. Each code needs two operating points (one for the transient, one for the AC sweep), and ngspice reaches every one of them only through gmin stepping.
 
