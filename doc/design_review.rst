@@ -176,7 +176,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - minor
      - The budgets carry an area line, with the core under 0.01 mm² and the macro about 0.07 mm².
      - The core's area figure, and the macro's area in the datasheet.
-     - in place: the core's area is reported by the analog configuration (core.area_um2)
+     - open: the core is 15541 um² (core.area_um2) against the 10000 um² budget, because each OTA's tails sit in one row
    * - R28
      - The planted faults run last on a few cores each, and a fault aimed at a sampled row reruns every corner and sample of it. The whole run came to 16 min with measured costs and 35 min with 90 s trim runs and a fault on a trim row, and more than twice that on 2 cores.
      - minor

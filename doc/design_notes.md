@@ -180,4 +180,5 @@ The extracted core is flat, so its inner nets take names such as `xotaa_t10`, an
 - One loop's DC supply gain is -52 to -56 dB over the sampled parts, against the plan's budget of -65 dB (R20). The choice loss stays well inside the 3 dB row. Raising the OTA's output resistance (longer output cascodes) is the next step, and it changes the drawn core.
 - At ff and zero load the OTA's PMOS output stack runs in triode (F6, R26). VOUT stays in its window.
 - On a 1 us supply ramp with the bias present, VOUT peaks at up to 1.62 V (F5).
+- The core takes 15541 um2 against the plan's budget of 10000 um2. Each OTA's sixteen tails and switches sit in one row with a dummy at each end, which sets the width at 196 um, and the space above the tail rows beside the input pair and mirrors is left empty. Folding the tails into two rows would meet the budget but gives up the single row that keeps every candidate on the same gradient.
 - The noise stretch row is missed at every corner. Flicker noise of the OTAs' 4/2 um NMOS mirror devices and the network resistors dominate.
