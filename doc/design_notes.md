@@ -35,7 +35,7 @@ At zero load the main loop keeps 40.0 deg (ss_cold) to 45.0 deg (ff_hot). Once s
 
 ## Corners closed at the crossings
 
-The first cut met every locked row, but a review at crossings of the specification's ranges found too little margin at zero load and at the hot, low-capacitance crossing (F1 and F2 of the review table). We changed three things, all outside the drawn core:
+The first cut met every locked row, but a review at crossings of the specification's ranges found too little margin at zero load and at the hot, low-capacitance crossing (F1 and F2 of the review table). We changed four sizes, all outside the drawn core:
 
 | Item | First cut | Now | Reason |
 |---|---|---|---|
@@ -44,7 +44,7 @@ The first cut met every locked row, but a review at crossings of the specificati
 | I_M | 203 uA (20.3 IBIAS) | 262 uA (26.2 IBIAS) | output pole at zero load |
 | I_A | 7.6 uA | 13.3 uA | keeps both pass devices at 10:1 at full load (226.8 against 226.9 uA a unit at tt) |
 
-A first try with 11.6 kohm and 3 pF gave 64 deg or more at 0.2 mA and 50 deg or more at zero load, but the sixteen-crossing run showed the main loop at only 48 deg at ss, -40 C, res high and IBIAS 12 uA, with a gain margin of 2 dB. With res high, R_M is larger, and with the cold process gm_OTA is larger, so the loop crossed over where the pole of R_M with the gate capacitance adds phase. The phase margin figure hid this, because above the Miller zero the phase first rises past 90 deg. We backed R_M off and took the lost lead from a larger C_M, at the cost of about 3 dB of matched floor at ff_hot (-50.9 dB on the rail bench against -54.1 dB).
+A first try with 11.6 kohm and 3 pF gave 65 deg or more at 0.2 mA and 53 deg or more at zero load, but the sixteen-crossing run showed the main loop at only 48 deg at ss, -40 C, res high and IBIAS 12 uA, with a gain margin of 2 dB. With res high, R_M is larger, and with the cold process gm_OTA is larger, so the loop crossed over where the pole of R_M with the gate capacitance adds phase. The phase margin figure hid this, because above the Miller zero the phase first rises past 90 deg. We backed R_M off and took the lost lead from a larger C_M, at the cost of about 2.5 dB of matched floor at ff_hot (-51.8 dB on the rail bench in the CI run, against -54.1 dB before).
 
 The sweep is `make crossings`, which writes `runs/crossings.toml` from `runs/crossings_config.py` and runs every bench once at the sixteen crossings, with the loop bench also at IBIAS 8 and 12 uA. Its table, failures included, is in `runs/crossings/`. The worst figures of its last run are below. The hot, low-capacitance crossing, with IBIAS nominal and ±20%, stays as rows of `signoff/crossings.toml`, which CI runs.
 
@@ -69,7 +69,7 @@ The gain margin, read from the same run's return ratios (not a row), is 10.9 dB 
 
 ## Schematic against extracted
 
-The extracted column is the CI run on a clean clone. The schematic column is `signoff run signoff/lyntrim.toml --only spec` on a copy of the project with the core's layout key removed and the benches' probes set back to hierarchical names. That schematic core carries no wire loads, since the estimates were removed when the core was drawn. Both use the same 8 mismatch samples a corner.
+The extracted column is the CI run on a clean clone. The schematic column is `signoff run signoff/lyntrim.toml --only spec` on a copy of the project with the core's layout key removed and the benches' probes set back to hierarchical names. That schematic core carries no wire loads, since the estimates were removed when the core was drawn. Both use 8 mismatch samples a corner with the same seeds.
 
 | Row | Limit | Schematic | Extracted | Worst corner |
 |---|---|---|---|---|
@@ -91,7 +91,7 @@ The extracted column is the CI run on a clean clone. The schematic column is `si
 | Ring ratio at zero load | 0.233 | 0.103 | 0.115 | ss_cold |
 | Output noise (stretch) | 60 uVrms | 77.3 uVrms | 77.3 uVrms | ff_hot |
 
-Extraction costs about 2 deg of margin and 0.6 dB of trimmed PSG at 100 kHz. The extracted netlist also changes which devices draw which mismatch values, because its devices are numbered afresh, so the sampled rows (choice loss, DC supply gain, VOUT) move by more than the wiring alone explains.
+Extraction costs about 2 deg of margin and 0.6 dB of trimmed PSG at 100 kHz. The sampled rows (choice loss, DC supply gain, VOUT) move by more than the wiring alone explains. Mismatch is drawn in netlist order, and the extracted core lists its devices in another order, so each sample's draws land on other devices.
 
 ## Ringing at zero load
 
