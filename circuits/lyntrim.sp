@@ -42,8 +42,8 @@ xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * MILLER COMPENSATION
 * 3.5 pF sets a coupled crossover of 2 to 6 MHz over the corners at gm 150 uS. The
-* 7.9 kohm puts the Miller zero near 6 MHz, for the lead that zero load and the hot,
-* low-capacitance crossings need. Near 10 kohm, with res high and IBIAS 20% up at ss_cold,
+* 7.9 kohm puts the Miller zero near 6 MHz, which adds phase lead at zero load and at the hot,
+* low-capacitance crossings. Near 10 kohm, with res high and IBIAS 20% up at ss_cold,
 * the loop crossed over where the gate pole adds phase, and the gain margin fell to 2 dB.
 xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=33
 xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=7
