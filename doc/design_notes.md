@@ -127,7 +127,7 @@ At 100 kHz the sixteen codes differ by little, because the matched floor sets th
 
 ## CPU time of the benches
 
-Single-threaded ngspice runs, timed from the files each run wrote (`tools/bench_times.py`, printed by CI). The last CI run on a clean clone took 4 min 21 s of wall time on 8 cores, 223 s of it for `signoff/lyntrim.toml` with its planted fault, 17 s for `signoff/crossings.toml` and 10 s for `signoff/core.toml`.
+Single-threaded ngspice runs, timed from the files each run wrote (`tools/bench_times.py`, printed by CI). A CI run on a clean clone took 4 min 21 s of wall time on 8 cores, 223 s of it for `signoff/lyntrim.toml` with its planted fault, 17 s for `signoff/crossings.toml` and 10 s for `signoff/core.toml`.
 
 | Bench | Runs | Total | Slowest run |
 |---|---|---|---|
