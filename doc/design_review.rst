@@ -19,8 +19,8 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - At ss, -40 C and 1.70 V the planned MP_M had exactly 300 mV across it at 2.06 mA with its gate at the OTA's 0.35 V floor. It is then in triode, each loop's P rises 4 to 8 dB, and the OTA's output resistance drops from 14 Mohm to about 1 Mohm. The AR sits at this edge at 1.70 V even when the main load is 0.2 mA.
      - serious
      - MP_M is 160 to 390 um wide at L 0.15 um and stays saturated (Vsd - Vdsat at least 50 mV, Vov at most 0.25 V) at ss_cold, 1.70 V and VOUT 1.442 V. GM and GA stay 0.2 V above the output stack's saturation edge.
-     - The vout and line benches print Vsd - Vdsat of both pass units and the GM and GA margins at every corner. An extra ss_cold run at 0.2 mA main load, printing VA, VOUT and PSG at 100 kHz, is not yet written.
-     - bench in place: vout and line print the pass-unit and stack margins
+     - The vout and line benches print Vsd - Vdsat of both pass units at every corner. On the extracted core its devices are renumbered, so they print the drain-source voltage of the OTA's NMOS output cascode instead of its margin. An extra ss_cold run at 0.2 mA main load, printing VA, VOUT and PSG at 100 kHz, is not yet written.
+     - bench in place: pass-unit margins and stack voltages printed; the stack margin against the model's saturation voltage comes from operating points of the schematic (GA 0.27 V above the sink cascode's edge at ss_cold and full load)
    * - R2
      - A 700 ohm res_high_po load draws 1.8 mA at ss_cold with res high and 2.2 mA at ff_hot, so the headroom corner ran 10% below full load.
      - serious
@@ -145,8 +145,8 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - A 10/1 um LVT pair with a 4/2 um tail at 20 uA put the tail node at 0.171 V against a saturation voltage of 0.209 V at ss and -40 C.
      - serious
      - VREF - Vgs (LVT, ss, -40 C) is at least the tail's Vdsat plus 50 mV.
-     - The vout bench prints the tail margin at ss_cold.
-     - bench in place: vout and line print the pass-unit and stack margins
+     - The vout bench prints the tail node's voltage at every corner (tail_node_v). The margin against the tail's saturation voltage needs the device, which the extracted core renumbers.
+     - bench in place: the tail node's voltage is printed; its margin is read from the schematic
    * - R23
      - gm/Id of a small tail device at 10 uA moves by +25% at ss and -40 C and by -22% at ff and 125 C. A correction for a mismatch that drifts differently keeps part of its error at the held code.
      - minor
@@ -169,7 +169,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - A pass unit at L 0.15 um must have its gate no more than 0.38 V below VDD at ff_hot and zero load.
      - minor
      - The OTA's high swing is checked, or a longer pass unit is used. At 390 um the budget puts the zero-load gate at VDD - 0.25 V.
-     - The vout bench prints GM at zero load and its margin to the PMOS output stack.
+     - The vout bench prints GM at zero load and the PMOS output cascode's source-drain voltage there.
      - open: recorded as F6
    * - R27
      - The plan had no area line. The capacitors (100 + 10 + 2·C_M pF at 2 fF/um²) take about 0.06 mm², more than ten times the core, and the kit's MIM rules keep them apart from it.
