@@ -146,7 +146,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - serious
      - VREF - Vgs (LVT, ss, -40 C) is at least the tail's Vdsat plus 50 mV.
      - The vout bench prints the tail node's voltage at every corner (tail_node_v). The margin against the tail's saturation voltage needs the device, which the extracted core renumbers.
-     - bench in place: the tail node's voltage is printed; its margin is read from the schematic
+     - bench in place: the tail node's voltage is printed; its margin against the saturation voltage is no longer printed, since the extracted core renumbers the device
    * - R23
      - gm/Id of a small tail device at 10 uA moves by +25% at ss and -40 C and by -22% at ff and 125 C. A correction for a mismatch that drifts differently keeps part of its error at the held code.
      - minor
