@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from spice import ROOT, BenchError, includes, print_figures, run_bench, run_ngspice, spice_number, stimulus  # noqa: E402
+from spice import (ROOT, BenchError, cut_core_ports, includes, print_figures, read_ac, run_bench,  # noqa: E402
+                   run_ngspice, spice_number, stimulus, subckt_ports)
 
 SWEEP = "dec 50 1 1g"
 IBIAS = 10e-6
@@ -71,56 +72,11 @@ def magnitude_at(frequency, ratio, hz):
     return 10 ** level
 
 
-# AC RECORDS
-def read_ac(path, count):
-    """Frequency and `count` complex vectors from wrdata with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise LoopError(f"{path}: cannot read ({error.strerror})") from None
-    lines = [line for line in lines if line.strip()]
-    if len(lines) < 3 or lines[0].split()[:1] != ["frequency"]:
-        raise LoopError(f"{path}: no frequency header or fewer than two points")
-    width = 1 + 2 * count
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != width:
-            raise LoopError(f"{path}:{number}: {len(fields)} fields, expected {width}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise LoopError(f"{path}:{number}: non-numeric field in {line.strip()!r}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: NaN or infinite value")
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise LoopError(f"{path}: frequency does not increase")
-    vectors = [data[:, 1 + 2 * column] + 1j * data[:, 2 + 2 * column] for column in range(count)]
-    return frequency, vectors
-
-
 # PROBED MACRO
-def logical_lines(text):
-    """(first line, last line, text) of each card, with its continuation lines joined."""
-    cards = []
-    for index, line in enumerate(text.split("\n")):
-        if line.startswith("+") and cards:
-            first, _, joined = cards[-1]
-            cards[-1] = (first, index, f"{joined} {line[1:].strip()}")
-        else:
-            cards.append((index, index, line.strip()))
-    return cards
-
-
-def subckt_ports(text, name):
-    for _, _, card in logical_lines(text):
-        words = card.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            return [word for word in words[2:] if "=" not in word]
-    raise LoopError(f"no .subckt {name} found")
+def tian_probes(loop, driving, net):
+    source, injector = f"vprobe{loop}", f"iprobe{loop}"
+    cards = [f"{source} {driving} {net} dc 0 ac 0", f"{injector} 0 {driving} dc 0 ac 0"]
+    return cards, (source, injector, driving)
 
 
 def probed_macro(text, core_ports, loops):
@@ -128,51 +84,7 @@ def probed_macro(text, core_ports, loops):
 
     Returns the text and, for each loop, the probe's source, its current source and the new node.
     """
-    cards = logical_lines(text)
-    start = end = None
-    for number, (_, _, card) in enumerate(cards):
-        words = card.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == "lyntrim":
-            start = number
-        elif start is not None and words[:1] and words[0].lower() == ".ends":
-            end = number
-            break
-    if start is None or end is None:
-        raise LoopError("no .subckt lyntrim ... .ends block found")
-
-    found = [number for number in range(start + 1, end) if cards[number][2].lower().split()[:1] == ["xcore"]]
-    if len(found) != 1:
-        raise LoopError(f"expected exactly one xcore instance in lyntrim, found {len(found)}")
-    first, last, card = cards[found[0]]
-    words = card.split()
-    nets = [word for word in words[1:] if "=" not in word]
-    if not nets or nets[-1].lower() != "core":
-        raise LoopError(f"xcore does not instantiate core: {card[:80]}")
-    nets = nets[:-1]
-    if len(nets) != len(core_ports):
-        raise LoopError(f"xcore has {len(nets)} nodes, core has {len(core_ports)} ports")
-
-    existing = {word.lower() for _, _, line in cards for word in line.split()}
-    probes = []
-    names = {}
-    for loop, (position, port) in loops.items():
-        if core_ports[position - 1].lower() != port.lower():
-            raise LoopError(f"core port {position} is {core_ports[position - 1]}, not {port}")
-        net = nets[position - 1]
-        driving = f"{net}_OTA"
-        if driving.lower() in existing:
-            raise LoopError(f"net {driving} already exists in lyntrim")
-        nets[position - 1] = driving
-        source, injector = f"vprobe{loop}", f"iprobe{loop}"
-        probes += [f"{source} {driving} {net} dc 0 ac 0", f"{injector} 0 {driving} dc 0 ac 0"]
-        names[loop] = (source, injector, driving)
-
-    lines = text.split("\n")
-    instance = " ".join(["xcore", *nets, "core", *(word for word in words[1:] if "=" in word)])
-    closing = cards[end][0]
-    lines = (lines[:first] + [instance] + lines[last + 1:closing] + ["* TIAN PROBES", *probes]
-             + lines[closing:])
-    return "\n".join(lines), names
+    return cut_core_ports(text, core_ports, loops, "OTA", tian_probes, "TIAN PROBES")
 
 
 # DECK

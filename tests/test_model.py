@@ -1,0 +1,234 @@
+import importlib.util
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import EXCITATIONS, Blocks, ModelError, extract, integrated, output_noise, output_voltages, supply_gain
+from model import params
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+# ELEMENTS OF model_linear.cir
+GAIN_MAIN, R_MAIN, R_LOAD, C_LOAD, C_SUPPLY_MAIN = 1000, 1e3, 700, 100e-12, 5e-12
+GAIN_AUX, R_AUX, R_LOAD_AUX, C_LOAD_AUX, C_SUPPLY_AUX = 1000, 10e3, 7e3, 10e-12, 0.5e-12
+R_OUT_X, R_VA_X, R_X_GROUND, R_VA_FBA, R_FBA_GROUND = 90e3, 90e3, 60e3, 90e3, 120e3
+C_X, C_FBA = 50e-15, 30e-15
+C_GATE_X, C_GROUND_X, C_GATE_FBA, C_PAIR = 10e-15, 20e-15, 5e-15, 3e-15
+
+
+def known_supply_gain(frequency):
+    """VOUT over VDD of model_linear.cir with the cuts closed, by nodal analysis."""
+    gains = []
+    for hz in np.atleast_1d(frequency):
+        s = 2j * np.pi * hz
+        # unknowns VOUT, VA, X, FBA; the controlled sources as Norton equivalents
+        matrix = np.array([
+            [1 / R_MAIN + 1 / R_LOAD + s * C_LOAD + s * C_SUPPLY_MAIN + 1 / R_OUT_X, 0,
+             GAIN_MAIN / R_MAIN - 1 / R_OUT_X, 0],
+            [0, 1 / R_AUX + 1 / R_LOAD_AUX + s * C_LOAD_AUX + s * C_SUPPLY_AUX + 1 / R_VA_X + 1 / R_VA_FBA,
+             -GAIN_AUX / R_AUX - 1 / R_VA_X, GAIN_AUX / R_AUX - 1 / R_VA_FBA],
+            [-1 / R_OUT_X, -1 / R_VA_X,
+             1 / R_OUT_X + 1 / R_VA_X + 1 / R_X_GROUND + s * (C_X + C_GATE_X + C_GROUND_X + C_PAIR), -s * C_PAIR],
+            [0, -1 / R_VA_FBA, -s * C_PAIR, 1 / R_VA_FBA + 1 / R_FBA_GROUND + s * (C_FBA + C_GATE_FBA + C_PAIR)],
+        ])
+        sources = np.array([s * C_SUPPLY_MAIN, s * C_SUPPLY_AUX, s * C_GATE_X, s * C_GATE_FBA])
+        gains.append(np.linalg.solve(matrix, sources)[0])
+    return np.array(gains)
+
+
+@pytest.fixture(scope="module")
+def linear(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("linear")
+    shutil.copy(CASES / "model_linear.cir", folder)
+    subprocess.run(["ngspice", "-b", "model_linear.cir"], cwd=folder, check=True, capture_output=True)
+    runs = bench.read_runs(folder, "linear", 0, EXCITATIONS)
+    frequency, (closed, _) = bench.read_ac(folder / "closed.txt", 2)
+    return runs, frequency, closed
+
+
+# CLOSED FORM
+def test_model_matches_linear_circuit(linear):
+    runs, frequency, closed = linear
+    blocks = extract(runs)
+    model = supply_gain(blocks)
+    known = known_supply_gain(frequency)
+    assert np.allclose(np.abs(closed), np.abs(known), rtol=1e-3)
+    assert np.allclose(model, known, rtol=1e-3)
+    for hz in (1, 10e3, 100e3):
+        index = blocks.at(hz)
+        assert abs(20 * np.log10(abs(model[index] / known[index]))) < 0.01
+
+
+def test_loop_parameters_of_linear_circuit(linear):
+    blocks = extract(linear[0])
+    low = blocks.at(1)
+    # Each loop drives its own load and the network from a Thevenin source
+    load_main = 1 / (1 / R_LOAD + 1 / (R_OUT_X + R_VA_X * R_X_GROUND / (R_VA_X + R_X_GROUND)))
+    assert blocks.gain_main[low].real == pytest.approx(GAIN_MAIN * load_main / (load_main + R_MAIN), rel=0.02)
+    assert blocks.gain_aux[low].real > 0 and blocks.gain_main[low].real > 0
+    assert abs(blocks.network[low, 0, 0].real - 60e3 * 90e3 / (60e3 + 90e3) / (90e3 + 36e3)) < 1e-3
+    # the gate capacitance to VDD draws current from X in phase with the supply's derivative
+    index = blocks.at(100e3)
+    assert blocks.inputs[index, 0, 2] == pytest.approx(-2j * np.pi * 100e3 * C_GATE_X, rel=1e-3)
+
+
+def test_input_current_matters(linear):
+    # Without the gates' capacitance to VDD the closed form misses the circuit at 100 kHz
+    blocks = extract(linear[0])
+    index = blocks.at(100e3)
+    blocks.inputs[:, :, 2] = 0
+    assert abs(20 * np.log10(abs(supply_gain(blocks)[index] / known_supply_gain(100e3)[0]))) > 1
+
+
+def test_missing_excitation_fails(linear):
+    runs = dict(linear[0])
+    del runs["jx"]
+    with pytest.raises(ModelError, match="needed"):
+        extract(runs)
+
+
+def test_integrated_noise_of_white_density():
+    frequency = np.logspace(1, 5, 41)
+    assert integrated(frequency, np.full(41, 100e-9)) == pytest.approx(100e-9 * np.sqrt(100e3 - 10), rel=1e-3)
+    with pytest.raises(ModelError, match="span"):
+        integrated(frequency[:-2], np.full(39, 100e-9))
+
+
+def test_network_noise_of_linear_circuit(linear):
+    # A lone resistor divider's thermal noise: at low frequency X sees 4kT times the parallel resistance
+    blocks = extract(linear[0])
+    silent = np.zeros(len(blocks.frequency))
+    total, _, network = output_noise(blocks, silent, silent, 27)
+    resistance = 1 / (1 / R_OUT_X + 1 / R_VA_X + 1 / R_X_GROUND)
+    low = blocks.at(1)
+    assert abs(blocks.network[low, 0, 2].real - resistance) / resistance < 1e-3
+    assert np.allclose(total, network)
+    assert network[low] > 0
+    with pytest.raises(ModelError, match="negative"):
+        output_noise(blocks, silent - 1, silent, 27)
+
+
+def test_output_voltages_from_offsets():
+    network = np.array([[2 / 7, 2 / 7, 0, 0], [0, 4 / 7, 0, 0]])
+    vout, va = output_voltages(network, 0.8, 0.0, 0.0)
+    assert vout == pytest.approx(1.4) and va == pytest.approx(1.4)
+    # FBA held above X lifts VA, and the main loop moves VOUT down by the same amount
+    vout, va = output_voltages(network, 0.8, 0.0, 1e-3)
+    assert va - 1.4 == pytest.approx(1e-3 * 7 / 4) and vout - 1.4 == pytest.approx(-1e-3 * 7 / 4)
+    vout, _ = output_voltages(network, 0.8, 1e-3, 0.0)
+    assert vout - 1.4 == pytest.approx(1e-3 * 7 / 4)
+
+
+# PARAMETER FILES
+def test_parameter_file_round_trip(linear, tmp_path):
+    blocks = extract(linear[0])
+    part = {"conditions": {"corner": "tt", "seed": "1", "temp": 27, "vdd": 1.8, "trim_temp": 27, "vdd_nominal": 1.8},
+            "held_code": 3, "blocks": {place: {code: blocks for code in range(16)} for place in ("tester", "corner")},
+            "dc": {code: {"vout": 1.4, "va": 1.4, "x": 0.8, "fba": 0.8, "vref": 0.8} for code in range(16)},
+            "noise": {"frequency": [10, 100], "main": [1e-6, 1e-6], "aux": [1e-6, 1e-6], "closed": [1e-7, 1e-7]}}
+    path = tmp_path / "model_params.json"
+    params.save(path, part)
+    loaded = params.load(path)
+    assert loaded["held_code"] == 3
+    assert np.allclose(loaded["blocks"]["corner"][7].regulators, blocks.regulators)
+
+    record = json.loads(path.read_text())
+    del record["blocks"]["tester"]["5"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ModelError, match="codes 0 to 15"):
+        params.load(path)
+
+
+def test_missing_or_garbled_parameter_file_fails(tmp_path):
+    with pytest.raises(ModelError, match="cannot read"):
+        params.load(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"version": 1, "conditions": ')
+    with pytest.raises(ModelError, match="not JSON"):
+        params.load(garbled)
+    wrong = tmp_path / "wrong.json"
+    wrong.write_text(json.dumps({"version": 1, "conditions": {"corner": "tt"}}))
+    with pytest.raises(ModelError, match="conditions"):
+        params.load(wrong)
+
+
+# TRANSISTORS
+KIT_MODELS = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
+              "models_bjt", "models_diodes", "models_resistors", "models_capacitors"]
+KIT_CORNER = ["corners/tt.spice", "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+              "rescap/res_typical__cap_typical__lin.spice"]
+TAIL = 5
+
+
+def kit_header(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             *(f".include {kit / 'continuous' / name}.spice" for name in KIT_MODELS),
+             *(f".include {kit / name}" for name in KIT_CORNER), ".temp 27"]
+    missing = [line for line in lines if line.startswith(".include") and not Path(line.split()[1]).exists()]
+    if missing:
+        pytest.fail(f"kit file missing: {missing[0]}")
+    (folder / "header.spice").write_text("\n".join(lines) + "\n")
+
+
+def transistor_part(folder, tail_width):
+    """Blocks and closed-loop supply gain of the schematic macro at tt, code TAIL, with one tail widened."""
+    folder.mkdir()
+    kit_header(folder)
+    ota = (ROOT / "circuits" / "ota.sp").read_text()
+    original = f"xtail{TAIL} t{TAIL} NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 "
+    assert original in ota
+    (folder / "ota.sp").write_text(ota.replace(original, original.replace("w=8 ", f"w={tail_width} ")))
+    shutil.copy(ROOT / "circuits" / "core.sp", folder)
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    (folder / "cells.spice").write_text("\n".join([f'.include "{folder / "core.sp"}"',
+                                                  f'.include "{ROOT / "circuits" / "bias.sp"}"',
+                                                  f'.include "{ROOT / "circuits" / "decoder.sp"}"',
+                                                  f'.include "{cells}"', ""]))
+    (folder / "lyntrim_cut.sp").write_text(bench.cut_macro())
+    environment = {"header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice")}
+    control = [*bench.set_code(TAIL, 1.8), "op", "alter vdd acmag=1", f"ac {bench.SWEEP}",
+               "wrdata closed.txt v(vout) v(xdut.va)", "alter vdd acmag=0", *bench.open_cuts(27),
+               *bench.set_code(TAIL, 1.8), *bench.code_runs("part", TAIL, EXCITATIONS)]
+    (folder / "part.sp").write_text(bench.deck(environment, "Lyntrim model test: one tail widened", 1.8, control))
+    bench.run_ngspice(folder, "part.sp")
+    frequency, (closed, _) = bench.read_ac(folder / "closed.txt", 2)
+    return extract(bench.read_runs(folder, "part", TAIL, EXCITATIONS)), closed
+
+
+@pytest.fixture(scope="module")
+def widened(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("widened")
+    return transistor_part(folder / "nominal", 8), transistor_part(folder / "widened", 8.4)
+
+
+def decibels(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def test_tail_change_predicted(widened):
+    (nominal, nominal_closed), (changed, changed_closed) = widened
+
+    # Only the auxiliary loop's row and input currents are taken from the changed part
+    mixed = Blocks(nominal.frequency, nominal.regulators.copy(), nominal.network, nominal.inputs.copy())
+    mixed.regulators[:, 1, :3] = changed.regulators[:, 1, :3]
+    mixed.inputs[:] = changed.inputs
+    for hz in (10e3, 100e3):
+        index = nominal.at(hz)
+        measured = decibels(changed_closed[index]) - decibels(nominal_closed[index])
+        predicted = decibels(supply_gain(mixed)[index]) - decibels(supply_gain(nominal)[index])
+        assert abs(predicted - measured) < 1, (hz, predicted, measured)
+        if hz == 10e3:
+            assert abs(measured) > 3
+        assert abs(decibels(supply_gain(changed)[index]) - decibels(changed_closed[index])) < 1
