@@ -136,38 +136,35 @@ def network_residual(runs, blocks):
 
 
 # CLOSED LOOP
-def system(blocks):
-    """Matrix M of M z = sources for z = (VOUT, VA, u_X, u_F, j_X, j_F) at each frequency.
+def system(regulators, network, inputs):
+    """Matrix M of M z = sources for z = (VOUT, VA, u_X, u_F, j_X, j_F), over any leading axes.
 
     Rows: the two regulators, the two network nodes (u = node, the loops closed), and the core's
     input currents drawn from the network nodes (j = -i).
     """
-    count = len(blocks.frequency)
-    matrix = np.zeros((count, 6, 6), dtype=complex)
-    regulators, network, inputs = blocks.regulators, blocks.network, blocks.inputs
+    matrix = np.zeros(regulators.shape[:-2] + (6, 6), dtype=complex)
     for row in range(2):
-        matrix[:, row, row] = 1
-        matrix[:, row, 2:4] = -regulators[:, row, 0:2]
-        matrix[:, row, 4:6] = -regulators[:, row, 3:5]
-        matrix[:, 2 + row, 2 + row] = 1
-        matrix[:, 2 + row, 0:2] = -network[:, row, 0:2]
-        matrix[:, 2 + row, 4:6] = -network[:, row, 2:4]
-        matrix[:, 4 + row, 4 + row] = 1
-        matrix[:, 4 + row, 2:4] = inputs[:, row, 0:2]
+        matrix[..., row, row] = 1
+        matrix[..., row, 2:4] = -regulators[..., row, 0:2]
+        matrix[..., row, 4:6] = -regulators[..., row, 3:5]
+        matrix[..., 2 + row, 2 + row] = 1
+        matrix[..., 2 + row, 0:2] = -network[..., row, 0:2]
+        matrix[..., 2 + row, 4:6] = -network[..., row, 2:4]
+        matrix[..., 4 + row, 4 + row] = 1
+        matrix[..., 4 + row, 2:4] = inputs[..., row, 0:2]
     return matrix
 
 
-def supply_sources(blocks):
-    sources = np.zeros((len(blocks.frequency), 6), dtype=complex)
-    sources[:, 0:2] = blocks.regulators[:, :, 2]
-    sources[:, 4:6] = -blocks.inputs[:, :, 2]
-    return sources
+def closed_supply_gain(regulators, network, inputs):
+    """VOUT over the supply ripple with both loops closed, over any leading axes."""
+    sources = np.zeros(regulators.shape[:-2] + (6,), dtype=complex)
+    sources[..., 0:2] = regulators[..., :, 2]
+    sources[..., 4:6] = -inputs[..., :, 2]
+    return np.linalg.solve(system(regulators, network, inputs), sources[..., None])[..., 0, 0]
 
 
 def supply_gain(blocks):
-    """VOUT over the supply ripple with both loops closed."""
-    solution = np.linalg.solve(system(blocks), supply_sources(blocks)[..., None])[..., 0]
-    return solution[:, 0]
+    return closed_supply_gain(blocks.regulators, blocks.network, blocks.inputs)
 
 
 def first_order_gain(blocks, beta=4 / 7):
@@ -189,7 +186,7 @@ def output_noise(blocks, main_density, aux_density, temperature_c):
     """
     if np.any(np.asarray(main_density) < 0) or np.any(np.asarray(aux_density) < 0):
         raise ModelError("a noise density is negative")
-    inverse = np.linalg.inv(system(blocks))
+    inverse = np.linalg.inv(system(blocks.regulators, blocks.network, blocks.inputs))
     to_output = inverse[:, 0, :]
     impedance = blocks.network[:, :, 2:4]
     network_psd = 4 * BOLTZMANN * (temperature_c + KELVIN) * np.real(0.5 * (impedance + np.swapaxes(impedance, 1, 2)))
@@ -208,11 +205,10 @@ def integrated(frequency, density, low=10.0, high=100e3):
 
 
 # OPERATING POINT
-def output_voltages(network_dc, vref, offset_main, offset_aux):
-    """VOUT and VA from the loops' input offsets and the network's DC ratios.
+def output_voltages(ratios, nodes):
+    """VOUT and VA that put X and FBA at the given nodes, from the network's DC ratios.
 
-    offset_main is X less VREF, and offset_aux FBA less X, as each loop holds them.
+    ratios holds X and FBA against VOUT and VA, (..., 2, 2). A loop holds X at VREF plus the
+    main loop's offset, and FBA at X plus the auxiliary loop's offset.
     """
-    ratios = np.asarray(network_dc, dtype=float)[:, 0:2]
-    x = vref + offset_main
-    return np.linalg.solve(ratios, np.array([x, x + offset_aux]))
+    return np.linalg.solve(np.asarray(ratios, dtype=float), np.asarray(nodes, dtype=float)[..., None])[..., 0]
