@@ -24,9 +24,9 @@ RESOLUTION_FACTOR = 10
 WORTH_DB = 1.0
 PERIOD_SWEEP = (3, 30, 300, 3000, 10000, 30000)
 
-# A loop's deviation from the corner's mean: its gain A scales by 1 + gain, the capacitive part
-# of its input-referred supply gain P by 1 / (1 + slope), and P gains a flat term (dc).
-TERMS = ("gain", "slope", "dc")
+# A loop's deviation from the corner's mean: its gain A scales by 1 + gain, and its input-referred
+# supply gain P moves by a complex step at each point.
+TERMS = ("gain", "dc_re", "dc_im", "trim_re", "trim_im", "figure_re", "figure_im")
 PLACES = ("tester", "corner")
 
 
@@ -45,24 +45,21 @@ def stacked(parts, place):
 
 
 def loop_terms(gain, supply, mean_gain, mean_supply):
-    """Fitted deviation of one loop from the mean: gain, slope and dc, each (..., )."""
-    # points: 0 is 1 Hz, 1 and 2 are 10 and 100 kHz
+    """Deviation of one loop from the mean at the three points: (..., 7), as TERMS."""
     ratio = gain[..., 1:] / mean_gain[..., 1:]
-    gain_term = np.real(ratio).mean(axis=-1) - 1
-    measured = supply[..., 1:] - supply[..., :1]
-    mean_part = mean_supply[..., 1:] - mean_supply[..., :1]
-    share = np.real(np.sum(np.conj(mean_part) * measured, axis=-1) / np.sum(np.abs(mean_part) ** 2, axis=-1))
-    slope_term = 1 / share - 1
-    dc_term = np.real(supply[..., 0] - mean_supply[..., 0])
-    return np.stack([gain_term, slope_term, dc_term], axis=-1)
+    step = supply - mean_supply
+    parts = [np.real(ratio).mean(axis=-1) - 1]
+    for point in range(len(POINTS)):
+        parts += [step[..., point].real, step[..., point].imag]
+    return np.stack(parts, axis=-1)
 
 
 def apply_terms(mean_regulators, row, terms):
-    """The regulators with one row moved by its terms; terms broadcast over the leading axes."""
+    """The regulators with one row moved by its terms; terms (..., 7) broadcast over the leading axes."""
     gain = -mean_regulators[..., row, row]
     supply = mean_regulators[..., row, 2] / gain
     scale = 1 + terms[..., 0][..., None]
-    new_supply = supply[..., :1] + (supply - supply[..., :1]) / (1 + terms[..., 1][..., None]) + terms[..., 2][..., None]
+    new_supply = supply + terms[..., 1::2] + 1j * terms[..., 2::2]
     shape = np.broadcast_shapes(mean_regulators.shape, scale.shape[:-1] + mean_regulators.shape[-3:])
     regulators = np.array(np.broadcast_to(mean_regulators, shape))
     regulators[..., row, 0:2] *= scale[..., None]
@@ -129,7 +126,7 @@ class Corner:
             "offsets": covariance(np.stack([offsets_main, offsets_aux.mean(axis=1)], axis=-1)),
             "passive": covariance(passive),
         }
-        code_vectors = np.concatenate([aux_code, offset_code[..., None]], axis=-1).reshape(-1, 7)
+        code_vectors = np.concatenate([aux_code, offset_code[..., None]], axis=-1).reshape(-1, 2 * len(TERMS) + 1)
         # 15 free deviations a part, since the sixteen sum to zero about their mean
         self.code_covariance = code_vectors.T @ code_vectors / (self.count * (CODES - 1))
         self.noise_10k = float(np.mean([np.interp(np.log10(TRIM_HZ), np.log10(part["noise"]["frequency"]),
@@ -145,10 +142,10 @@ class Corner:
         # drawn in units of each term's own spread, which differ by decades
         spread = np.sqrt(np.diag(self.code_covariance))
         correlation = self.code_covariance / np.outer(spread, spread)
-        code = spread * rng.multivariate_normal(np.zeros(7), correlation, size=(count, CODES), method="svd")
+        code = spread * rng.multivariate_normal(np.zeros(len(spread)), correlation, size=(count, CODES), method="svd")
         code -= code.mean(axis=1, keepdims=True)
-        return {"main": main, "aux": aux[:, None, :] + code[..., :6], "offset_main": offsets[:, 0],
-                "offset_aux": offsets[:, 1][:, None] + code[..., 6], **self.unpack(passive)}
+        return {"main": main, "aux": aux[:, None, :] + code[..., :-1], "offset_main": offsets[:, 0],
+                "offset_aux": offsets[:, 1][:, None] + code[..., -1], **self.unpack(passive)}
 
     def unpack(self, passive):
         """Network and input blocks of each part from its passive vector: (parts, 1, 3, ...)."""
@@ -166,7 +163,8 @@ class Corner:
 
     def gains(self, drawn, place):
         """Closed-loop supply gain of every drawn part and code at the three points: (parts, codes, 3)."""
-        column = {"tester": slice(0, 3), "corner": slice(3, 6)}[place]
+        width = len(TERMS)
+        column = {"tester": slice(0, width), "corner": slice(width, 2 * width)}[place]
         mean = self.mean[place]
         regulators = apply_terms(mean["regulators"], 0, drawn["main"][:, None, column])
         regulators = apply_terms(regulators, 1, drawn["aux"][:, :, column])
@@ -216,16 +214,24 @@ def decibels(value):
     return 20 * np.log10(np.abs(value))
 
 
-def tester_choice(trim_gain, noise_density, periods, rng, ripple_v=RIPPLE_V):
-    """Codes chosen from demodulated ripple with the part's own noise, and the noisy least ripple in dB.
+def measured_ripple(gain, criterion):
+    """What the tester minimises: the whole ripple, or its part in quadrature with the supply."""
+    if criterion == "magnitude":
+        return np.abs(gain)
+    if criterion == "quadrature":
+        return np.abs(gain.imag)
+    raise ModelError(f"unknown criterion {criterion!r}")
+
+
+def tester_choice(trim_gain, noise_density, periods, rng, criterion, ripple_v=RIPPLE_V):
+    """Codes chosen from demodulated ripple with the part's own noise, and the noisy ripple in dB.
 
     Each quadrature of a lock-in over T seconds carries e_n / sqrt(T) of white noise.
     """
     sigma = noise_density / math.sqrt(periods / TRIM_HZ)
-    noise = rng.normal(0, sigma, trim_gain.shape) + 1j * rng.normal(0, sigma, trim_gain.shape)
-    ripple = np.abs(trim_gain * ripple_v + noise)
-    held = np.argmin(ripple, axis=1)
-    return held, decibels(ripple[np.arange(len(held)), held] / ripple_v)
+    noisy = trim_gain + (rng.normal(0, sigma, trim_gain.shape) + 1j * rng.normal(0, sigma, trim_gain.shape)) / ripple_v
+    held = np.argmin(measured_ripple(noisy, criterion), axis=1)
+    return held, decibels(noisy[np.arange(len(held)), held])
 
 
 def resolution_periods(corner, tester, noise_density, ripple_v=RIPPLE_V):
@@ -283,7 +289,7 @@ def evaluate(corner, drawn, tester, at_corner, vout, held, rejected_db):
 
 
 # REPORT
-def run(paths, count, seed, periods=None):
+def run(paths, count, seed, periods=None, criterion="magnitude"):
     by_corner = {}
     for path in paths:
         part = params.load(path)
@@ -300,10 +306,11 @@ def run(paths, count, seed, periods=None):
         vout = corner.outputs(drawn)
         needed, difference = resolution_periods(corner, tester, corner.noise_10k)
         chosen = periods or needed
-        noiseless = np.argmin(np.abs(tester[..., 1]), axis=1)
+        noiseless = np.argmin(measured_ripple(tester[..., 1], criterion), axis=1)
         sweep = {}
         for length in sorted(set(PERIOD_SWEEP) | {chosen}):
-            held, least = tester_choice(tester[..., 1], corner.noise_10k, length, np.random.default_rng(seed + length))
+            held, least = tester_choice(tester[..., 1], corner.noise_10k, length, np.random.default_rng(seed + length),
+                                        criterion)
             sweep[length] = {**evaluate(corner, drawn, tester, at_corner, vout, held, least),
                              "same_as_noiseless": float(np.mean(held == noiseless))}
         held = noiseless
@@ -349,12 +356,14 @@ def main(argv=None):
     parser.add_argument("--parts", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--periods", type=int, help="tester record a code in periods (default: from the model)")
+    parser.add_argument("--criterion", choices=("magnitude", "quadrature"), default="magnitude",
+                        help="what the tester minimises at 10 kHz")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     if args.parts < 100:
         parser.error("--parts must be 100 or more")
     try:
-        results = run(args.params, args.parts, args.seed, args.periods)
+        results = run(args.params, args.parts, args.seed, args.periods, args.criterion)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
