@@ -249,8 +249,8 @@ def main():
             raise BenchError(f"no operating point for code {code}")
         dc[code] = {"vout": point["vout"], "va": point["xdut.va"], "x": point["xdut.x_cut"],
                     "fba": point["xdut.fba_cut"], "vref": point["vref"]}
-    offsets = (dc[held]["x"] - dc[held]["vref"], dc[held]["fba"] - dc[held]["x"])
-    vout_model, _ = output_voltages(held_blocks.network[low].real, dc[held]["vref"], *offsets)
+    # the loops hold X and FBA where the operating point puts them, offsets included
+    vout_model, _ = output_voltages(held_blocks.network[low, :, 0:2].real, [dc[held]["x"], dc[held]["fba"]])
 
     # NOISE
     noise_frequency, closed_density = read_noise(folder, "noise_closed.txt")

@@ -119,13 +119,14 @@ def test_network_noise_of_linear_circuit(linear):
 
 
 def test_output_voltages_from_offsets():
-    network = np.array([[2 / 7, 2 / 7, 0, 0], [0, 4 / 7, 0, 0]])
-    vout, va = output_voltages(network, 0.8, 0.0, 0.0)
+    ratios = np.array([[2 / 7, 2 / 7], [0, 4 / 7]])
+    vout, va = output_voltages(ratios, [0.8, 0.8])
     assert vout == pytest.approx(1.4) and va == pytest.approx(1.4)
     # FBA held above X lifts VA, and the main loop moves VOUT down by the same amount
-    vout, va = output_voltages(network, 0.8, 0.0, 1e-3)
+    vout, va = output_voltages(ratios, [0.8, 0.801])
     assert va - 1.4 == pytest.approx(1e-3 * 7 / 4) and vout - 1.4 == pytest.approx(-1e-3 * 7 / 4)
-    vout, _ = output_voltages(network, 0.8, 1e-3, 0.0)
+    # X and FBA both up, as a main-loop offset leaves them
+    vout, _ = output_voltages(ratios, [0.801, 0.801])
     assert vout - 1.4 == pytest.approx(1e-3 * 7 / 4)
 
 
