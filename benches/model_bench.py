@@ -271,8 +271,14 @@ def main():
         "held_code": held, "blocks": {"tester": tester, "corner": corner}, "dc": dc,
         "noise": {"frequency": noise_frequency, "main": main_density, "aux": aux_density, "closed": closed_density}})
 
+    # Supply-gain match of the two loops at 100 kHz, the figure the trim sets
+    matches = {code: 100 * abs(blocks.supply_aux[index] - blocks.supply_main[index]) / abs(blocks.supply_main[index])
+               for code, blocks in corner.items()}
+
     print_figures({
         "psg_error_db": abs(error_db),
+        "match_100k_pct": matches[held],
+        "match_best_100k_pct": min(matches.values()),
         "psg_model_100k_db": decibels(model_gain[index]),
         "psg_transistor_100k_db": decibels(closed_vout[index]),
         "psg_first_order_100k_db": decibels(first_order_gain(held_blocks)[index]),
