@@ -33,7 +33,7 @@ TOKEN = re.compile(r"""
   | (?P<number>\d+'[bBhHdD][0-9a-fA-FxXzZ_]+|\d+)
   | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
   | (?P<space>\s+)
-  | (?P<punct>[()\[\]:;,.])
+  | (?P<punct>[()\[\]:;,.=])
 """, re.VERBOSE)
 
 
@@ -130,6 +130,8 @@ def parse_verilog(text):
         declared = {}
         while True:
             kind, value = reader.peek()
+            if kind is None:
+                raise NetlistError(f"the netlist ends early, in module {module_name}")
             if value == "endmodule":
                 reader.take()
                 break
