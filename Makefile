@@ -3,9 +3,9 @@
 CONFIG ?= signoff/lyntrim.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
-BENCHES := rail trim vout line loop step quiescent noise
+BENCHES := rail trim vout line loop step quiescent noise logic flow
 
-.PHONY: rail test unit signoff pending crossings layout layout-png $(BENCHES)
+.PHONY: rail test unit signoff pending crossings layout layout-png decoder $(BENCHES)
 
 # MAIN JOB
 rail:
@@ -17,7 +17,7 @@ test: unit signoff pending
 unit:
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout decoder
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -44,6 +44,14 @@ crossings: layout
 	signoff run runs/crossings.toml > runs/crossings/signoff.log 2>&1 || true
 	tail -n 1 runs/crossings/signoff.log
 	cp build/signoff/crossing_sweep/spec/table.md build/signoff/crossing_sweep/spec/values.csv runs/crossings/
+
+# DECODER
+# the stock OpenROAD flow in build/decoder, then the SPICE netlist written from its routed Verilog
+ROUTED := build/decoder/orfs/results/sky130hd/decoder/base/6_final.v
+
+decoder:
+	python3 flow/run.py
+	python3 flow/write_spice.py $(ROUTED) circuits/decoder.sp
 
 # LAYOUT
 layout:
