@@ -1,14 +1,4 @@
-// Reset test of the trim decoder: TRIM held at its reset value, code 0, through power-up.
-//
-// With POWER_PINS defined the DUT is the routed netlist with the kit's power-aware cell
-// models, whose outputs are unknown until VPWR is 1 and VGND is 0. VSS starts unknown and
-// settles to 0 at 10 ns; VDD is 0 until 20 ns, unknown (the ramp) until 40 ns, then 1.
-// Without it (the RTL) there is no supply, and TRIM is held at 0 from time 0.
-//
-// From 5 ns after the supply is good, the selects are strobed every 1 ns for 100 strobes.
-// unknown_outputs counts every select that is unknown or floating at a strobe, plus every
-// strobe at which the number of asserted selects is not one or the one is not SEL[0],
-// plus every change of the selects in that window (TRIM and the supply are static there).
+// Reset test of the trim decoder with TRIM at code 0 through power-up.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -24,6 +14,9 @@ module decoder_reset_tb;
   int bad = 0;
   int changes = 0;
 
+  // POWER-UP
+  // The kit's power-aware cell models keep every output unknown until VPWR is 1 and VGND 0,
+  // so the ramp is VSS unknown until 10 ns, then VDD at 0, unknown, and 1 from 40 ns.
 `ifdef POWER_PINS
   logic supply = 1'b0;
   logic ground = 1'bx;
@@ -48,6 +41,9 @@ module decoder_reset_tb;
     end
   end
 
+  // STROBES
+  // Every unknown select, every strobe without exactly SEL[0] high, and every change of the
+  // selects counts as an unknown output, since TRIM and the supply are static here.
   initial begin
     #(POWER_GOOD_NS + 5.0);
     judging = 1'b1;

@@ -1,10 +1,4 @@
-// Self-checking bench of the trim decoder: every code, reached from every code, against a reference model.
-//
-// The reference is written from the specification, not from rtl/decoder.sv: code k selects
-// tail k alone, and code 0 selects tail 0 alone. Each check compares all sixteen selects
-// with four-state equality, so an unknown or floating select fails too. Prints
-// "checks = 512" and "failures = N". With POWER_PINS defined the DUT is the routed netlist
-// with its supply ports, held at VDD = 1 and VSS = 0.
+// Self-checking bench of the trim decoder against a reference model.
 `timescale 1ns / 1ps
 `default_nettype none
 

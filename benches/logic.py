@@ -1,17 +1,3 @@
-"""Decoder bench and reset test in Icarus, on the RTL and on the routed netlist.
-
-    python3 benches/logic.py
-
-Runs benches/decoder_tb.sv on rtl/decoder.sv, on the routed netlist (ORFS 6_final.v) with the
-kit's cell models, and on the routed netlist with power pins (the kit's power-aware models,
-supply held good); and benches/decoder_reset_tb.sv on the RTL and on the powered netlist with
-its supply ramped from 0 and unknown to 1. Also checks in the routed netlist that SEL[0] reads
-only SEL[15:1] (design review R14).
-
-Prints "failures = N" (failed bench checks of the three runs, plus one for each problem of
-that structure) and "unknown_outputs = N" (the sum of the two reset runs, as the reset bench
-defines it). Exits non-zero if a simulation does not compile or run, or its output can't be read.
-"""
 import os
 import re
 import subprocess

@@ -1,9 +1,3 @@
-"""Reads the flat structural Verilog that OpenROAD writes (ORFS 6_final.v) and the kit's SPICE subckts.
-
-Only what such a netlist holds is accepted: one module, port and wire declarations, and cell
-instances with named connections. Anything else raises NetlistError, so that a netlist this
-reader does not understand stops the scripts that use it instead of being half read.
-"""
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,8 +1,3 @@
-"""Reads the flow's reports: detailed-route DRC, KLayout DRC, antennas and flow/sta.tcl's slacks.
-
-Each reader raises ReportError on a missing, empty or garbled report, so that a figure is
-never taken from a report that was not written or not understood.
-"""
 import json
 import math
 import re

@@ -1,14 +1,3 @@
-"""Runs the trim decoder through the kit's stock OpenROAD flow and prints its sign-off figures.
-
-    python3 flow/run.py            the flow (ORFS, sky130hd) in build/decoder, then the figures
-    python3 flow/run.py --report   the figures of the run already in build/decoder (the flow bench)
-
-Figures: violations (detailed-route DRC, plus antenna net and pin violations of check_antennas
-on the final database, plus KLayout DRC items of the flow's `make drc`), and the worst of setup
-and hold slack over every TRIM to SEL pair at the slow and at the fast library corner, one
-corner a session, with the extracted parasitics and a 5% derate. Exits non-zero if the flow
-fails, a report is missing or garbled, a pair is untimed, or the run is older than its inputs.
-"""
 import argparse
 import hashlib
 import os
@@ -130,7 +119,7 @@ def report(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="The trim decoder through the stock OpenROAD flow, and its sign-off figures.")
     parser.add_argument("--report", action="store_true", help="only read the run in build/decoder")
     parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "2")))
     args = parser.parse_args(argv)

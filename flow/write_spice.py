@@ -1,12 +1,3 @@
-"""Writes the decoder's SPICE subcircuit from the routed netlist (ORFS 6_final.v).
-
-    python3 flow/write_spice.py ROUTED.v OUT.sp [--spice KIT.spice]
-
-Each instance becomes a kit cell with its pins in the order of the kit's .subckt; power
-pins go to VDD (VPWR, VPB) and VSS (VGND, VNB). Ports are mapped by name, TRIM[i] to
-TRIMi and SEL[k] to SELk, never by position (design review R25). Cells whose kit
-subcircuit holds no device (fill, tap) are left out; decap cells stay.
-"""
 import argparse
 import os
 import re
@@ -122,7 +113,7 @@ def write(module, subckts, source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="The decoder's SPICE subcircuit from the routed netlist.")
     parser.add_argument("routed", help="routed Verilog, e.g. build/decoder/.../6_final.v")
     parser.add_argument("output", help="SPICE file to write, e.g. circuits/decoder.sp")
     parser.add_argument("--spice", default=os.path.expandvars(KIT_SPICE), help="the kit's SPICE library")

@@ -214,13 +214,21 @@ def decibels(value):
     return 20 * np.log10(np.abs(value))
 
 
-def measured_ripple(gain, criterion):
-    """What the tester minimises: the whole ripple, or its part in quadrature with the supply."""
+def choose(gain, criterion, limit_db=REJECT_DB):
+    """Held code of each part from its measured supply gains at 10 kHz, (parts, codes).
+
+    magnitude: the least ripple. quadrature: the least ripple in quadrature with the supply,
+    among the codes whose whole ripple passes the reject limit, or the least ripple if none does.
+    """
+    magnitude = np.abs(gain)
+    least = np.argmin(magnitude, axis=1)
     if criterion == "magnitude":
-        return np.abs(gain)
-    if criterion == "quadrature":
-        return np.abs(gain.imag)
-    raise ModelError(f"unknown criterion {criterion!r}")
+        return least
+    if criterion != "quadrature":
+        raise ModelError(f"unknown criterion {criterion!r}")
+    allowed = decibels(magnitude) <= limit_db
+    quadrature = np.where(allowed, np.abs(gain.imag), np.inf)
+    return np.where(allowed.any(axis=1), np.argmin(quadrature, axis=1), least)
 
 
 def tester_choice(trim_gain, noise_density, periods, rng, criterion, ripple_v=RIPPLE_V):
@@ -230,7 +238,7 @@ def tester_choice(trim_gain, noise_density, periods, rng, criterion, ripple_v=RI
     """
     sigma = noise_density / math.sqrt(periods / TRIM_HZ)
     noisy = trim_gain + (rng.normal(0, sigma, trim_gain.shape) + 1j * rng.normal(0, sigma, trim_gain.shape)) / ripple_v
-    held = np.argmin(measured_ripple(noisy, criterion), axis=1)
+    held = choose(noisy, criterion)
     return held, decibels(noisy[np.arange(len(held)), held])
 
 
@@ -260,9 +268,13 @@ def evaluate(corner, drawn, tester, at_corner, vout, held, rejected_db):
     rejected = rejected_db > REJECT_DB
     passing = ((corner_figure[rows, held] <= PSG_100K_LIMIT_DB) & (corner_dc[rows, held] <= PSG_DC_LIMIT_DB)
                & (held_vout >= WINDOW_V[0]) & (held_vout <= WINDOW_V[1]))
-    loss = tester_figure[rows, held] - tester_figure.min(axis=1)
-    corner_loss = corner_figure[rows, held] - corner_figure.min(axis=1)
-    beaten = (corner_figure > corner_figure[rows, held][:, None]).sum(axis=1) / (CODES - 1)
+    # A rejected part is not trimmed, so the choice is judged on the accepted parts alone
+    accepted = ~rejected
+    if not accepted.any():
+        raise ModelError(f"{corner.name}: every part is rejected")
+    loss = (tester_figure[rows, held] - tester_figure.min(axis=1))[accepted]
+    corner_loss = (corner_figure[rows, held] - corner_figure.min(axis=1))[accepted]
+    beaten = ((corner_figure > corner_figure[rows, held][:, None]).sum(axis=1) / (CODES - 1))[accepted]
     inside = (vout >= WINDOW_V[0]) & (vout <= WINDOW_V[1])
     return {
         "parts": len(held),
@@ -306,7 +318,7 @@ def run(paths, count, seed, periods=None, criterion="magnitude"):
         vout = corner.outputs(drawn)
         needed, difference = resolution_periods(corner, tester, corner.noise_10k)
         chosen = periods or needed
-        noiseless = np.argmin(measured_ripple(tester[..., 1], criterion), axis=1)
+        noiseless = choose(tester[..., 1], criterion)
         sweep = {}
         for length in sorted(set(PERIOD_SWEEP) | {chosen}):
             held, least = tester_choice(tester[..., 1], corner.noise_10k, length, np.random.default_rng(seed + length),

@@ -1,10 +1,4 @@
-// Trim decoder: a 4-bit trim code selects one of the auxiliary OTA's sixteen tails, one-hot.
-//
-// SEL[0] is not a decode of code 0 but the NOR of SEL[15:1], so that any input state
-// that leaves the other selects low still gives the auxiliary OTA a tail (design review
-// R14). The NOR sits in its own module, which the flow keeps as a level of hierarchy
-// (SYNTH_KEEP_MODULES in flow/config.mk), so that synthesis cannot fold it back into a
-// decode of the TRIM bits; flow/netlist.py checks that structure in the routed netlist.
+// One-hot decoder of the 4-bit trim code onto the auxiliary OTA's sixteen tails.
 module decoder (
   input  logic [3:0]  TRIM,
   output logic [15:0] SEL
@@ -25,7 +19,9 @@ module decoder (
   assign SEL[15:1] = upper;
 endmodule
 
-// High when none of the other selects is.
+// SEL[0] is the NOR of the other selects, not a decode of code 0, so any input state that
+// leaves them low still gives the auxiliary OTA a tail. The flow keeps this module as a level
+// of hierarchy, so that synthesis cannot fold it back into a decode of TRIM.
 module decoder_none (
   input  logic [15:1] UPPER,
   output logic        NONE
