@@ -11,12 +11,12 @@ class Tone(NamedTuple):
     phase_deg: float
 
 
-def _phasor(t, v, frequency, periods, settle):
+def _window(t, v, frequency, periods, settle):
     time = np.asarray(t, dtype=float)
     values = np.asarray(v, dtype=float)
 
     # Arguments
-    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+    if time.ndim != 1 or values.shape[-1:] != time.shape or values.ndim > 2 or len(time) < 2:
         raise WaveformError("t and v must be 1-D arrays of equal length with at least two samples")
     if not (np.isfinite(time).all() and np.isfinite(values).all()):
         raise WaveformError("NaN or infinite sample")
@@ -39,21 +39,39 @@ def _phasor(t, v, frequency, periods, settle):
             f"{max(needed, 2)} needed")
     period = 1 / frequency
     edges = time[-1] - period * np.arange(needed, -1, -1)
-    window = np.union1d(time[time > edges[0]], edges)
-    samples = np.interp(window, time, values)
+    # Samples within rounding of an edge are dropped, so that a window cut from a uniform
+    # record holds no pair of points a few attoseconds apart.
+    inside = time[time > edges[0]]
+    nearest = np.clip(np.searchsorted(edges, inside), 1, len(edges) - 1)
+    apart = np.minimum(inside - edges[nearest - 1], np.abs(edges[nearest] - inside))
+    window = np.union1d(inside[apart > period * 1e-9], edges)
+    samples = np.array([np.interp(window, time, row) for row in np.atleast_2d(values)]).reshape(
+        values.shape[:-1] + window.shape)
     if np.diff(window).max() > period / 8:
         raise WaveformError(f"a time step is longer than an eighth of a period of {frequency:g} Hz")
+    return window, samples, edges
 
+
+def _drift(window, samples, edges):
     # Offset and drift from the period means, which no harmonic of the tone reaches
+    period = edges[1] - edges[0]
     area = cumulative_trapezoid(samples, window, initial=0)
     means = np.diff(area[np.searchsorted(window, edges)]) / period
     centers = edges[:-1] + period / 2
     slope, offset = np.polyfit(centers - centers.mean(), means, 1)
-    ripple = samples - offset - slope * (window - centers.mean())
+    return offset, slope * (window - centers.mean())
+
+
+def _phasor(t, v, frequency, periods, settle):
+    window, samples, edges = _window(t, v, frequency, periods, settle)
+    if samples.ndim != 1:
+        raise WaveformError("t and v must be 1-D arrays of equal length with at least two samples")
+    offset, ramp = _drift(window, samples, edges)
+    ripple = samples - offset - ramp
 
     # Demodulation
     product = ripple * np.exp(-2j * np.pi * frequency * window)
-    return complex(2 * trapezoid(product, window) / (needed * period))
+    return complex(2 * frequency * trapezoid(product, window) / (len(edges) - 1))
 
 
 def demodulate(t, v, frequency, periods=None, settle=0.0):
