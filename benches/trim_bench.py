@@ -8,14 +8,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from spice import ROOT, BenchError, includes, print_figures, run_bench, run_ngspice, spice_number, stimulus  # noqa: E402
-from trim import choose_code, read_wrdata, supply_gain  # noqa: E402
+from trim import choose_code, read_wrdata, supply_gain, tester  # noqa: E402
 
 CODES = range(16)
-RIPPLE_V = 50e-3
-TRIM_HZ = 10e3
+RIPPLE_V = tester.RIPPLE_V
+TESTER_PERIODS = tester.PERIODS
+TRIM_HZ = tester.FREQUENCY_HZ
 FIGURE_HZ = 100e3
 PERIODS = 3
 AGREEMENT_DB = 1.0
+REPEAT_AGREEMENT_DB = 0.1
+
+# The settled periods of each code are repeated to the tester's length, and noise with the
+# part's own output spectrum is added at this rate, which must stay within the .noise sweep.
+NOISE_RATE_HZ = 1e6
+NOISE_SWEEP = "dec 5 1 1meg"
 
 # A part whose best code still leaves more than this at 10 kHz is rejected. The supply
 # gain rises about 20 dB a decade, so such a part would sit near the -45 dB row at 100 kHz.
@@ -36,7 +43,17 @@ def settings():
             "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": spice_number(os.environ["SIGNOFF_VDD"]),
             "temp": spice_number(os.environ["SIGNOFF_TEMP"]),
             "nominal": spice_number(os.environ["SIGNOFF_VDD_NOMINAL"]),
-            "trim_temp": spice_number(os.environ["SIGNOFF_TRIM_TEMP"])}
+            "trim_temp": spice_number(os.environ["SIGNOFF_TRIM_TEMP"]), "seed": seed_number()}
+
+
+def seed_number():
+    # The run without mismatch gets an empty seed, and the samples count from 1
+    if "SIGNOFF_SEED" not in os.environ:
+        raise BenchError("not set: SIGNOFF_SEED")
+    text = os.environ["SIGNOFF_SEED"].strip()
+    if text and not text.isdigit():
+        raise BenchError(f"SIGNOFF_SEED {text!r} is not a whole number")
+    return int(text or 0)
 
 
 def set_code(code, high):
@@ -56,17 +73,21 @@ def ac_points(label):
 def control_block(environment):
     nominal = environment["nominal"]
     tails = " ".join(f"v(xdut.xcore.xotaa_t{tail})" for tail in CODES)
-    lines = [".control", "set num_threads=1", "set wr_vecnames", f"save v(vdd) v(vout) v(xdut.va) {tails}",
+    # The noise vectors must be saved by name too, or .noise refuses to run
+    lines = [".control", "set num_threads=1", "set wr_vecnames",
+             f"save v(vdd) v(vout) v(xdut.va) {tails} onoise_spectrum onoise_total",
              f"option temp = {environment['trim_temp']}"]
 
     # TESTER CONDITIONS
-    # one transient and one AC sweep for every code, at 27 C and 1.80 V
+    # one transient, one AC sweep and the output noise for every code, at 27 C and 1.80 V
     for code in CODES:
         report = " ".join(f"$&tail{tail}" for tail in CODES)
         lines += [*set_code(code, nominal), f"tran 1u {(PERIODS + 1) / TRIM_HZ} 0 1u",
                   *(f"let tail{tail} = v(xdut.xcore.xotaa_t{tail})[0]" for tail in CODES),
                   f'echo "tails {code} {report}"', f"wrdata code{code}.txt v(vdd) v(vout)", "destroy all",
-                  *ac_points(f"tester {code}"), "destroy all"]
+                  *ac_points(f"tester {code}"), "destroy all",
+                  f"noise v(vout) vdd {NOISE_SWEEP}", "setplot noise1", "unset wr_vecnames",
+                  f"wrdata noise{code}.txt onoise_spectrum", "set wr_vecnames", "destroy all"]
 
     # CORNER CONDITIONS
     # every code again at the corner, so the held code is read from the same mismatch sample
@@ -122,6 +143,13 @@ def check_tails(log):
                              f"(tail {code} at {volts[code]:.3f} V, others up to {others:.3f} V)")
 
 
+def read_spectrum(path):
+    frequency, (density,) = read_wrdata(path, (0,))
+    if (density <= 0).any():
+        raise BenchError(f"{path}: output noise density is not positive everywhere")
+    return list(zip(frequency, density))
+
+
 def decibels(value):
     return 20 * math.log10(value)
 
@@ -132,22 +160,50 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "trim.sp").write_text(deck(environment))
     log = run_ngspice(folder, "trim.sp")
+
+    # KLU gives wrong .noise results, so a run that used it is refused
+    if re.search(r"(?m)^Using KLU", log):
+        raise BenchError("ngspice used KLU, which breaks .noise")
     check_tails(log)
     points = read_points(log)
 
-    # TESTER PROCEDURE
+    # NOISELESS RECORDS
+    # the settled periods of the transient, checked against AC
     ripple_db = {}
+    records = {}
     worst_disagreement = 0.0
     for code in CODES:
         time, (supply, output) = read_wrdata(folder / f"code{code}.txt", (0, 1))
+        records[code] = (time, supply, output)
         _, ripple_db[code] = supply_gain(time, supply, output, TRIM_HZ, periods=PERIODS)
         disagreement = abs(ripple_db[code] - decibels(points[("tester", code, "10k")][0]))
         worst_disagreement = max(worst_disagreement, disagreement)
         if disagreement > AGREEMENT_DB:
             raise BenchError(f"code {code}: transient ripple {ripple_db[code]:.2f} dB against AC "
                              f"{decibels(points[('tester', code, '10k')][0]):.2f} dB at 10 kHz")
-    choice = choose_code(ripple_db, limit_db=REJECT_DB)
+    noiseless = choose_code(ripple_db, limit_db=REJECT_DB)
+
+    # TESTER PROCEDURE
+    # each code's settled periods repeated to the tester's length, with the part's own noise
+    noisy_db = {}
+    spectra = {}
+    worst_repeat = 0.0
+    for code in CODES:
+        spectra[code] = read_spectrum(folder / f"noise{code}.txt")
+        time, supply, output = records[code]
+        tester_time, (tester_supply, tester_output) = tester.repeat_record(
+            time, (supply, output), TRIM_HZ, PERIODS, TESTER_PERIODS)
+        repeated_db = supply_gain(tester_time, tester_supply, tester_output, TRIM_HZ)[1]
+        error = abs(repeated_db - ripple_db[code])
+        worst_repeat = max(worst_repeat, error)
+        if error > REPEAT_AGREEMENT_DB:
+            raise BenchError(f"code {code}: the repeated record reads {repeated_db:.3f} dB, "
+                             f"its settled periods {ripple_db[code]:.3f} dB")
+        noise = tester.noise_record(spectra[code], [environment["seed"], code], NOISE_RATE_HZ, times=tester_time)
+        _, noisy_db[code] = supply_gain(tester_time, tester_supply, tester_output + noise, TRIM_HZ)
+    choice = choose_code(noisy_db, limit_db=REJECT_DB)
     held = choice.code
+    density = tester.noise_density(spectra[held], TRIM_HZ)
 
     # FIGURES
     tester_100k = {code: decibels(points[("tester", code, "100k")][0]) for code in CODES}
@@ -157,6 +213,7 @@ def main():
         "rejected": int(choice.rejected),
         "ripple_10k_db": choice.gain_db,
         "tran_ac_error_db": worst_disagreement,
+        "repeat_error_db": worst_repeat,
         "choice_loss_db": tester_100k[held] - min(tester_100k.values()),
         # The sixteen codes differ by a few dB at most at 100 kHz, so the loss is also read
         # at the corner's own temperature and supply, and the gain of the trim at 10 kHz
@@ -170,6 +227,12 @@ def main():
         "loop_psg_dc_db": decibels(points[("tester", held, "dc")][1] / 2),
         "loop_psg_100k_db": decibels(points[("tester", held, "100k")][1] / 2),
         "code_spread_10k_db": max(ripple_db.values()) - min(ripple_db.values()),
+        "code_noiseless": noiseless.code,
+        "noise_10k_nv": 1e9 * density,
+        "record_periods": TESTER_PERIODS,
+        "demodulated_noise_uv": 1e6 * tester.demodulated_noise(density, TESTER_PERIODS, TRIM_HZ),
+        # 10 kHz ripple of the noisy choice above the noiseless choice's, both without noise
+        "noise_loss_db": ripple_db[held] - ripple_db[noiseless.code],
     }
     print_figures(figures)
 
