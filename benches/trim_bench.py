@@ -145,6 +145,8 @@ def check_tails(log):
 
 def read_spectrum(path):
     frequency, (density,) = read_wrdata(path, (0,))
+    if len(Path(path).read_text().split("\n", 1)[0].split()) != 2:
+        raise BenchError(f"{path}: holds more than the frequency and the output noise density")
     if (density <= 0).any():
         raise BenchError(f"{path}: output noise density is not positive everywhere")
     return list(zip(frequency, density))
