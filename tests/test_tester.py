@@ -203,7 +203,8 @@ def test_repeated_supply_and_output():
 
 
 @pytest.mark.parametrize("periods, count, error", [
-    (3, 1, ValueError), (3, 2.5, ValueError), (3, True, ValueError), (1, 10, ValueError), (5, 10, WaveformError),
+    (3, 1, ValueError), (3, 2.5, ValueError), (3, True, ValueError), (1, 10, ValueError), (None, 10, ValueError),
+    (5, 10, WaveformError),
 ])
 def test_bad_repetition(periods, count, error):
     time = spice_time()

@@ -51,10 +51,10 @@ def _spectrum(spectrum):
 
 
 def _generator(seed):
-    parts = seed if isinstance(seed, (list, tuple)) else [seed]
+    parts = list(seed) if isinstance(seed, (list, tuple)) else [seed]
     if not parts or any(isinstance(part, bool) or not isinstance(part, Integral) or part < 0 for part in parts):
         raise ValueError(f"seed {seed!r} must be a whole number of zero or more, or a list of them")
-    return np.random.default_rng([int(part) for part in parts] if isinstance(seed, (list, tuple)) else int(seed))
+    return np.random.default_rng([int(part) for part in parts])
 
 
 # NOISE DENSITY
@@ -124,7 +124,7 @@ def ripple_difference(amplitude, gain_db, difference_db):
 
 def record_periods(density, amplitude, difference_v=None, difference_db=None, gain_db=None,
                    frequency=FREQUENCY_HZ, factor=FACTOR):
-    """Whole periods a code that put the demodulated noise factor times below the difference.
+    """Whole periods a code that put the demodulated noise a factor below the ripple difference.
 
     The difference is given in V at VOUT, or in dB at the supply gain gain_db.
     """
@@ -152,6 +152,8 @@ def repeat_record(time, values, frequency, periods, count):
     """
     if isinstance(count, bool) or not isinstance(count, Integral) or count < 2:
         raise ValueError(f"record length {count!r} must be a whole number of at least 2 periods")
+    if periods is None:
+        raise ValueError("the settled periods to repeat must be given")
     window, samples, edges = _window(time, values, frequency, periods, 0.0)
     rows = np.atleast_2d(samples)
 
