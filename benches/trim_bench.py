@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from spice import ROOT, BenchError, includes, print_figures, run_bench, run_ngspice, spice_number, stimulus  # noqa: E402
-from trim import choose_code, read_wrdata, supply_gain, tester  # noqa: E402
+from trim import choose_matched, read_wrdata, supply_gain, tester  # noqa: E402
 
 CODES = range(16)
 RIPPLE_V = tester.RIPPLE_V
@@ -172,22 +172,23 @@ def main():
     # NOISELESS RECORDS
     # the settled periods of the transient, checked against AC
     ripple_db = {}
+    gains = {}
     records = {}
     worst_disagreement = 0.0
     for code in CODES:
         time, (supply, output) = read_wrdata(folder / f"code{code}.txt", (0, 1))
         records[code] = (time, supply, output)
-        _, ripple_db[code] = supply_gain(time, supply, output, TRIM_HZ, periods=PERIODS)
+        gains[code], ripple_db[code] = supply_gain(time, supply, output, TRIM_HZ, periods=PERIODS)
         disagreement = abs(ripple_db[code] - decibels(points[("tester", code, "10k")][0]))
         worst_disagreement = max(worst_disagreement, disagreement)
         if disagreement > AGREEMENT_DB:
             raise BenchError(f"code {code}: transient ripple {ripple_db[code]:.2f} dB against AC "
                              f"{decibels(points[('tester', code, '10k')][0]):.2f} dB at 10 kHz")
-    noiseless = choose_code(ripple_db, limit_db=REJECT_DB)
+    noiseless = choose_matched(gains, REJECT_DB)
 
     # TESTER PROCEDURE
     # each code's settled periods repeated to the tester's length, with the part's own noise
-    noisy_db = {}
+    noisy = {}
     spectra = {}
     worst_repeat = 0.0
     for code in CODES:
@@ -202,8 +203,8 @@ def main():
             raise BenchError(f"code {code}: the repeated record reads {repeated_db:.3f} dB, "
                              f"its settled periods {ripple_db[code]:.3f} dB")
         noise = tester.noise_record(spectra[code], [environment["seed"], code], NOISE_RATE_HZ, times=tester_time)
-        _, noisy_db[code] = supply_gain(tester_time, tester_supply, tester_output + noise, TRIM_HZ)
-    choice = choose_code(noisy_db, limit_db=REJECT_DB)
+        noisy[code], _ = supply_gain(tester_time, tester_supply, tester_output + noise, TRIM_HZ)
+    choice = choose_matched(noisy, REJECT_DB)
     held = choice.code
     density = tester.noise_density(spectra[held], TRIM_HZ)
 
@@ -233,8 +234,8 @@ def main():
         "noise_10k_nv": 1e9 * density,
         "record_periods": TESTER_PERIODS,
         "demodulated_noise_uv": 1e6 * tester.demodulated_noise(density, TESTER_PERIODS, TRIM_HZ),
-        # 10 kHz ripple of the noisy choice above the noiseless choice's, both without noise
-        "noise_loss_db": ripple_db[held] - ripple_db[noiseless.code],
+        # 100 kHz figure of the noisy choice above the noiseless choice's, at 27 C and 1.80 V
+        "noise_loss_db": tester_100k[held] - tester_100k[noiseless.code],
     }
     print_figures(figures)
 

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from trim import choose_code, choose_matched, tester
+
 from . import params
 from .lyntrim_model import ModelError, closed_supply_gain, output_voltages
 
@@ -15,14 +17,12 @@ PSG_100K_LIMIT_DB = -45.0
 PSG_DC_LIMIT_DB = -60.0
 CHOICE_LIMIT_DB = 3.0
 REJECT_DB = -65.0
-TRIM_HZ = 10e3
+TRIM_HZ = tester.FREQUENCY_HZ
 FLOORS_DB = (-80.0, -85.0, -65.0)
 
 # TESTER
-RIPPLE_V = 0.1
-RESOLUTION_FACTOR = 10
 WORTH_DB = 1.0
-PERIOD_SWEEP = (3, 30, 300, 3000, 10000, 30000)
+PERIOD_SWEEP = (3, 30, 300, 1000, 3000, 10000, 30000)
 
 # A loop's deviation from the corner's mean: its gain A scales by 1 + gain, and its input-referred
 # supply gain P moves by a complex step at each point.
@@ -214,58 +214,51 @@ def decibels(value):
     return 20 * np.log10(np.abs(value))
 
 
-def choose(gain, criterion, limit_db=REJECT_DB):
-    """Held code of each part from its measured supply gains at 10 kHz, (parts, codes).
+def choose(gain, criterion):
+    """Held code and rejection of each part by the tester's own procedure, from its supply gains
+    at 10 kHz, (parts, codes). magnitude is the least whole ripple, matched the product's rule."""
+    held = np.empty(len(gain), dtype=int)
+    rejected = np.empty(len(gain), dtype=bool)
+    for part, gains in enumerate(gain):
+        if criterion == "matched":
+            choice = choose_matched(dict(enumerate(gains)), REJECT_DB)
+        elif criterion == "magnitude":
+            choice = choose_code(dict(enumerate(np.abs(gains))), limit_db=REJECT_DB, linear=True)
+        else:
+            raise ModelError(f"unknown criterion {criterion!r}")
+        held[part], rejected[part] = choice.code, choice.rejected
+    return held, rejected
 
-    magnitude: the least ripple. quadrature: the least ripple in quadrature with the supply,
-    among the codes whose whole ripple passes the reject limit, or the least ripple if none does.
-    """
-    magnitude = np.abs(gain)
-    least = np.argmin(magnitude, axis=1)
-    if criterion == "magnitude":
-        return least
-    if criterion != "quadrature":
-        raise ModelError(f"unknown criterion {criterion!r}")
-    allowed = decibels(magnitude) <= limit_db
-    quadrature = np.where(allowed, np.abs(gain.imag), np.inf)
-    return np.where(allowed.any(axis=1), np.argmin(quadrature, axis=1), least)
 
-
-def tester_choice(trim_gain, noise_density, periods, rng, criterion, ripple_v=RIPPLE_V):
-    """Codes chosen from demodulated ripple with the part's own noise, and the noisy ripple in dB.
-
-    Each quadrature of a lock-in over T seconds carries e_n / sqrt(T) of white noise.
-    """
-    sigma = noise_density / math.sqrt(periods / TRIM_HZ)
+def tester_choice(trim_gain, noise_density, periods, rng, criterion, ripple_v=tester.RIPPLE_V):
+    """Codes chosen from demodulated ripple with the part's own noise, and their rejection."""
+    sigma = tester.demodulated_noise(noise_density, periods, TRIM_HZ)
     noisy = trim_gain + (rng.normal(0, sigma, trim_gain.shape) + 1j * rng.normal(0, sigma, trim_gain.shape)) / ripple_v
-    held = choose(noisy, criterion)
-    return held, decibels(noisy[np.arange(len(held)), held])
+    return choose(noisy, criterion)
 
 
-def resolution_periods(corner, tester, noise_density, ripple_v=RIPPLE_V):
-    """Whole periods a code that put the demodulated noise RESOLUTION_FACTOR below the ripple
+def resolution_periods(tester_gains, noise_density, ripple_v=tester.RIPPLE_V):
+    """Whole periods a code that put the demodulated noise tester.FACTOR below the ripple
     difference between the best code and any code WORTH_DB worse at 100 kHz, for 95% of parts."""
-    ripple = np.abs(tester[..., 1]) * ripple_v
-    figure = decibels(tester[..., 2])
+    ripple = np.abs(tester_gains[..., 1]) * ripple_v
+    figure = decibels(tester_gains[..., 2])
     best = np.argmin(ripple, axis=1)
     rows = np.arange(len(best))
     worse = figure - figure[rows, best][:, None] > WORTH_DB
     difference = np.where(worse, ripple - ripple[rows, best][:, None], np.inf).min(axis=1)
     finite = difference[np.isfinite(difference)]
     if len(finite) == 0:
-        return 3, math.inf
-    needed = np.percentile(finite, 5)
-    seconds = (RESOLUTION_FACTOR * noise_density / needed) ** 2
-    return max(3, math.ceil(seconds * TRIM_HZ)), float(needed)
+        raise ModelError("no part has a code worth resolving")
+    needed = float(np.percentile(finite, 5))
+    return tester.record_periods(noise_density, ripple_v, difference_v=needed), needed
 
 
-def evaluate(corner, drawn, tester, at_corner, vout, held, rejected_db):
+def evaluate(corner, tester_gains, at_corner, vout, held, rejected):
     rows = np.arange(len(held))
-    tester_figure = decibels(tester[..., 2])
+    tester_figure = decibels(tester_gains[..., 2])
     corner_figure = decibels(at_corner[..., 2])
     corner_dc = decibels(at_corner[..., 0])
     held_vout = vout[rows, held]
-    rejected = rejected_db > REJECT_DB
     passing = ((corner_figure[rows, held] <= PSG_100K_LIMIT_DB) & (corner_dc[rows, held] <= PSG_DC_LIMIT_DB)
                & (held_vout >= WINDOW_V[0]) & (held_vout <= WINDOW_V[1]))
     # A rejected part is not trimmed, so the choice is judged on the accepted parts alone
@@ -301,7 +294,10 @@ def evaluate(corner, drawn, tester, at_corner, vout, held, rejected_db):
 
 
 # REPORT
-def run(paths, count, seed, periods=None, criterion="magnitude"):
+CRITERIA = ("matched", "magnitude")
+
+
+def run(paths, count, seed, periods=tester.PERIODS):
     by_corner = {}
     for path in paths:
         part = params.load(path)
@@ -311,53 +307,47 @@ def run(paths, count, seed, periods=None, criterion="magnitude"):
     results = {}
     for name, parts in sorted(by_corner.items()):
         corner = Corner(parts)
-        rng = np.random.default_rng(seed)
-        drawn = corner.draw(count, rng)
-        tester = corner.gains(drawn, "tester")
+        drawn = corner.draw(count, np.random.default_rng(seed))
+        tester_gains = corner.gains(drawn, "tester")
         at_corner = corner.gains(drawn, "corner")
         vout = corner.outputs(drawn)
-        needed, difference = resolution_periods(corner, tester, corner.noise_10k)
-        chosen = periods or needed
-        noiseless = choose(tester[..., 1], criterion)
-        sweep = {}
-        for length in sorted(set(PERIOD_SWEEP) | {chosen}):
-            held, least = tester_choice(tester[..., 1], corner.noise_10k, length, np.random.default_rng(seed + length),
-                                        criterion)
-            sweep[length] = {**evaluate(corner, drawn, tester, at_corner, vout, held, least),
-                             "same_as_noiseless": float(np.mean(held == noiseless))}
-        held = noiseless
-        least = decibels(np.abs(tester[np.arange(count), held, 1]))
-        results[name] = {"samples": corner.count, "noise_10k_nv": corner.noise_10k * 1e9,
-                         "resolution_uv": difference * 1e6, "needed_periods": needed, "periods": chosen,
-                         "reconstruction_db": corner.reconstruction_error_db(),
-                         "noiseless": evaluate(corner, drawn, tester, at_corner, vout, held, least),
-                         "sweep": sweep}
+        needed, difference = resolution_periods(tester_gains, corner.noise_10k)
+        result = {"samples": corner.count, "noise_10k_nv": corner.noise_10k * 1e9, "resolution_uv": difference * 1e6,
+                  "needed_periods": needed, "periods": periods, "reconstruction_db": corner.reconstruction_error_db()}
+        for criterion in CRITERIA:
+            noiseless, rejected = choose(tester_gains[..., 1], criterion)
+            sweep = {"noiseless": {**evaluate(corner, tester_gains, at_corner, vout, noiseless, rejected),
+                                   "same_as_noiseless": 1.0}}
+            for length in sorted(set(PERIOD_SWEEP) | {periods}):
+                held, rejected = tester_choice(tester_gains[..., 1], corner.noise_10k, length,
+                                               np.random.default_rng([seed, length]), criterion)
+                sweep[length] = {**evaluate(corner, tester_gains, at_corner, vout, held, rejected),
+                                 "same_as_noiseless": float(np.mean(held == noiseless))}
+            result[criterion] = sweep
+        results[name] = result
     return results
 
 
-def table(results):
-    lines = ["| Figure | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
-    first = next(iter(results.values()))
+def table(results, criterion):
+    names = list(results)
+    lines = ["| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for key in ("samples", "noise_10k_nv", "resolution_uv", "needed_periods", "periods", "reconstruction_db"):
-        lines.append(f"| {key} | " + " | ".join(f"{results[name][key]:.4g}" for name in results) + " |")
-    chosen = {name: result["sweep"][result["periods"]] for name, result in results.items()}
-    for key in first["noiseless"]:
-        lines.append(f"| {key} | " + " | ".join(f"{chosen[name][key]:.4g}" for name in results) + " |")
+        lines.append(f"| {key} | " + " | ".join(f"{results[name][key]:.4g}" for name in names) + " |")
+    chosen = {name: results[name][criterion][results[name]["periods"]] for name in names}
+    for key in chosen[names[0]]:
+        lines.append(f"| {key} | " + " | ".join(f"{chosen[name][key]:.4g}" for name in names) + " |")
     return "\n".join(lines)
 
 
 def sweep_table(results):
-    lines = ["| Corner | Periods | Same code as noiseless | Choice loss p99 dB | Over 3 dB | Rejected | Trimmed yield |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Rule | Periods | Same code as noiseless | Choice loss p99 dB | Over 3 dB | Rejected "
+             "| Trimmed yield |", "|---|---|---|---|---|---|---|---|"]
     for name, result in results.items():
-        for length, figures in sorted(result["sweep"].items()):
-            lines.append(f"| {name} | {length} | {figures['same_as_noiseless']:.4f} | {figures['choice_loss_p99_db']:.3f} "
-                         f"| {figures['choice_loss_over_limit']:.4f} | {figures['rejected']:.4f} "
-                         f"| {figures['trimmed_yield']:.4f} |")
-        noiseless = result["noiseless"]
-        lines.append(f"| {name} | noiseless | 1 | {noiseless['choice_loss_p99_db']:.3f} "
-                     f"| {noiseless['choice_loss_over_limit']:.4f} | {noiseless['rejected']:.4f} "
-                     f"| {noiseless['trimmed_yield']:.4f} |")
+        for criterion in CRITERIA:
+            for length, figures in result[criterion].items():
+                lines.append(f"| {name} | {criterion} | {length} | {figures['same_as_noiseless']:.4f} "
+                             f"| {figures['choice_loss_p99_db']:.3f} | {figures['choice_loss_over_limit']:.4f} "
+                             f"| {figures['rejected']:.4f} | {figures['trimmed_yield']:.4f} |")
     return "\n".join(lines)
 
 
@@ -367,20 +357,23 @@ def main(argv=None):
     parser.add_argument("params", nargs="+", help="model_params.json files of the model bench")
     parser.add_argument("--parts", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--periods", type=int, help="tester record a code in periods (default: from the model)")
-    parser.add_argument("--criterion", choices=("magnitude", "quadrature"), default="magnitude",
-                        help="what the tester minimises at 10 kHz")
+    parser.add_argument("--periods", type=int, default=tester.PERIODS, help="tester record a code, in periods")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     if args.parts < 100:
         parser.error("--parts must be 100 or more")
     try:
-        results = run(args.params, args.parts, args.seed, args.periods, args.criterion)
-    except ModelError as error:
+        results = run(args.params, args.parts, args.seed, args.periods)
+    except (ModelError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
-    text = "\n\n".join(["# Trimmed yield", table(results), "## Tester record", sweep_table(results), ""])
+    text = "\n\n".join([
+        "# Trimmed yield", f"{args.parts} parts a corner, seed {args.seed}, tester record {args.periods} periods "
+        f"of {tester.RIPPLE_V * 1e3:g} mV at {TRIM_HZ / 1e3:g} kHz, reject limit {REJECT_DB:g} dB.",
+        "## Product rule (matched)", table(results, "matched"),
+        "## Least whole ripple, for comparison", table(results, "magnitude"),
+        "## Tester record", sweep_table(results), ""])
     (args.out / "yield.md").write_text(text)
     print(text)
     return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from trim import WaveformError, choose_code, demodulate, read_wrdata, supply_gain
+from trim import WaveformError, choose_code, choose_matched, demodulate, read_wrdata, supply_gain
 from trim.__main__ import main
 
 CASES = Path(__file__).parent / "cases"
@@ -155,6 +155,47 @@ def test_bad_ripple_table(ripple):
 def test_bad_linear_ripple():
     with pytest.raises(ValueError):
         choose_code([1e-3] * 15 + [0.0], linear=True)
+
+
+def matched_gains(best, other):
+    # every code has a large in-phase part; two codes have less in quadrature
+    gains = {code: 3e-4 + 2e-4j for code in range(16)}
+    gains[best] = 4e-4 + 1e-5j
+    gains[other] = 1e-5 + 1e-4j  # least whole ripple, more in quadrature
+    return gains
+
+
+@pytest.mark.parametrize("best, other", [(3, 11), (11, 3)])
+def test_matched_choice_takes_least_quadrature(best, other):
+    choice = choose_matched(matched_gains(best, other), -60.0)
+    assert choice.code == best and not choice.rejected
+    assert choice.gain_db == pytest.approx(20 * np.log10(abs(4e-4 + 1e-5j)))
+    # the whole ripple alone picks the other code
+    ripple = {code: abs(gain) for code, gain in matched_gains(best, other).items()}
+    assert choose_code(ripple, linear=True).code == other
+
+
+def test_matched_choice_keeps_reject_limit():
+    gains = matched_gains(3, 11)
+    # at -69 dB only code 11 passes (code 3 is at -68.0 dB, the rest at -68.9 dB)
+    assert choose_matched(gains, -69.0).code == 11
+    assert choose_matched(gains, -67.0).code == 3
+    choice = choose_matched(gains, -90.0)
+    assert choice.rejected and choice.code == 11
+
+
+def test_matched_choice_sign_of_quadrature():
+    gains = {code: 1e-4 - 5e-5j for code in range(16)}
+    gains[9] = 1e-4 - 1e-6j
+    gains[2] = 1e-4 + 2e-6j
+    assert choose_matched(gains, -60.0).code == 9
+
+
+@pytest.mark.parametrize("gains", [{code: 1e-4 for code in range(15)}, {**{code: 1e-4 for code in range(16)}, 4: "x"},
+                                   {**{code: 1e-4 for code in range(16)}, 4: 0}, {**{code: 1e-4 for code in range(16)}, 4: complex("nan")}])
+def test_bad_matched_table(gains):
+    with pytest.raises(ValueError):
+        choose_matched(gains, -60.0)
 
 
 # WAVEFORM FILES

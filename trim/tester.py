@@ -12,10 +12,11 @@ MAX_RIPPLE_V = 0.1  # 1.80 V plus or minus this stays inside the 1.70 to 1.95 V 
 RIPPLE_V = 0.1
 FACTOR = 10  # demodulated noise below the smallest ripple difference worth resolving
 
-# Sized by record_periods for 240 nV/sqrt(Hz) at 10 kHz, 100 mV of ripple and 6.4 uV between
-# codes. That is the 10 kHz ripple difference of two codes 1 dB apart at 100 kHz on a -58 dB
-# matched floor, when the mismatch term is capacitive and so ten times smaller at 10 kHz.
-PERIODS = 1407
+# Set from the model's trimmed yield. With 3000 periods a code (0.3 s) the 99th percentile of the
+# choice loss lies within 0.2 dB of a noiseless tester's at the three corners, and 300 periods
+# add up to 1 dB. The ten-times rule of record_periods asks 1100 to 17000 periods, because at
+# ss_cold codes that matter at 100 kHz can lie under 2 uV apart at 10 kHz.
+PERIODS = 3000
 
 
 def _positive(name, value):
