@@ -13,7 +13,7 @@ from spice import (ROOT, BenchError, cut_core_ports, includes, print_figures, re
 from model import (EXCITATIONS, ModelError, extract, first_order_gain, integrated, network_residual,  # noqa: E402
                    output_noise, output_voltages, supply_gain)
 from model import params  # noqa: E402
-from trim import choose_code  # noqa: E402
+from trim import choose_matched  # noqa: E402
 
 CODES = range(16)
 REFERENCE_CODE = 0
@@ -219,9 +219,10 @@ def main():
     log = run_ngspice(folder, "tester.sp")
     tester_moved = check_settings(read_operating_points(log), "tester")
     tester, tester_residual = extract_codes(folder, "tester")
-    ripple_db = {code: decibels(supply_gain(blocks)[blocks.at(TRIM_HZ)]) for code, blocks in tester.items()}
-    choice = choose_code(ripple_db, limit_db=REJECT_DB)
-    held = choice.code
+    # the tester's own rule on the model's gains at 10 kHz
+    trim_gains = {code: supply_gain(blocks)[blocks.at(TRIM_HZ)] for code, blocks in tester.items()}
+    ripple_db = {code: decibels(gain) for code, gain in trim_gains.items()}
+    held = choose_matched(trim_gains, REJECT_DB).code
 
     # CORNER CONDITIONS
     (folder / "corner.sp").write_text(deck(environment, "Lyntrim model: loop blocks at the corner, held code",
