@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 BENCHES := rail trim vout line loop step quiescent noise
 
-.PHONY: rail test unit signoff pending crossings layout layout-png $(BENCHES)
+.PHONY: rail test unit signoff pending crossings ramp-down plots layout layout-png $(BENCHES)
 
 # MAIN JOB
 rail:
@@ -44,6 +44,18 @@ crossings: layout
 	signoff run runs/crossings.toml > runs/crossings/signoff.log 2>&1 || true
 	tail -n 1 runs/crossings/signoff.log
 	cp build/signoff/crossing_sweep/spec/table.md build/signoff/crossing_sweep/spec/values.csv runs/crossings/
+
+# RAMP-DOWN
+# the supply falls to 0 V in 100 us to 100 ns at zero and full load; the rows gate nothing,
+# and the waveforms stay in build/signoff/ramp_down
+ramp-down: layout
+	mkdir -p build runs/ramp_down
+	python3 runs/ramp_down_config.py > build/ramp_down.toml
+	echo "signoff run build/ramp_down.toml -j 2" > runs/ramp_down/command.txt
+	signoff run build/ramp_down.toml -j 2 > build/ramp_down.log 2>&1 || true
+	tail -n 1 build/ramp_down.log
+	cp build/signoff/ramp_down/spec/table.md build/signoff/ramp_down/spec/values.csv runs/ramp_down/
+	python3 runs/ramp_down_table.py runs/ramp_down/values.csv runs/ramp_down/cases.md
 
 # LAYOUT
 layout:
