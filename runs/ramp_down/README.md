@@ -14,5 +14,5 @@ The last run took 31 s of wall time on 2 cores and ended in SIGNOFF PASS.
 
 ## Not run
 
-- VREF and IBIAS falling with the supply. The minimum-load sink then stops, and VOUT at zero load discharges only through the network, so the 1 us case would likely look like the 100 ns one.
+- VREF and IBIAS falling with the supply. The minimum-load sink then stops, so the zero-load cases at 1 us and slower are not covered by this run.
 - Mismatch samples and the crossings of supply, temperature and passives.
