@@ -57,6 +57,25 @@ ramp-down: layout
 	cp build/signoff/ramp_down/spec/table.md build/signoff/ramp_down/spec/values.csv runs/ramp_down/
 	python3 runs/ramp_down_table.py runs/ramp_down/values.csv runs/ramp_down/cases.md
 
+# DATASHEET CURVES
+# Own runs at tt, ss_cold and ff_hot into build/signoff/plots, drawn into doc/*.png. The
+# venv with matplotlib is made here, not in CI; PLOT_VENV may name one that exists.
+PLOT_VENV ?= build/venv
+
+plots: layout $(PLOT_VENV)/bin/python
+	mkdir -p build
+	python3 doc/plots/config.py > build/plots.toml
+	start=$$(date +%s); \
+	PATH=$(abspath $(PLOT_VENV))/bin:$$PATH signoff run build/plots.toml -j 2 > build/plots.log 2>&1; \
+	echo "plot runs: $$(( $$(date +%s) - start )) s of wall time"
+	tail -n 1 build/plots.log
+	python3 tools/bench_times.py build/plots.toml
+	$(PLOT_VENV)/bin/python doc/plots/draw.py build/signoff/plots doc
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install numpy scipy matplotlib
+
 # LAYOUT
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
