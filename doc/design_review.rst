@@ -158,7 +158,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - minor
      - Guard rings are placed around the pass array and the core, and a ramp-down bench is added.
      - A ramp-down make target, with its result recorded.
-     - open: ramp-down make target not yet written
+     - run recorded in runs/ramp_down: VOUT follows VDD on falls of 1 us and slower, and a 100 ns fall leaves it 0.70 to 0.83 V above VDD at zero load with up to 2.2 mA back into the supply; the core has its VSS ring, the pass array is not drawn yet
    * - R25
      - The decoder netlist written from the routed netlist may order SEL differently from the ports of OTA_A, so a code could switch on another code's tail.
      - minor

@@ -64,6 +64,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
 | `make layout-png` | renders that GDS into `doc/core_layout.png`, which is committed with its generator `layout/picture.py` |
 | `make crossings` | every bench once at the sixteen crossings of process, temperature, supply and passives, the loop bench also at IBIAS ±20%; the table, failures included, goes to `runs/crossings/` |
+| `make ramp-down` | the supply falls to 0 V in 100 us to 100 ns, at zero and full load, at tt, ss_cold and ff_hot; VOUT against VDD goes to `runs/ramp_down/` |
+| `make plots` | the datasheet curves (supply gain before and after trim, load step, start-up, phase margin against load, output noise), simulated on the extracted core into `build/signoff/plots` and drawn into `doc/*.png`; matplotlib comes from a venv that the target makes in `build/venv`, or from `PLOT_VENV` |
 
 CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest, and klayout for the layout script) and runs `make test`.
 
@@ -76,8 +78,8 @@ CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest, and
 | `benches/` | ngspice decks, and the Python command benches for trim and loop stability |
 | `trim/` | the production trim procedure: lock-in demodulation and the least-ripple code choice |
 | `signoff/` | the sign-off configurations (`lyntrim`, `core` and `crossings`), the locked limits and the pending list |
-| `runs/` | the crossings configuration, its generator and the recorded results of `make crossings` |
-| `doc/` | design review and design notes |
+| `runs/` | the crossings configuration, its generator and the recorded results of `make crossings`; the ramp-down generator and results |
+| `doc/` | design review, design notes and the datasheet curves, with their benches and drawing script in `doc/plots/` |
 | `tests/` | pytest tests and the inputs they use |
 
 ## Trim on the tester
