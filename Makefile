@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 BENCHES := rail trim vout line loop step quiescent noise logic flow
 
-.PHONY: rail test unit signoff pending crossings layout layout-png decoder $(BENCHES)
+.PHONY: rail test unit signoff pending crossings ramp-down plots yield layout layout-png decoder $(BENCHES)
 
 # MAIN JOB
 rail:
@@ -52,6 +52,37 @@ ROUTED := build/decoder/orfs/results/sky130hd/decoder/base/6_final.v
 decoder:
 	python3 flow/run.py
 	python3 flow/write_spice.py $(ROUTED) circuits/decoder.sp
+
+# RAMP-DOWN
+# the supply falls to 0 V in 100 us to 100 ns at zero and full load; the rows gate nothing,
+# and the waveforms stay in build/signoff/ramp_down
+ramp-down: layout
+	mkdir -p build runs/ramp_down
+	python3 runs/ramp_down_config.py > build/ramp_down.toml
+	echo "signoff run build/ramp_down.toml -j 2" > runs/ramp_down/command.txt
+	signoff run build/ramp_down.toml -j 2 > build/ramp_down.log 2>&1 || true
+	tail -n 1 build/ramp_down.log
+	cp build/signoff/ramp_down/spec/table.md build/signoff/ramp_down/spec/values.csv runs/ramp_down/
+	python3 runs/ramp_down_table.py runs/ramp_down/values.csv runs/ramp_down/cases.md
+
+# DATASHEET CURVES
+# Own runs at tt, ss_cold and ff_hot into build/signoff/plots, drawn into doc/*.png. The
+# venv with matplotlib is made here, not in CI; PLOT_VENV may name one that exists.
+PLOT_VENV ?= build/venv
+
+plots: layout $(PLOT_VENV)/bin/python
+	mkdir -p build
+	python3 doc/plots/config.py > build/plots.toml
+	start=$$(date +%s); \
+	PATH=$(abspath $(PLOT_VENV))/bin:$$PATH signoff run build/plots.toml -j 2 > build/plots.log 2>&1; \
+	echo "plot runs: $$(( $$(date +%s) - start )) s of wall time"
+	tail -n 1 build/plots.log
+	python3 tools/bench_times.py build/plots.toml
+	$(PLOT_VENV)/bin/python doc/plots/draw.py build/signoff/plots doc
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install numpy scipy matplotlib
 
 # LAYOUT
 layout:
