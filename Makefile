@@ -53,6 +53,26 @@ decoder:
 	python3 flow/run.py
 	python3 flow/write_spice.py $(ROUTED) circuits/decoder.sp
 
+# YIELD
+# The model bench at each corner over YIELD_SAMPLES mismatch samples, then the model over
+# 10,000 synthetic parts a corner with the tester's record, noise and reject limit.
+YIELD_SAMPLES ?= 20
+YIELD_CORNERS := tt ss_cold ff_hot
+
+yield: layout decoder
+	rm -rf build/yield
+	mkdir -p build/yield runs/yield
+	set -e; for corner in $(YIELD_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples $(YIELD_SAMPLES) --out build/yield/$$corner \
+	    > build/yield/$$corner.log 2>&1 || { tail -n 5 build/yield/$$corner.log; exit 1; }; \
+	  tail -n 3 build/yield/$$corner.log; \
+	done
+	echo "make yield YIELD_SAMPLES=$(YIELD_SAMPLES)" > runs/yield/command.txt
+	cat build/yield/*.log > runs/yield/model_runs.log
+	python3 -m model.trimmed_yield build/yield/*/spec/model/*/model_params.json --parts 10000 --seed 1 \
+	  --out runs/yield > /dev/null
+	tail -n +1 runs/yield/yield.md | head -n 40
+
 # RAMP-DOWN
 # the supply falls to 0 V in 100 us to 100 ns at zero and full load; the rows gate nothing,
 # and the waveforms stay in build/signoff/ramp_down
