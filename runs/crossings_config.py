@@ -1,6 +1,8 @@
 import itertools
 import sys
 
+from private_config import header
+
 PROCESSES = {"ss": "slow", "ff": "fast"}
 TEMPERATURES = {-40: "cold", 125: "hot"}
 SUPPLIES = {1.70: "170", 1.95: "195"}
@@ -45,13 +47,7 @@ def corners():
 
 
 def main():
-    out = ["# Written by runs/crossings_config.py; edit that script, not this file.",
-           'name = "crossing_sweep"', 'kind = "models"', 'kit = "sky130"', "",
-           "[models]", 'no_liberty = "the regulator has no timing arcs; these rows judge the transistors at the crossings"', "",
-           "[library]", 'cells = ["core"]', 'layout = "build/gds/core.gds"', 'schematic = "circuits/{cell}.sp"', "",
-           "[spice]", 'options = "reltol=1e-4"',
-           'include = ["circuits/bias.sp", "circuits/decoder.sp", '
-           '"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]', ""]
+    out = header("runs/crossings_config.py", "crossing_sweep", "these rows judge the transistors at the crossings")
     nominal = []
     for name, process, temp, vdd, passive, scale in corners():
         params = "vdd_low = 1.70, vdd_nominal = 1.80, trim_temp = 27"

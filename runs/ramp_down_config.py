@@ -1,8 +1,7 @@
 import sys
-import tomllib
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from private_config import header, locked_corners
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FALLS = ("100u", "10u", "1u", "100n")
 LOADS = ("0", "2m")
@@ -20,31 +19,9 @@ ROWS = [
 ]
 
 
-def value(item):
-    if isinstance(item, str):
-        return f'"{item}"'
-    if isinstance(item, dict):
-        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
-    return f"{item:.2f}" if isinstance(item, float) else str(item)
-
-
 def main():
-    limits = tomllib.loads((ROOT / "signoff" / "lyntrim.limits.toml").read_text())
-    corners = {corner["name"]: corner for corner in limits["corner"]}
-    out = ["# Written by runs/ramp_down_config.py; edit that script, not this file.",
-           'name = "ramp_down"', 'kind = "models"', 'kit = "sky130"', "",
-           "[models]", 'no_liberty = "the regulator has no timing arcs; these rows record the supply ramp-down"', "",
-           "[library]", 'cells = ["core"]', 'layout = "build/gds/core.gds"', 'schematic = "circuits/{cell}.sp"', "",
-           "[spice]", 'options = "reltol=1e-4"',
-           'include = ["circuits/bias.sp", "circuits/decoder.sp", '
-           '"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]', ""]
-
-    # CORNERS
-    # copied from the locked limits, so that they cannot drift from the sign-off corners
-    for name in CORNERS:
-        out.append("[[corner]]")
-        out += [f"{key} = {value(item)}" for key, item in corners[name].items()]
-        out.append("")
+    out = header("runs/ramp_down_config.py", "ramp_down", "these rows record the supply ramp-down")
+    out += locked_corners(CORNERS)
 
     # BENCH AND ROWS
     out += ["[[bench]]", 'name = "ramp_down"', 'deck = "benches/ramp_down.sp"', ""]

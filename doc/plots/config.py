@@ -1,8 +1,9 @@
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "runs"))
+from private_config import header, locked_corners  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # The mismatch sample of the trim curves. signoff draws samples 1 to SAMPLES, two at least.
@@ -35,31 +36,9 @@ ROWS = [
 ]
 
 
-def value(item):
-    if isinstance(item, str):
-        return f'"{item}"'
-    if isinstance(item, dict):
-        return "{" + ", ".join(f"{key} = {value(entry)}" for key, entry in item.items()) + "}"
-    return f"{item:.2f}" if isinstance(item, float) else str(item)
-
-
 def main():
-    limits = tomllib.loads((ROOT / "signoff" / "lyntrim.limits.toml").read_text())
-    corners = {corner["name"]: corner for corner in limits["corner"]}
-    out = ["# Written by doc/plots/config.py; edit that script, not this file.",
-           'name = "plots"', 'kind = "models"', 'kit = "sky130"', "",
-           "[models]", 'no_liberty = "the regulator has no timing arcs; these runs draw the datasheet curves"', "",
-           "[library]", 'cells = ["core"]', 'layout = "build/gds/core.gds"', 'schematic = "circuits/{cell}.sp"', "",
-           "[spice]", 'options = "reltol=1e-4"',
-           'include = ["circuits/bias.sp", "circuits/decoder.sp", '
-           '"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]', ""]
-
-    # CORNERS
-    # copied from the locked limits, so that they cannot drift from the sign-off corners
-    for name in CORNERS:
-        out.append("[[corner]]")
-        out += [f"{key} = {value(item)}" for key, item in corners[name].items()]
-        out.append("")
+    out = header("doc/plots/config.py", "plots", "these runs draw the datasheet curves")
+    out += locked_corners(CORNERS)
 
     for name, body in BENCHES:
         out += ["[[bench]]", f'name = "{name}"', body, ""]
