@@ -69,7 +69,7 @@ yield: layout decoder
 	done
 	echo "make yield YIELD_SAMPLES=$(YIELD_SAMPLES)" > runs/yield/command.txt
 	cat build/yield/*.log > runs/yield/model_runs.log
-	python3 -m model.trimmed_yield build/yield/*/spec/model/*/model_params.json --parts 10000 --seed 1 \
+	python3 -m model.trimmed_yield build/yield/*/spec/model/*_sample_*/model_params.json --parts 10000 --seed 1 \
 	  --out runs/yield > /dev/null
 	tail -n +1 runs/yield/yield.md | head -n 40
 
