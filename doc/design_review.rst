@@ -44,11 +44,11 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - serious
      - The model solves the exact network equations, with input admittances and the resistors' capacitance. It takes every loop's A, P and offset at every code from the same ngspice run and netlist as the whole-circuit figure, with the loops opened by probes switched by alterparam.
      - model_agreement with 5 samples at every corner. A test of the closed form against .ac of a linear netlist, and a test that scales one tail device by 5% and must predict the PSG change within 1 dB.
-     - open: needs the model
+     - met: model_agreement at the three corners with 5 samples; the closed form matches .ac of a linear netlist, and a 5% wider tail is predicted within 0.03 dB (tests/test_model.py)
    * - R6
      - A good code, near -70 dB at 10 kHz, was expected to fall below what a transient resolves. Trial circuits showed otherwise. The transient agreed with .ac within 0.001 dB at -51.5 dB (0.2 us step, default tolerances) and within 0.02 dB at -71.3 dB (1 us step).
      - refuted
-     - No fault was shown. The trim bench still runs the tester's procedure literally, with sixteen transients of 50 mV ripple demodulated by the product code, and stops when .ac at any code differs by more than 1 dB.
+     - No fault was shown. The trim bench still runs the tester's procedure literally, with sixteen transients of 100 mV ripple demodulated by the product code, and stops when .ac at any code differs by more than 1 dB.
      - Trim bench.
      - bench in place: trim
    * - R7
@@ -62,7 +62,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - serious
      - σ_t is at most 1.5% of P, σ_c lies between σ_t and 2·σ_t, the systematic mismatch is well below σ_c, and the procedure has a guard-banded reject limit. A 200,000-part Monte Carlo shows that best of sixteen leaves about 2·σ_t at the 99th percentile for any candidate spread.
      - The model's yield over at least 1000 samples reports the fraction of parts with no code inside the window and the rejected fraction.
-     - open: needs the model
+     - model in place: ``make yield`` over 10,000 parts a corner finds no part without a code inside the window, and rejects 2.6 to 11.7% at the -65 dB limit (runs/yield)
    * - R9
      - The plan took the rail's PSG as the match times one loop's PSG and allowed a 5% match for -45 dB. At 100 kHz the matched floor of R13, which does not depend on the match, is the larger term.
      - serious
@@ -98,7 +98,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - serious
      - The decoder asserts SEL0 whenever no other select is high, so OTA_A always has one tail. The datasheet states that TRIM must be driven.
      - The logic bench checks for exactly one select at every code. The rail bench holds TRIM at 0 through the ramp, and the trim bench checks every code.
-     - bench in place: rail
+     - in place: the logic bench checks exactly one select at every code on the RTL and the routed netlist; rail and trim benches as before
    * - R15
      - With IBIAS late or absent, the tails, sinks and cascodes are off and GM and GA float, so the rail is undefined. With VREF below about 0.6 V the input pair of OTA_M is off.
      - serious
@@ -128,19 +128,19 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - serious
      - A virtual clock with input and output delays covers every TRIM to SEL path, and a report without paths fails.
      - Flow command bench.
-     - open: needs the decoder RTL and flow
+     - met: the flow bench times all 64 TRIM to SEL pairs at the slow and fast libraries with a 5% derate and fails on an untimed pair
    * - R20
      - At 10 kHz the DC supply-gain term competes with the capacitive one. In a toy model the chosen code lost more than 3 dB at 100 kHz in 0 to 3% of parts at a single-loop DC supply gain of -65 dB, and in 26 to 42% of parts at -55 dB.
      - serious
      - One loop's DC supply gain is -65 dB or lower at 27 C and 1.80 V in every process.
      - trim_choice with 8 samples at every corner, and the model's choice-loss distribution.
-     - open: the trim bench prints one loop's DC supply gain at -52 to -56 dB, above the -65 dB budget; trim_choice is met at 0.73 dB
+     - open: one loop's DC supply gain stays -52 to -56 dB. The tester's rule now takes the least quadrature part of the 10 kHz ripple, which the in-phase DC term hardly moves, so the model's choice loss exceeds 3 dB in 0.4 to 0.7% of accepted parts against 2.2 to 8.6% for the least whole ripple (runs/yield)
    * - R21
      - With the kit's res_high_po capacitance, equal errors in both loops leave -46, -32 and -23 dB at 100 kHz for units 0.35, 1 and 2 um wide. This sits in quadrature with P, where the trim cannot remove it. 10 fF from X to VDD alone gives -54.5 dB.
      - serious
      - Units are narrow, the X and FBA time constants are matched with the resistors' own capacitance included, and X and FBA have equal capacitance to VDD.
      - An equal-error injection run on the network, and psg_100k.
-     - open: needs the model and the drawn core
+     - met: the model carries the network's measured blocks with the resistors' capacitance and the gates' admittance, and psg_100k is met on the extracted core
    * - R22
      - A 10/1 um LVT pair with a 4/2 um tail at 20 uA put the tail node at 0.171 V against a saturation voltage of 0.209 V at ss and -40 C.
      - serious
@@ -152,7 +152,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - minor
      - The tail is biased at the inversion level of the dominant contributors, and the model carries the temperature dependence of each contributor.
      - psg_100k at ss_cold and ff_hot.
-     - open: needs the model
+     - model in place: the model takes each code's blocks at the tester's conditions and at the corner in the same run, so the drift of the held code's correction is in its yield (runs/yield)
    * - R24
      - At zero load VOUT can only fall at about 0.6 V/us. A supply that collapses faster than that leaves VOUT above VDD.
      - minor
@@ -164,7 +164,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - minor
      - The netlist script maps SEL by name.
      - The trim bench checks that code k switches on tail k.
-     - bench in place: trim
+     - in place: flow/write_spice.py maps SEL by name, and the trim bench's per-code check passes on the netlist written from the routed decoder
    * - R26
      - A pass unit at L 0.15 um must have its gate no more than 0.38 V below VDD at ff_hot and zero load.
      - minor
@@ -188,13 +188,13 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - refuted by a trial run
      - One draw is kept across all probe settings. The sign-off tool keeps a run's mismatch across alterparam and reset, and the model bench also stops when the closed-loop operating point differs between probe settings.
      - model_agreement, with the operating-point comparison between probe settings. A trial run of the sign-off tool with 3 mismatch samples, an alterparam and a reset gave the same operating point before and after the reset in every sample, because the run's seed is read again on reset.
-     - refuted for runs of the sign-off tool; the operating-point check stays in the model bench, which is not built yet
+     - refuted: the model bench compares nine nodes between the closed and the cut settings and stops beyond 10 uV; every run so far moved 0 uV
    * - C2
      - The specification asks the model to cover output noise from .noise, but the planned model leaves noise out. The noise row could pass on the transistors while the model predicts no noise at all.
      - serious
      - The model takes the OTA, network and VREF noise spectra from .noise at each corner, passes them through its loop equations, and prints the integrated output noise beside the whole-circuit figure.
      - The model bench at every corner, printing its output noise beside the noise bench's figure.
-     - open: needs the model
+     - met: the model bench prints model_noise_uvrms from the cut loops' .noise and the network's 4kT Re(Z) beside the transistor .noise of the same run (67.0 against 66.9 uVrms at tt)
    * - F1
      - At ss, 125 C, 1.95 V with res and cap low and 0.2 mA, the main loop kept 45.6° with no mismatch and 44.4° with IBIAS at 12 uA. The locked corners take cap low only at -40 C, where the margin was 51°.
      - serious
@@ -210,15 +210,15 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
    * - F3
      - The part's output noise near 240 nV/√Hz at 10 kHz hides the ripple differences between codes in three periods of 50 mV.
      - serious
-     - The ripple amplitude and record length are to be set from the part's .noise, and the trim bench is to add seeded noise of the part's own spectrum before demodulation.
+     - The tester adds 100 mV of ripple and records 3000 periods a code, set from the part's .noise through the model's yield. The trim bench adds seeded noise of the part's own spectrum to each code's settled record, repeated to that length, before demodulation.
      - Trim bench with seeded noise, a known-answer test of the choice under noise, the model's yield with tester noise.
-     - open: needs the model
+     - met: 100 mV of ripple and 3000 periods a code, set from the model's yield; the trim bench adds seeded noise of the part's own .noise spectrum, and a known-answer test checks the choice under noise
    * - F4
      - choice_loss_db is judged at 27 C and 1.80 V, and at 100 kHz the sixteen codes span only 0.1 to 3.3 dB, so the 3 dB row cannot tell a good choice from a random one.
      - serious
-     - The trim bench prints, beside choice_loss_db, the loss at the corner's own temperature and supply (choice_loss_corner_db), the spread of the sixteen codes at 100 kHz there (code_spread_100k_db), and the trim's gain at 10 kHz (trim_gain_10k_db). How often the choice beats a random code is left to the model.
+     - The trim bench prints, beside choice_loss_db, the loss at the corner's own temperature and supply (choice_loss_corner_db), the spread of the sixteen codes at 100 kHz there (code_spread_100k_db), and the trim's gain at 10 kHz (trim_gain_10k_db). The model then showed that the least whole ripple at 10 kHz follows the in-phase DC term, so the tester now writes the code with the least ripple in quadrature with the supply among the codes under the reject limit.
      - Trim bench at every corner with 8 samples.
-     - bench in place: trim prints the corner loss and the 10 kHz gain; the model's comparison with a random code is open
+     - met by a new rule: the tester takes the least quadrature ripple under the reject limit. In the model's yield the choice beats a random code in 60 to 76% of accepted parts, against 36 to 47% for the least whole ripple (runs/yield)
    * - F5
      - VOUT peaked at 1.52 to 1.58 V when VREF and IBIAS arrived after the supply, and near 1.63 V on a 1 us supply ramp with the bias present.
      - minor

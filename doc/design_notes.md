@@ -159,6 +159,59 @@ We kept GM and GA alike by giving them the same neighbours: NB risers on both si
 
 Each capacitance is the sum of every extracted capacitor with a terminal on the net, coupling included, in the netlist of `signoff extract signoff/core.toml core`. X carries two input gates and the link across the channel, so it has about twice the capacitance of FBA, as the removed wire-load estimates had (10 and 5 fF). The ripple comes from `signoff run signoff/core.toml` in the CI run. On the compensation of the first cut, the extracted core gave -60.3 dB at tt and -54.1 dB at ff_hot against -60.5 and -54.2 dB for the schematic with estimated wire loads, so the drawn core costs 0.2 dB or less. The 3.5 pF Miller capacitors cost about 2.5 dB more.
 
+## Model
+
+The model (`model/lyntrim_model.py`) writes the dual loop as six linear equations at each frequency. Each regulator is a block whose outputs, VOUT and VA, depend on the voltages at the core's two inputs (u_X and u_F), on the supply, and on any current drawn from the network nodes. The network is a block that gives X and FBA from VOUT, VA and the currents drawn from it, so its resistors' own capacitance is in it. The core's input admittance gives the current that the gates draw from X and FBA, supply coupling through Cgd included. Closing both loops sets u_X = X, u_F = FBA and the drawn currents to the admittance currents. The plan's dual-loop formula is what these equations reduce to with an ideal network and no gate current, and the bench prints it beside the full solution as `psg_first_order_100k_db`.
+
+The model bench (`benches/model_bench.py`) takes the blocks from the whole macro in the same ngspice run and netlist as the whole-circuit figure. It cuts the core's X and FBA ports from the network with a 1 nH inductor and a 1e-18 F capacitor to a drive source. alterparam turns these into 1 GH and 1 F, which keeps the DC path, so the operating point cannot move, and the bench stops if any of nine nodes moves by more than 10 uV between the two settings. Five AC runs (drive at u_X, at u_F, on the supply, and 1 uA into X and into FBA) give every block at code 0. The network and the response to the two currents do not depend on the code, so each other code needs three runs. This is done at the tester's conditions, where the tester's rule picks the held code from the model's gains at 10 kHz, and again at the corner, where the closed-loop transistor figure at the held code is taken in the same run. The two .noise runs with the loops cut give each regulator's own output noise (OTA, pass device, bias and VREF source), the network's thermal noise follows from its impedance as 4kT Re(Z), and the model passes both through its closed-loop solution.
+
+Results of the model bench in `make yield` (20 mismatch samples and the nominal part at each corner, extracted core, runs/yield/model_runs.log):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Model against transistors, PSG at 100 kHz, worst sample | 0.055 dB | 0.027 dB | 0.017 dB |
+| Plan's formula against the model, PSG at 100 kHz, worst sample | 1.37 dB | 1.78 dB | 0.61 dB |
+| Model noise, 10 Hz to 100 kHz, nominal | 67.0 uVrms | 66.9 uVrms | 77.6 uVrms |
+| Transistor .noise in the same run | 66.9 uVrms | 66.7 uVrms | 77.4 uVrms |
+| Network's share in the model | 28.0 uVrms | 26.3 uVrms | 35.6 uVrms |
+| Supply-gain match at 100 kHz, held code, nominal | 0.20% | 0.46% | 0.67% |
+| The same, worst sample | 2.18% | 2.52% | 2.18% |
+| VOUT from the offsets against the operating point | 5 uV | 6 uV | 6 uV |
+
+The agreement is close because the equations are exact for the linearised circuit and every block comes from the same run. What the row tests is the cut, the operating point and the block split: a model without the gates' supply current misses a linear test circuit by more than 1 dB at 100 kHz (`tests/test_model.py`). The two regulators' own noises are taken as uncorrelated, which the difference of 0.24 uVrms or less to the transistor figure bears out. In a test run on the schematic at tt, a 5% wider tail 5 of the auxiliary OTA moved PSG by 1.6 dB at 100 kHz and 18.5 dB at 10 kHz, and the model predicted both within 0.03 dB, also when only the auxiliary regulator's block was taken from the changed part.
+
+## Trim rule
+
+The model showed that the least whole ripple at 10 kHz is a poor guide to the figure at 100 kHz. In the eight tt samples of the model bench, the code picked that way ranked 7, 0, 0, 13, 10, 14, 15 and 12 of 15 at 100 kHz. The supply-gain difference of the two loops has an in-phase part, which follows the loops' DC supply gain (R20, still -52 to -56 dB for one loop), and a part in quadrature with the supply, which is the capacitive mismatch that grows with frequency and sets the 100 kHz figure. Across the sixteen tails the two parts move against each other, because a tail with more current raises gm (less capacitive mismatch) and also shifts the DC term. The whole ripple at 10 kHz balances the two, so it often picks a code with more capacitive mismatch.
+
+The tester therefore writes the code with the least quadrature part of the demodulated supply gain, among the codes whose whole ripple passes the reject limit (`trim.choose_matched`). On the same eight samples the matched rule lost at most 0.21 dB against the best code at 100 kHz. The lock-in already demodulates VDD and VOUT as phasors, so the tester needs nothing more. The reject limit stays at -65 dB on the whole ripple.
+
+The tester adds 100 mV of ripple (1.70 to 1.90 V around 1.80 V) and records 3000 periods a code, 0.3 s. With about 235 nV/sqrt(Hz) at VOUT near 10 kHz this leaves 0.43 uVrms in each demodulated quadrature. The rule of the plan (noise ten times below the ripple difference between codes worth choosing) asks for 1100 to 17000 periods, because at ss_cold two codes 1 dB apart at 100 kHz can lie under 2 uV apart at 10 kHz. The model's yield (below) shows that 3000 periods keep the 99th percentile of the choice loss within 0.2 dB of a noiseless tester's at every corner, and that 300 periods add up to 1 dB. The trim bench adds seeded noise with the part's own .noise spectrum to each code's settled record, repeated to 3000 periods, and the held code is the noisy choice.
+
+## Yield
+
+`make yield` runs the model bench over 20 mismatch samples at each corner and then `model.trimmed_yield` over 10,000 synthetic parts a corner (runs/yield, with the command). Each sampled part's deviation from the corner's mean is fitted as a relative gain change of each loop and a complex step of its input-referred supply gain at 1 Hz, 10 kHz and 100 kHz, per code for the auxiliary loop and at both the tester's conditions and the corner. A synthetic part draws the main loop's terms, the auxiliary loop's mean terms, sixteen code deviations, both loops' offsets and the network and gate blocks from Gaussians with the samples' own covariance, each group apart from the others. A group is drawn as Gaussian weights of its centred samples, because the entries of the network's blocks span twenty decades and a factorised covariance lost the small ones (the first draw gave -3 dB parts). The fitted terms rebuild each sampled part's own PSG within 0.4 dB, except one code of ss_cold sample 15 that sits in a -70.3 dB null at 100 kHz and is rebuilt at -64.2 dB. The tester's rule and reject limit are the product code (`trim.choose_matched`), with the part's own noise at 10 kHz in each demodulated quadrature.
+
+| Figure (matched rule, 3000 periods) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trimmed yield (psg_100k, psg_dc and the output window at the held code, not rejected) | 93.1% | 97.4% | 88.3% |
+| Rejected at -65 dB | 6.9% | 2.6% | 11.7% |
+| Parts with no code inside the window | 0 | 0 | 0 |
+| PSG at 100 kHz, worst part | -48.3 dB | -49.8 dB | -45.7 dB |
+| PSG at DC, parts over -60 dB | 0.09% | 0.06% | 0.06% |
+| Choice loss over 3 dB (accepted parts) | 0.68% | 0.61% | 0.44% |
+| The same with the least whole ripple | 6.7% | 8.6% | 2.2% |
+| Choice beats a random code | 76% | 60% | 66% |
+| VOUT at the extreme codes | 1.366 to 1.433 V | 1.366 to 1.433 V | 1.366 to 1.433 V |
+
+Nearly every rejected part would pass its rows. The reject limit of -65 dB takes out 6.9, 2.6 and 11.7% of parts, and at most 0.09% of all parts are among them and would fail psg_100k or psg_dc at the corner. At -62 dB it would take 1.2, 0.1 and 3.3% with no accepted part failing, and at -60 dB 21 parts at tt and 11 at ss_cold would be accepted and fail psg_dc. We keep -65 dB. The loss of yield comes from one loop's DC supply gain (R20), which the limit on the whole ripple reads, and lowering that term is the way to recover it. The row trim_choice holds at every sampled part of the CI run, but the model puts 0.4 to 0.7% of accepted parts above 3 dB.
+
+## Decoder
+
+The decoder is `rtl/decoder.sv`, run through the kit's stock OpenROAD flow on sky130hd by `flow/run.py` (`make decoder`, about 50 s), which also writes `circuits/decoder.sp` from the routed netlist with `flow/write_spice.py`. SEL0 is the NOR of SEL[15:1] in a module of its own, which the flow keeps as a level of hierarchy so that synthesis cannot turn it back into a decode of code 0. The logic bench checks in the routed netlist that SEL[0] reads only SEL[15:1].
+
+The decoder is timed with a 10 ns virtual clock, 3 ns input and output delays, a buf_1 driver, 20 fF on each SEL and a 5% derate, at ss_100C_1v60 and ff_n40C_1v95, one corner a session. These are the kit's nearest libraries to the regulator's 1.70 to 1.95 V and -40 to 125 C. Each of the 64 TRIM to SEL pairs must have a finite setup and hold slack, or the flow bench fails. The resizer's own port buffer was a delay cell (clkdlybuf4s15_1) that cost 0.7 ns of setup slack, so the port buffers are buf_2. The reset test uses the kit's power-aware cell models, whose outputs are unknown until VPWR is 1. From 5 ns after that exactly SEL0 is high, with no unknown output. A planted fault's copy holds `build/`, so the fault on the RTL rebuilds the flow (`build = "make decoder"`), or the logic bench would stop on the out-of-date run instead of failing.
+
 ## Design failures
 
 **Output voltage spread too wide.** With 4/1 um LVT PMOS loads and a 10/1 um pair, VOUT over 8 samples at tt spread with a sigma of 15.4 mV, so a larger sample would leave the 1.358 to 1.442 V window. The threshold spread of the small PMOS loads (10.9 mV·um for pfet_01v8_lvt) dominated the OTA offset. A second run with the network resistors made very large showed that the 0.35 um network units gave 9.8 mV of the sigma. We moved to 8/2 um loads and mirrors, a 20/1 um pair, and 0.69 um network units, and the sigma fell to 8.9 mV (vout bench, `signoff sim ... vout --corner tt`, 8 samples).
