@@ -182,7 +182,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - minor
      - Trim runs are held near 20 s, and faults are aimed at short benches.
      - The CI log prints the wall time and each bench's CPU time.
-     - in place: CI log prints wall time and bench CPU time
+     - in place: CI log prints wall time and bench CPU time; the last CI run took 1027 s on 8 cores, 175 s of it for the three faults of the models configuration
    * - C1
      - The model switches its loop probes with alterparam, which needs a reset that parses the netlist again. If the reset draws every mismatch value anew, the whole-circuit PSG and each loop's parameters come from different draws, and the model's P_A - P_M belongs to no real part. The 3 dB model row would not catch this, because at T = 25 the matched floor is 0.0032 and a 4% mismatch adds 0.0016 in quadrature, giving 0.0036 (about 1 dB).
      - refuted by a trial run

@@ -18,7 +18,7 @@ VREF ─┤− OTA_M │──────┬────┤ MP_M, 10 units │�
 
 ## Results
 
-Figures from the CI run (`.ci/run`, which runs `signoff run` on each configuration in `signoff/`) of 2026-12-24 on a clean clone. The core is extracted from its layout, and the bias tree, decoder and macro level are simulated as schematics. Trimmed rows use 8 mismatch samples a corner. The worst corner is named. The same figures come from any run of the same commit, since every seed is fixed.
+Figures from the CI run (`.ci/run`, which runs `signoff run` on each configuration in `signoff/`) of 2026-12-24 on a clean clone, 1027 s on 8 cores. The core is extracted from its layout, and the bias tree, the decoder (written from its routed netlist) and the macro level are simulated as schematics. Trimmed rows use 8 mismatch samples a corner, the model row 5. The worst corner is named. The same figures come from any run of the same commit, since every seed is fixed.
 
 | Row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
@@ -26,25 +26,31 @@ Figures from the CI run (`.ci/run`, which runs `signoff run` on each configurati
 | Whole circuit, 100 kHz ripple | -45 dB | -51.8 dB | ff_hot | extracted core |
 | Whole circuit, 100 kHz ripple, core configuration | -45 dB | -51.8 dB | ff_hot | extracted core |
 | Start-up after the supply ramp (bias 50 us late) | 100 us | 52.7 us | ff_hot | extracted core |
-| Trim choice loss at 100 kHz | 3 dB | 1.75 dB | ss_cold, sample 7 | extracted core |
-| PSG at 100 kHz, trimmed, full load | -45 dB | -50.3 dB | ff_hot, sample 7 | extracted core |
-| PSG at DC, trimmed, full load | -60 dB | -66.9 dB | ff_hot, sample 6 | extracted core |
-| Output voltage, any code, zero to full load | 1.358 to 1.442 V | 1.387 to 1.420 V | ff_hot | extracted core |
+| Trim choice loss at 100 kHz | 3 dB | 0.27 dB | ff_hot, sample 8 | extracted core |
+| PSG at 100 kHz, trimmed, full load | -45 dB | -50.6 dB | ff_hot, sample 7 | extracted core |
+| PSG at DC, trimmed, full load | -60 dB | -64.8 dB | ff_hot, sample 6 | extracted core |
+| Output voltage, any code, zero to full load | 1.358 to 1.442 V | 1.395 to 1.421 V | ff_hot | extracted core |
 | Line, 1.70 V against 1.80 V at 2 mA | 1 % | 0.0004 % | ff_hot | extracted core |
 | Phase margin, main loop, 0.2 to 2 mA | 45 deg | 67.5 deg | ss_cold, 0.2 mA | extracted core |
 | Phase margin, auxiliary loop, 0.2 to 2 mA | 45 deg | 74.4 deg | ss_cold, 0.2 mA | extracted core |
 | Load step 0.2 to 2 mA, 1 us edges | 80 mV | 18.4 mV | ff_hot | extracted core |
 | Quiescent current, zero load | 600 uA | 559 uA | tt | extracted core |
+| Model against transistors, PSG at 100 kHz | 3 dB | 0.055 dB | tt, sample 4 | model and extracted core |
+| Decoder bench, failed checks | 0 | 0 | RTL and routed netlist | logic |
+| Decoder reset test, unknown outputs | 0 | 0 | RTL and routed netlist with power pins | logic |
+| Decoder routing and DRC violations | 0 | 0 | stock OpenROAD flow | layout |
+| Decoder worst slack, slow and fast corner, 5% derate | 0 ns | 1.297 and 3.102 ns | ss_100C_1v60, ff_n40C_1v95 | routed |
 | Phase margin at zero load, main and auxiliary (own rows) | 45 deg | 59.2 and 71.0 deg | ss_cold | extracted core |
 | Ring ratio of a 20 uA step at zero load (own row) | 0.233 | 0.115 | ss_cold | extracted core |
+| Systematic supply-gain match at 100 kHz (own row) | 1.5 % | 0.67 % | ff_hot | model |
 | Phase margin at ss, 125 C, 1.95 V, res and cap low, IBIAS 8 to 12 uA, main and auxiliary (`crossings` rows) | 50 deg | 60.3 and 67.7 deg | IBIAS 8 uA, 0.2 mA | extracted core |
 | The same crossing at zero load, main and auxiliary (`crossings` rows) | 45 deg | 49.4 and 62.5 deg | IBIAS 8 uA | extracted core |
 | The same crossing, ring ratio at zero load (`crossings` row) | 0.233 | 0.197 | IBIAS 10 uA | extracted core |
 | Core DRC, LVS and area | clean | clean, 15541 um2 | | layout |
-| Model against transistors | 3 dB | not built | | model |
-| Decoder bench, reset test and flow | 0 | not built | | |
-| Stretch: PSG at 100 kHz | -60 dB | -50.3 dB (missed) | ff_hot, sample 7 | extracted core |
+| Stretch: PSG at 100 kHz | -60 dB | -50.6 dB (missed) | ff_hot, sample 7 | extracted core |
 | Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 77.3 uVrms (missed) | ff_hot | extracted core, from .noise |
+
+All four planted faults are caught in the same run: the shorted main Miller resistor fails zero_load_ringing, the auxiliary Miller capacitor drawn with six units fails the model's match row, the NOR that misses SEL1 fails the decoder bench, and SEL15 wired on SEL14 in the layout fails LVS. The model's noise estimate stands beside the noise bench's figure in the datasheet, and the trimmed yield of the model is in `runs/yield/` and the datasheet.
 
 The figures of every bench at the sixteen crossings of process, temperature, supply and passives are in `runs/crossings/`, from `make crossings`.
 
@@ -60,7 +66,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `make rail` | the main job: the whole circuit at the typical corner (start-up, code write through the decoder, 100 kHz ripple) |
 | `make test` | the tests: pytest, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
-| `make BENCH CORNER=ss_cold` | one bench at one corner (trim, vout, line, loop, step, quiescent, noise) |
+| `make BENCH CORNER=ss_cold` | one bench at one corner (trim, vout, line, loop, step, quiescent, noise, logic, flow) |
+| `make decoder` | runs the kit's stock OpenROAD flow (sky130hd) on `rtl/decoder.sv` in `build/decoder` (about 50 s) and writes `circuits/decoder.sp` from the routed netlist with `flow/write_spice.py`; `make signoff` does this first |
+| `make yield` | the model bench over 20 mismatch samples at tt, ss_cold and ff_hot, then the trimmed yield of 10,000 synthetic parts a corner; the tables and the command go to `runs/yield/` |
 | `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
 | `make layout-png` | renders that GDS into `doc/core_layout.png`, which is committed with its generator `layout/picture.py` |
 | `make crossings` | every bench once at the sixteen crossings of process, temperature, supply and passives, the loop bench also at IBIAS ±20%; the table, failures included, goes to `runs/crossings/` |
@@ -76,12 +84,15 @@ CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest, and
 | `circuits/` | one SPICE subcircuit a block: `ota`, `core`, `bias`, `decoder`, `lyntrim` |
 | `layout/` | the klayout.db script that draws the core, and its picture script |
 | `benches/` | ngspice decks, and the Python command benches for trim and loop stability |
-| `trim/` | the production trim procedure: lock-in demodulation and the least-ripple code choice |
+| `rtl/` | the trim decoder in SystemVerilog |
+| `flow/` | the decoder's flow script, its constraints and the netlist writer |
+| `model/` | the Python model of the dual loop, its parameter files and the trimmed yield |
+| `trim/` | the production trim procedure: lock-in demodulation, the tester's record and noise, and the code choice |
 | `signoff/` | the sign-off configurations (`lyntrim`, `core` and `crossings`), the locked limits and the pending list |
-| `runs/` | the crossings configuration, its generator and the recorded results of `make crossings`; the ramp-down generator and results |
-| `doc/` | design review, design notes and the datasheet curves, with their benches and drawing script in `doc/plots/` |
+| `runs/` | the generators of the private configurations, and the recorded results of `make crossings`, `make ramp-down` and `make yield` |
+| `doc/` | the datasheet, design review, design notes and the datasheet curves, with their benches and drawing script in `doc/plots/` |
 | `tests/` | pytest tests and the inputs they use |
 
 ## Trim on the tester
 
-Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds 50 mV of 10 kHz ripple to VDD, records VDD and VOUT at each of the sixteen codes, and demodulates both with `trim.supply_gain`. `trim.choose_code` writes the code with the least ripple and rejects a part whose best code still leaves more than -65 dB at 10 kHz. TRIM must always be driven, because an undriven input leaves the selected tail undefined.
+Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds 100 mV of 10 kHz ripple to VDD, which keeps the supply inside 1.70 to 1.95 V, records VDD and VOUT for 3000 periods (0.3 s) at each of the sixteen codes, and demodulates both with `trim.supply_gain`. Over that record the part's own output noise, about 235 nV/√Hz at 10 kHz, leaves about 0.43 uVrms in each demodulated quadrature. `trim.choose_matched` writes the code whose supply gain has the least part in quadrature with the supply among the codes whose whole ripple is -65 dB or lower, and rejects a part with no such code. The record length comes from the model's yield (`runs/yield`): at 3000 periods the choice loses at most 0.2 dB more at the 99th percentile than a noiseless tester's. `trim.tester.record_periods` sizes a record from the noise density, the ripple amplitude and the smallest ripple difference worth resolving. In simulation the trim bench repeats each code's settled periods to the tester's length and adds seeded noise with the part's own .noise spectrum before demodulating. TRIM must always be driven, because an undriven input leaves the selected tail undefined.

@@ -127,20 +127,22 @@ At 100 kHz the sixteen codes differ by little, because the matched floor sets th
 
 ## CPU time of the benches
 
-Single-threaded ngspice runs, timed from the files each run wrote (`tools/bench_times.py`, printed by CI). A CI run on a clean clone took 4 min 21 s of wall time on 8 cores, 223 s of it for `signoff/lyntrim.toml` with its planted fault, 17 s for `signoff/crossings.toml` and 10 s for `signoff/core.toml`.
+Single-threaded ngspice runs, timed from the files each run wrote (`tools/bench_times.py`, printed by CI). The CI run of 2026-12-24 on a clean clone took 1027 s of wall time on 8 cores: 47 s for the decoder's flow, 901 s for `signoff/lyntrim.toml` with its three planted faults (175 s of them), 28 s for `signoff/crossings.toml` and 19 s for `signoff/core.toml`.
 
 | Bench | Runs | Total | Slowest run |
 |---|---|---|---|
-| trim | 24 | 1009 s | 49 s |
-| vout | 24 | 420 s | 20 s |
-| loop | 9 | 73 s | 10 s |
-| quiescent | 3 | 36 s | 13 s |
-| rail | 3 | 35 s | 12 s |
-| step | 3 | 16 s | 6 s |
-| line | 3 | 6 s | 3 s |
-| noise | 3 | 8 s | 3 s |
+| trim | 24 | 2548 s | 119 s |
+| model | 18 | 1723 s | 108 s |
+| vout | 24 | 827 s | 45 s |
+| loop | 9 | 102 s | 13 s |
+| quiescent | 3 | 79 s | 28 s |
+| rail | 3 | 49 s | 18 s |
+| step | 3 | 25 s | 9 s |
+| noise | 3 | 15 s | 6 s |
+| line | 3 | 8 s | 4 s |
+| logic, flow | 1 each | 2 s | 1 s |
 
-The trim bench takes about 40 to 50 s a run against the plan's 20 s. Each code needs two operating points (one for the transient, one for the AC sweep), and ngspice reaches every one of them only through gmin stepping.
+The runs share 8 cores, so each takes about twice its time on an idle machine (a trim run alone took 37 s at tt). The trim bench now also runs .noise at every code and demodulates sixteen records of 3000 periods with the part's noise added, and the model bench makes about a hundred AC runs, each with its own operating point. Together they hold 80% of the CPU time, against the plan's 20 s a trim run and 15 short model runs. On 2 cores the whole run would take about 45 min.
 
 ## Core layout
 
@@ -224,14 +226,21 @@ The decoder is timed with a 10 ns virtual clock, 3 ns input and output delays, a
 
 **Gain margin lost with a large Miller resistor.** With R_M at 11.6 kohm the loop bench showed 60 deg or more at every crossing of the first sweep, yet at ss, -40 C, res high and IBIAS 12 uA the main loop read 48 deg at 2 mA and its return ratio crossed -180 deg only 2 dB below unity near 21 MHz. The high resistor corner and the cold process both raise gm_OTA·R_M, which pushed the crossover towards the gate pole. The fix was 7.9 kohm with 3.5 pF, which keeps 10.7 dB or more of gain margin at the same crossings (loop bench on copies of the project, return ratios read from its records).
 
+**Trim code picked by the whole ripple.** The tester's first rule wrote the code with the least ripple at 10 kHz. The model bench showed that this code ranked 7, 0, 0, 13, 10, 14, 15 and 12 of 15 at 100 kHz in eight tt samples, and the first yield run put 2 to 9% of parts above the 3 dB choice row. The in-phase DC term of the supply-gain difference competes with the capacitive term at 10 kHz and moves against it from tail to tail. The fix is the matched rule of the trim section, with the reject limit unchanged.
+
+**Yield parts drawn with a lost network.** The first yield draw took the network's and gates' blocks from a Gaussian factorised by numpy, and every synthetic part came out near -3 dB. The covariance entries span twenty decades, so the factorisation lost the divider ratios' small spread in rounding. Each group is now drawn as Gaussian weights of its centred samples, which needs no factorisation. An earlier fit with a single capacitive slope for each loop rebuilt the sampled parts only within 2.2 dB at 10 kHz, so each loop now carries a complex step of its supply gain at each point.
+
 ## Probing the extracted core
 
 The extracted core is flat, so its inner nets take names such as `xotaa_t10`, and its devices are renumbered. signoff translates a probe name into the extracted one only when the deck instantiates the listed cell itself, and here the core sits inside the macro (`xdut.xcore`), which is not a listed cell. The rail and trim benches therefore probe the tails by their flat names, and the vout and line benches print the OTA's output-stack and tail voltages instead of margins against the model's saturation voltage, which needs the device. A run with `--schematic` of those benches would need the hierarchical names again. The margins quoted for F6 come from operating points of the schematic.
 
 ## Open against the plan
 
-- One loop's DC supply gain is -52 to -56 dB over the sampled parts, against the plan's budget of -65 dB (R20). The choice loss stays well inside the 3 dB row. Raising the OTA's output resistance (longer output cascodes) is the next step, and it changes the drawn core.
+- One loop's DC supply gain is -52 to -56 dB over the sampled parts, against the plan's budget of -65 dB (R20). The matched trim rule keeps the choice loss small, but the -65 dB reject limit reads this term and, in the model's yield, rejects 2.6 to 11.7% of parts that would nearly all pass their rows. Raising the OTA's output resistance (longer output cascodes) is the next step, and it changes the drawn core.
+- The model puts 0.4 to 0.7% of accepted parts above the 3 dB trim_choice row, although every sampled part in CI meets it.
 - At ff and zero load the OTA's PMOS output stack runs in triode (F6, R26). VOUT stays in its window.
 - On a 1 us supply ramp with the bias present, VOUT peaks at up to 1.62 V (F5).
 - The core takes 15541 um2 against the plan's budget of 10000 um2. Each OTA's sixteen tails and switches sit in one row with a dummy at each end, which sets the width at 196 um, and the space above the tail rows beside the input pair and mirrors is left empty. Folding the tails into two rows would meet the budget but gives up the single row that keeps every candidate on the same gradient.
 - The noise stretch row is missed at every corner. Flicker noise of the OTAs' 4/2 um NMOS mirror devices and the network resistors dominate.
+- The trim and model benches take about 100 s a run under CI's load, so CI runs 17 min on 8 cores against the plan's 30 min budget, with less room than planned.
+- The pass array, the MIM capacitors, the network and the decoder are not drawn into the macro, so the macro's area is an estimate and the guard rings of R24 exist only around the core.

@@ -1,0 +1,107 @@
+# Lyntrim 1.40 V regulator macro
+
+Lyntrim is a SKY130 hard macro that regulates the chip's 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end of up to 2 mA. It is a dual op amp regulator. A main regulator drives the rail, an auxiliary regulator drives a one-tenth replica of the known load, and a network of matched resistors subtracts the auxiliary loop's supply error from the main loop's. A 4-bit production trim picks the one of sixteen tail transistors in the auxiliary error amplifier that best matches the two loops. After trim the rail's power supply gain (PSG) at 100 kHz is -45 dB or lower at every corner.
+
+The rail's 100 pF output capacitor is inside the macro. The front end connects to VOUT directly and needs no capacitor of its own.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.70 to 1.95 V | input supply, may be shared with digital logic |
+| VSS | ground | 0 V | ground and substrate |
+| VOUT | output | 1.40 V, 0 to 2 mA | regulated rail |
+| VREF | input | 0.8 V | reference from the chip's bandgap, drives only gates |
+| IBIAS | input | 10 uA into the pin | bias current, sunk by the macro's mirror tree |
+| TRIM[3:0] | input | 0 or VDD | trim code, static after test |
+
+TRIM must always be driven. The decoder asserts SEL0 whenever no other select is, so an input state that selects nothing still leaves the auxiliary amplifier a tail, but an undriven input leaves the selected tail undefined. The chip's trim register should deliver code 0 from reset until the trimmed code is loaded.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.70 to 1.95 V |
+| Junction temperature | -40 to 125 C |
+| Load current | 0 to 2 mA (the front end, about 700 ohm at 1.40 V) |
+| VREF | 0.8 V through up to 10 kohm |
+| IBIAS | 10 uA, within ±20% |
+
+## Electrical characteristics
+
+Worst case over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.70 V, -40 C, res low) and ff_hot (ff, 1.95 V, 125 C, cap high), with 8 mismatch samples a corner where matching matters and the trimmed code held. Full load is 2 mA. Every figure comes from the CI run of 2026-12-24 (`signoff run` on `signoff/lyntrim.toml`), except where a make target is named. "Extracted" is the drawn core with its extracted capacitance inside the schematic macro.
+
+| Parameter | Conditions | Limit | Worst | Where | Source |
+|---|---|---|---|---|---|
+| PSG at 100 kHz | trimmed, full load | -45 dB max | -50.6 dB | ff_hot, sample 7 | extracted |
+| PSG at 100 kHz, whole circuit | code written through the decoder after start-up | -45 dB max | -51.8 dB | ff_hot | extracted |
+| PSG at DC | trimmed, full load | -60 dB max | -64.8 dB | ff_hot, sample 6 | extracted |
+| Trim choice loss at 100 kHz | 27 C, 1.80 V | 3 dB max | 0.27 dB | ff_hot, sample 8 | extracted |
+| Output voltage | 0 to 2 mA, any code, before trim | 1.358 to 1.442 V | 1.395 to 1.421 V | ff_hot | extracted |
+| Line regulation | 2 mA, 1.70 V against 1.80 V | 1% max | 0.0004% | ff_hot | extracted |
+| Load step | 0.2 to 2 mA and back, 1 us edges | 80 mV max | 18.4 mV | ff_hot | extracted |
+| Phase margin, main loop | 0.2 to 2 mA | 45 deg min | 67.5 deg | ss_cold, 0.2 mA | extracted |
+| Phase margin, auxiliary loop | 0.2 to 2 mA | 45 deg min | 74.4 deg | ss_cold, 0.2 mA | extracted |
+| Phase margin at zero load, main and auxiliary | | 45 deg min | 59.2 and 71.0 deg | ss_cold | extracted |
+| Quiescent current | zero load, tt | 600 uA max | 559 uA | tt | extracted |
+| Start-up time | 10 us supply ramp, VREF and IBIAS 50 us late | 100 us max | 52.7 us | ff_hot | extracted |
+| Output noise, 10 Hz to 100 kHz | full load, estimated from .noise | 60 uVrms (stretch) | 77.3 uVrms | ff_hot | extracted |
+| Output noise, 10 Hz to 100 kHz | the same, no mismatch | | 77.6 uVrms | ff_hot | model, model bench |
+| PSG at 100 kHz | no mismatch, held code | | -51.8 dB (transistors -51.8 dB) | ff_hot | model, model bench |
+| Model against transistors, PSG at 100 kHz | 5 samples | 3 dB max | 0.055 dB | tt, sample 4 | model |
+| Stretch: PSG at 100 kHz | trimmed, full load | -60 dB | -50.6 dB, missed | ff_hot, sample 7 | extracted |
+
+## Trim on the tester
+
+Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds a 100 mV, 10 kHz sine to VDD, which keeps the supply inside 1.70 to 1.90 V. At each of the sixteen codes it records 3000 periods (0.3 s) of VDD and VOUT and demodulates both at 10 kHz. The part's own output noise, about 235 nV/√Hz at 10 kHz, then leaves about 0.43 uVrms in each demodulated quadrature.
+
+The code written is the one whose supply gain (the VOUT phasor over the VDD phasor) has the least part in quadrature with the supply, among the codes whose whole ripple is -65 dB or lower. A part with no such code is rejected. The quadrature part is the capacitive mismatch of the two loops, which sets the figure at 100 kHz, while the in-phase part follows the loops' DC supply gain and hardly changes the 100 kHz figure. The procedure is `trim.choose_matched` after `trim.supply_gain`, and the code is then held at every corner.
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| Core (both amplifiers, trim arrays and switches) | 15541 um2 (196 x 79 um) | drawn, `make layout`, DRC clean and LVS matched |
+| Decoder | 4900 um2 (70 x 70 um die) | placed and routed by the stock OpenROAD flow, `make decoder` |
+| MIM capacitors (100, 10, 2 x 3.5 pF) | 57400 um2 of capacitor | device areas, not drawn |
+| Macro | about 0.08 mm2 | estimate from the device areas, not drawn |
+
+![Core layout](core_layout.png)
+
+## Yield
+
+The Python model predicts the trimmed yield over 10,000 parts at each corner, with the mismatch statistics of 20 sampled parts of the transistor circuit, the tester's record, noise and reject limit (`make yield`, runs/yield). The model agrees with the transistors on PSG at 100 kHz within 0.055 dB over those samples.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trimmed yield (PSG at 100 kHz and DC, output window) | 93.1% | 97.4% | 88.3% |
+| Rejected by the tester | 6.9% | 2.6% | 11.7% |
+| Parts with no code inside the output window | 0 | 0 | 0 |
+| PSG at 100 kHz, worst part | -48.3 dB | -49.8 dB | -45.7 dB |
+| Choice within 3 dB of the best code (accepted parts) | 99.3% | 99.4% | 99.6% |
+| VOUT at any code, extreme parts | 1.366 to 1.433 V | 1.366 to 1.433 V | 1.366 to 1.433 V |
+
+Nearly every rejected part would pass its rows. The -65 dB reject limit reads the loops' DC supply gain, which is about 10 dB above its budget.
+
+## Curves
+
+All curves are simulated at 2 mA on the extracted core by `make plots`, which draws them from its own runs.
+
+![PSG against frequency](psg.png)
+
+PSG against frequency before (code 0) and after trim (code 8, which the tester's procedure picks for mismatch sample 2 at every corner).
+
+![Load step](load_step.png)
+
+![Start-up](startup.png)
+
+![Phase margin against load](phase_margin.png)
+
+![Output noise density](noise.png)
+
+## Special conditions
+
+- Start-up with VREF and IBIAS 50 us after the supply takes 51 to 53 us from VDD reaching 1.70 V, and VOUT then peaks at up to 1.51 V for about 0.3 us. On a 1 us supply ramp with the bias already present, VOUT can peak at 1.62 V.
+- With IBIAS absent, weak pull-ups hold both pass devices off, so the rail stays near 0 V, and a late IBIAS or VREF acts as a soft start.
+- When the supply falls in 1 us or more, VOUT follows it within 35 mV. A 100 ns fall leaves VOUT 0.70 to 0.83 V above VDD at zero load, with up to 2.2 mA flowing back into the supply (runs/ramp_down).
+- The output noise from 10 Hz to 100 kHz is 60 to 77 uVrms, estimated from .noise, and flicker noise dominates below 1 kHz.
