@@ -13,7 +13,7 @@ from spice import (ROOT, BenchError, cut_core_ports, includes, print_figures, re
 from model import (EXCITATIONS, ModelError, extract, first_order_gain, integrated, network_residual,  # noqa: E402
                    output_noise, output_voltages, supply_gain)
 from model import params  # noqa: E402
-from trim import choose_matched  # noqa: E402
+from trim import choose_matched, tester  # noqa: E402
 
 CODES = range(16)
 REFERENCE_CODE = 0
@@ -21,7 +21,7 @@ SWEEP = "dec 10 1 100k"
 NOISE_SWEEP = "dec 10 10 100k"
 TRIM_HZ = 10e3
 FIGURE_HZ = 100e3
-REJECT_DB = -65.0
+REJECT_DB = tester.REJECT_DB
 
 # The loops are cut where the network meets the core's inputs. Closed, the cut is a 1 nH
 # inductor. Open, a 1 GH inductor keeps the DC path while a 1 F capacitor drives the core's

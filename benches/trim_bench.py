@@ -24,9 +24,7 @@ REPEAT_AGREEMENT_DB = 0.1
 NOISE_RATE_HZ = 1e6
 NOISE_SWEEP = "dec 5 1 1meg"
 
-# A part whose best code still leaves more than this at 10 kHz is rejected. The supply
-# gain rises about 20 dB a decade, so such a part would sit near the -45 dB row at 100 kHz.
-REJECT_DB = -65.0
+REJECT_DB = tester.REJECT_DB
 
 POINTS = {"dc": 0, "10k": 4, "100k": 5}
 TAIL_ON_V = 0.05

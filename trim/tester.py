@@ -12,6 +12,10 @@ MAX_RIPPLE_V = 0.1  # 1.80 V plus or minus this stays inside the 1.70 to 1.95 V 
 RIPPLE_V = 0.1
 FACTOR = 10  # demodulated noise below the smallest ripple difference worth resolving
 
+# A part with no code at or below this whole ripple at 10 kHz is rejected. It reads mostly the
+# loops' DC supply gain, and guards the -60 dB DC row with 5 dB to spare.
+REJECT_DB = -65.0
+
 # Set from the model's trimmed yield. With 3000 periods a code (0.3 s) the 99th percentile of the
 # choice loss lies within 0.2 dB of a noiseless tester's at the three corners, and 300 periods
 # add up to 1 dB. The ten-times rule of record_periods asks 1100 to 17000 periods, because at
