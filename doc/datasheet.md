@@ -2,7 +2,7 @@
 
 Lyntrim is a SKY130 hard macro that regulates the chip's 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end of up to 2 mA. It is a dual op amp regulator. A main regulator drives the rail, an auxiliary regulator drives a one-tenth replica of the known load, and a network of matched resistors subtracts the auxiliary loop's supply error from the main loop's. A 4-bit production trim picks the one of sixteen tail transistors in the auxiliary error amplifier that best matches the two loops. After trim the rail's power supply gain (PSG) at 100 kHz is -45 dB or lower at every corner.
 
-The rail's 100 pF output capacitor is inside the macro. The front end connects to VOUT directly and needs no capacitor of its own.
+The rail's 100 pF output capacitor is inside the macro, and the front end connects to VOUT directly. The stability rows below hold with that capacitor and a resistive load alone.
 
 ## Pins
 
@@ -102,6 +102,6 @@ PSG against frequency before (code 0) and after trim (code 8, which the tester's
 ## Special conditions
 
 - Start-up with VREF and IBIAS 50 us after the supply takes 51 to 53 us from VDD reaching 1.70 V, and VOUT then peaks at up to 1.51 V for about 0.3 us. On a 1 us supply ramp with the bias already present, VOUT can peak at 1.62 V.
-- With IBIAS absent, weak pull-ups hold both pass devices off, so the rail stays near 0 V, and a late IBIAS or VREF acts as a soft start.
+- With IBIAS absent, weak pull-ups hold both pass devices off, so the rail stays near 0 V (36 mV at ff_hot), and a late IBIAS or VREF acts as a soft start.
 - When the supply falls in 1 us or more, VOUT follows it within 35 mV. A 100 ns fall leaves VOUT 0.70 to 0.83 V above VDD at zero load, with up to 2.2 mA flowing back into the supply (runs/ramp_down).
 - The output noise from 10 Hz to 100 kHz is 60 to 77 uVrms, estimated from .noise, and flicker noise dominates below 1 kHz.
