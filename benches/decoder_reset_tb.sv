@@ -1,13 +1,17 @@
-// Reset test of the trim decoder with TRIM at code 0 through power-up.
+// Reset test of the trim decoder with TRIM at code 0 and DCTRIM at code 8 through power-up.
 `timescale 1ns / 1ps
 `default_nettype none
 
 module decoder_reset_tb;
   localparam int STROBES = 100;
   localparam int SHOWN = 10;
+  localparam int TRIM_RESET = 0;
+  localparam int DCTRIM_RESET = 8;
 
-  logic [3:0] trim = 4'b0000;
+  logic [3:0] trim = 4'(TRIM_RESET);
+  logic [3:0] dctrim = 4'(DCTRIM_RESET);
   wire [15:0] sel;
+  wire [15:0] dsel;
   logic judging = 1'b0;
   int strobes = 0;
   int unknown = 0;
@@ -22,7 +26,7 @@ module decoder_reset_tb;
   logic ground = 1'bx;
   wire vdd = supply;
   wire vss = ground;
-  decoder dut (.VDD(vdd), .VSS(vss), .TRIM(trim), .SEL(sel));
+  decoder dut (.VDD(vdd), .VSS(vss), .TRIM(trim), .DCTRIM(dctrim), .SEL(sel), .DSEL(dsel));
   initial begin
     #10 ground = 1'b0;
     #10 supply = 1'bx;
@@ -30,32 +34,44 @@ module decoder_reset_tb;
   end
   localparam real POWER_GOOD_NS = 40.0;
 `else
-  decoder dut (.TRIM(trim), .SEL(sel));
+  decoder dut (.TRIM(trim), .DCTRIM(dctrim), .SEL(sel), .DSEL(dsel));
   localparam real POWER_GOOD_NS = 0.0;
 `endif
 
-  always @(sel) begin
+  always @(sel or dsel) begin
     if (judging) begin
       changes++;
-      if (changes <= SHOWN) $display("BAD at %0t: SEL changed to %b", $time, sel);
+      if (changes <= SHOWN) $display("BAD at %0t: selects changed to SEL = %b, DSEL = %b", $time, sel, dsel);
     end
   end
 
+  function automatic int unknowns(input logic [15:0] selects);
+    int count = 0;
+    for (int candidate = 0; candidate < 16; candidate++) begin
+      if (selects[candidate] !== 1'b0 && selects[candidate] !== 1'b1) count++;
+    end
+    return count;
+  endfunction
+
+  task automatic judge(input string name, input logic [15:0] selects, input int code);
+    unknown += unknowns(selects);
+    if ($countones(selects) != 1 || selects[code] !== 1'b1) begin
+      bad++;
+      if (bad <= SHOWN) $display("BAD at %0t: %s = %b with its code at %0d", $time, name, selects, code);
+    end
+  endtask
+
   // STROBES
-  // Every unknown select, every strobe without exactly SEL[0] high, and every change of the
-  // selects counts as an unknown output, since TRIM and the supply are static here.
+  // Every unknown select, every strobe of an array without exactly its reset select high, and
+  // every change of the selects counts as an unknown output, since the codes and the supply
+  // are static here.
   initial begin
     #(POWER_GOOD_NS + 5.0);
     judging = 1'b1;
     repeat (STROBES) begin
       strobes++;
-      for (int tail = 0; tail < 16; tail++) begin
-        if (sel[tail] !== 1'b0 && sel[tail] !== 1'b1) unknown++;
-      end
-      if ($countones(sel) != 1 || sel[0] !== 1'b1) begin
-        bad++;
-        if (bad <= SHOWN) $display("BAD at %0t: SEL = %b with TRIM at 0", $time, sel);
-      end
+      judge("SEL", sel, TRIM_RESET);
+      judge("DSEL", dsel, DCTRIM_RESET);
       #1;
     end
     judging = 1'b0;

@@ -7,44 +7,58 @@ module decoder_tb;
   localparam int SHOWN = 10;
 
   logic [3:0] trim;
+  logic [3:0] dctrim;
   wire [15:0] sel;
+  wire [15:0] dsel;
   int checks = 0;
   int failures = 0;
 
 `ifdef POWER_PINS
   wire vdd = 1'b1;
   wire vss = 1'b0;
-  decoder dut (.VDD(vdd), .VSS(vss), .TRIM(trim), .SEL(sel));
+  decoder dut (.VDD(vdd), .VSS(vss), .TRIM(trim), .DCTRIM(dctrim), .SEL(sel), .DSEL(dsel));
 `else
-  decoder dut (.TRIM(trim), .SEL(sel));
+  decoder dut (.TRIM(trim), .DCTRIM(dctrim), .SEL(sel), .DSEL(dsel));
 `endif
 
   function automatic logic [15:0] reference(input int code);
     logic [15:0] expected;
     expected = '0;
-    for (int tail = 0; tail < CODES; tail++) begin
-      expected[tail] = (tail == code);
+    for (int candidate = 0; candidate < CODES; candidate++) begin
+      expected[candidate] = (candidate == code);
     end
     return expected;
   endfunction
 
-  task automatic apply(input int code);
+  task automatic judge(input string name, input int code, input logic [15:0] found);
     logic [15:0] expected;
-    trim = code[3:0];
-    #10;
     expected = reference(code);
     checks++;
-    if (sel !== expected) begin
+    if (found !== expected || $countones(found) != 1) begin
       failures++;
-      if (failures <= SHOWN) $display("FAIL code %0d: SEL = %b, expected %b", code, sel, expected);
+      if (failures <= SHOWN) begin
+        $display("FAIL %s at code %0d (TRIM %0d, DCTRIM %0d): %b, expected %b", name, code, trim, dctrim,
+                 found, expected);
+      end
     end
   endtask
 
+  task automatic apply(input int tail, input int dc);
+    trim = tail[3:0];
+    dctrim = dc[3:0];
+    #10;
+    judge("SEL", tail, sel);
+    judge("DSEL", dc, dsel);
+  endtask
+
+  // CODE PAIRS
+  // Every pair of codes is applied, and the swapped pair right after it, so each array also
+  // steps between every two of its codes.
   initial begin
-    for (int from = 0; from < CODES; from++) begin
-      for (int to = 0; to < CODES; to++) begin
-        apply(from);
-        apply(to);
+    for (int first = 0; first < CODES; first++) begin
+      for (int second = 0; second < CODES; second++) begin
+        apply(first, second);
+        apply(second, first);
       end
     end
     $display("checks = %0d", checks);

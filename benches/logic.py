@@ -12,7 +12,7 @@ from run import FINAL_VERILOG, POWERED_VERILOG, FlowError, check_current  # noqa
 RTL = ROOT / "rtl" / "decoder.sv"
 BENCH = ROOT / "benches" / "decoder_tb.sv"
 RESET = ROOT / "benches" / "decoder_reset_tb.sv"
-CHECKS = 512
+CHECKS = 1024
 STROBES = 100
 
 
@@ -88,7 +88,8 @@ def main():
         problems = none_select_problems(read_verilog(FINAL_VERILOG))
         for problem in problems:
             print(f"structure: {problem}")
-        print(f"structure: SEL[0] reads only SEL[15:1] in the routed netlist: {'no' if problems else 'yes'}")
+        print(f"structure: SEL[0] and DSEL[8] read only the other selects of their arrays in the routed netlist: "
+              f"{'no' if problems else 'yes'}")
         failures += len(problems)
         unknown = 0
         for label, (sources, defines) in resets.items():
