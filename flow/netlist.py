@@ -250,22 +250,30 @@ def through_buffers(net, driven):
     return net
 
 
-def none_select_problems(module):
-    """SEL[0] must be a function of SEL[15:1] alone (design review R14).
+# NOR selects, as bus and bit
+NOR_SELECTS = [("SEL", 0), ("DSEL", 8)]
 
-    The fan-in cone of SEL[0] is walked back from the port and stops at the nets that
-    drive SEL[1] to SEL[15] through plain buffers. If the walk reaches a TRIM port,
-    SEL[0] is a decode of TRIM and not the NOR of the other selects. Returns a list of
-    problems, empty when the structure holds."""
+
+def nor_select_problems(module, bus, bit):
+    """The select bus[bit] must be a function of the other fifteen selects of its bus alone.
+
+    The fan-in cone of the port is walked back and stops at the nets that drive the other
+    selects through plain buffers. If the walk reaches an input port, the select is a decode
+    of a code and not the NOR of the other selects. Returns a list of problems, empty when
+    the structure holds."""
     driven = drivers(module)
+    target = f"{bus}[{bit}]"
+    others = [other for other in range(16) if other != bit]
     selects = {}
-    for bit in range(1, 16):
-        port = f"SEL[{bit}]"
+    for other in others:
+        port = f"{bus}[{other}]"
         if port not in module.directions:
             return [f"no port {port}"]
-        selects[through_buffers(port, driven)] = bit
+        selects[through_buffers(port, driven)] = other
+    if target not in module.directions:
+        return [f"no port {target}"]
     problems = []
-    stack = ["SEL[0]"]
+    stack = [target]
     seen = set()
     reached = set()
     while stack:
@@ -276,15 +284,21 @@ def none_select_problems(module):
         if net in selects:
             reached.add(selects[net])
             continue
-        if net.startswith("TRIM["):
-            problems.append(f"SEL[0] reaches {net} other than through SEL[1] to SEL[15]")
+        if module.directions.get(net) == "input":
+            problems.append(f"{target} reaches {net} other than through the other {bus} outputs")
             continue
         if net not in driven:
-            problems.append(f"SEL[0] reaches net {net}, which nothing drives")
+            problems.append(f"{target} reaches net {net}, which nothing drives")
             continue
         instance = driven[net]
         stack += [source for pin, source in instance.pins.items() if pin not in OUTPUT_PINS | POWER_PINS and source]
-    missing = sorted(set(range(1, 16)) - reached)
+    missing = sorted(set(others) - reached)
     if missing:
-        problems.append(f"SEL[0] does not read SEL{missing}")
+        problems.append(f"{target} does not read {bus}{missing}")
     return problems
+
+
+def none_select_problems(module):
+    """SEL[0] must be the NOR of SEL[15:1] (design review R14), and DSEL[8] the NOR of the
+    other DC selects."""
+    return [problem for bus, bit in NOR_SELECTS for problem in nor_select_problems(module, bus, bit)]

@@ -4,9 +4,9 @@ import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-INPUTS = [f"TRIM[{bit}]" for bit in range(4)]
-OUTPUTS = [f"SEL[{bit}]" for bit in range(16)]
-PAIRS = {(source, sink, kind) for source in INPUTS for sink in OUTPUTS for kind in ("max", "min")}
+ARRAYS = {"TRIM": "SEL", "DCTRIM": "DSEL"}  # code -> its selects
+PAIRS = {(f"{code}[{source}]", f"{selects}[{sink}]", kind) for code, selects in ARRAYS.items()
+         for source in range(4) for sink in range(16) for kind in ("max", "min")}
 
 
 class ReportError(Exception):
@@ -63,10 +63,12 @@ def antennas(sta_text):
 
 
 def slacks(sta_text, corner):
-    """Slack of every TRIM to SEL pair, max (setup) and min (hold), from flow/sta.tcl.
+    """Slack of every TRIM to SEL and DCTRIM to DSEL pair, max (setup) and min (hold), from
+    flow/sta.tcl.
 
-    Every one of the 4 x 16 x 2 pairs must be timed with a finite slack: an untimed pair,
-    a missing one or a second corner's lines fail (design review R19)."""
+    Every one of the 2 x 4 x 16 x 2 pairs must be timed with a finite slack: an untimed pair,
+    a missing one, a pair across the two arrays or a second corner's lines fail (design
+    review R19)."""
     lines = sta_text.splitlines()
     if f"corner {corner}" not in lines:
         raise ReportError(f"the timing log is not of the {corner} corner")
@@ -74,12 +76,12 @@ def slacks(sta_text, corner):
         raise ReportError("the timing log stops before the end")
     untimed = [line for line in lines if line.startswith("untimed ")]
     if untimed:
-        raise ReportError(f"{len(untimed)} TRIM to SEL checks have no timed path, first '{untimed[0]}'")
+        raise ReportError(f"{len(untimed)} code to select checks have no timed path, first '{untimed[0]}'")
     found = {}
     for line in lines:
         if not line.startswith("path "):
             continue
-        match = re.fullmatch(r"path (TRIM\[\d+\]) (SEL\[\d+\]) (max|min) (\S+)", line.strip())
+        match = re.fullmatch(r"path ((?:DC)?TRIM\[\d+\]) (D?SEL\[\d+\]) (max|min) (\S+)", line.strip())
         if not match:
             raise ReportError(f"garbled timing line '{line}'")
         key = match.group(1, 2, 3)
@@ -95,7 +97,7 @@ def slacks(sta_text, corner):
     missing = PAIRS - set(found)
     extra = set(found) - PAIRS
     if missing or extra:
-        raise ReportError(f"timed pairs differ from every TRIM to SEL pair: {len(missing)} missing, "
+        raise ReportError(f"timed pairs differ from every code to select pair: {len(missing)} missing, "
                           f"{len(extra)} unexpected")
     return found
 

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from reports import ReportError, antennas, klayout_drc, read, route_drc, slacks, worst  # noqa: E402
+from reports import PAIRS, ReportError, antennas, klayout_drc, read, route_drc, slacks, worst  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOW_DIR = ROOT / "flow"
@@ -109,7 +109,7 @@ def report(folder):
         counts = antennas(text)
         antenna = antenna or counts
         print(f"{corner} corner ({library.name}): worst setup {setup:.3f} ns, worst hold {hold:.3f} ns, "
-              f"64 TRIM to SEL pairs timed")
+              f"{len(PAIRS) // 2} TRIM to SEL and DCTRIM to DSEL pairs timed")
         figures[f"slack_{corner}_ns"] = min(setup, hold)
     nets, pins = antenna
     print(f"route DRC {routed}, antenna nets {nets} and pins {pins}, KLayout DRC {layout}")

@@ -10,12 +10,14 @@ from netlist import NetlistError, read_subckts, read_verilog  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 KIT_SPICE = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
-PORTS = [f"TRIM[{bit}]" for bit in range(4)] + [f"SEL[{bit}]" for bit in range(16)]
+INPUTS = {"TRIM": 4, "DCTRIM": 4}  # bus -> width
+OUTPUTS = {"SEL": 16, "DSEL": 16}
+PORTS = [f"{bus}[{bit}]" for buses in (INPUTS, OUTPUTS) for bus, width in buses.items() for bit in range(width)]
 WIDTH = 100
 
 
 def port_node(name):
-    match = re.fullmatch(r"(TRIM|SEL)\[(\d+)\]", name)
+    match = re.fullmatch(r"(DCTRIM|TRIM|DSEL|SEL)\[(\d+)\]", name)
     return f"{match.group(1)}{match.group(2)}" if match else None
 
 
@@ -41,13 +43,13 @@ class Nodes:
 
 def check_ports(module):
     signals = {port: direction for port, direction in module.directions.items() if port not in ("VDD", "VSS")}
-    expected = {port: "input" if port.startswith("TRIM") else "output" for port in PORTS}
+    expected = {port: "input" if port.split("[")[0] in INPUTS else "output" for port in PORTS}
     if signals != expected:
         extra = sorted(set(signals) - set(expected))
         missing = sorted(set(expected) - set(signals))
         wrong = sorted(port for port in set(signals) & set(expected) if signals[port] != expected[port])
-        raise NetlistError(f"ports differ from TRIM[3:0] in, SEL[15:0] out: extra {extra}, "
-                           f"missing {missing}, wrong direction {wrong}")
+        raise NetlistError(f"ports differ from TRIM[3:0] and DCTRIM[3:0] in, SEL[15:0] and DSEL[15:0] out: "
+                           f"extra {extra}, missing {missing}, wrong direction {wrong}")
 
 
 def wrap(words):
@@ -99,7 +101,7 @@ def write(module, subckts, source):
             raise NetlistError(f"instance {instance.name} would share the SPICE name {name}")
         names.add(name)
         body += wrap([name, *connections, instance.cell])
-    undriven = [port for port in PORTS if port.startswith("SEL") and port not in driven]
+    undriven = [port for port in PORTS if port.split("[")[0] in OUTPUTS and port not in driven]
     if undriven:
         raise NetlistError(f"nothing in the netlist drives {undriven}")
 
