@@ -10,20 +10,21 @@ sys.path.insert(0, str(ROOT / "flow"))
 import run  # noqa: E402
 from reports import ReportError, antennas, klayout_drc, read, route_drc, slacks, worst  # noqa: E402
 
-INPUTS = [f"TRIM[{bit}]" for bit in range(4)]
-OUTPUTS = [f"SEL[{bit}]" for bit in range(16)]
+ARRAYS = [("TRIM", "SEL"), ("DCTRIM", "DSEL")]
 
 
-def sta_log(corner="slow", skip=None, extra=(), setup=2.0, hold=5.0):
+def sta_log(corner="slow", skip=None, extra=(), setup=2.0, hold=5.0, worst=("TRIM", 2, 7)):
     lines = ["OpenROAD 26Q2", "[INFO ORD-0030] Using 1 thread(s).", f"corner {corner}"]
-    for index, source in enumerate(INPUTS):
-        for sink_index, sink in enumerate(OUTPUTS):
-            for kind, base in (("max", setup), ("min", hold)):
-                if (source, sink, kind) == skip:
-                    continue
-                # the worst of each kind sits on TRIM[2] to SEL[7]
-                slack = base if (index, sink_index) == (2, 7) else base + 0.5 + 0.01 * sink_index
-                lines.append(f"path {source} {sink} {kind} {slack:.4f}")
+    for code, selects in ARRAYS:
+        for index in range(4):
+            for sink_index in range(16):
+                source, sink = f"{code}[{index}]", f"{selects}[{sink_index}]"
+                for kind, base in (("max", setup), ("min", hold)):
+                    if (source, sink, kind) == skip:
+                        continue
+                    # the worst of each kind sits on one pair, TRIM[2] to SEL[7] unless told
+                    slack = base if (code, index, sink_index) == worst else base + 0.5 + 0.01 * sink_index
+                    lines.append(f"path {source} {sink} {kind} {slack:.4f}")
     lines += list(extra)
     lines += ["antenna", "[INFO ANT-0002] Found 1 net violations.", "[INFO ANT-0001] Found 2 pin violations.", "done"]
     return "\n".join(lines) + "\n"
@@ -32,23 +33,39 @@ def sta_log(corner="slow", skip=None, extra=(), setup=2.0, hold=5.0):
 # SLACK
 def test_slacks_known_answer():
     found = slacks(sta_log(setup=1.297, hold=6.34), "slow")
-    assert len(found) == 128
+    assert len(found) == 256
     assert worst(found) == (1.297, 6.34)
+    assert found[("DCTRIM[3]", "DSEL[15]", "max")] == pytest.approx(1.947)
+
+
+def test_worst_pair_on_the_dc_array_is_read():
+    found = slacks(sta_log(corner="fast", setup=1.5, hold=6.0, worst=("DCTRIM", 0, 8)), "fast")
+    assert worst(found) == (1.5, 6.0)
+    assert found[("DCTRIM[0]", "DSEL[8]", "min")] == 6.0
 
 
 def test_negative_slack_is_read():
     assert worst(slacks(sta_log(corner="fast", setup=-0.25), "fast"))[0] == -0.25
 
 
-def test_untimed_pair_fails():
-    text = sta_log(skip=("TRIM[1]", "SEL[0]", "min"), extra=["untimed TRIM[1] SEL[0] min"])
+@pytest.mark.parametrize("source, sink", [("TRIM[1]", "SEL[0]"), ("DCTRIM[1]", "DSEL[8]")])
+def test_untimed_pair_fails(source, sink):
+    text = sta_log(skip=(source, sink, "min"), extra=[f"untimed {source} {sink} min"])
     with pytest.raises(ReportError, match="no timed path"):
         slacks(text, "slow")
 
 
-def test_missing_pair_fails():
+@pytest.mark.parametrize("source, sink", [("TRIM[3]", "SEL[15]"), ("DCTRIM[3]", "DSEL[15]")])
+def test_missing_pair_fails(source, sink):
     with pytest.raises(ReportError, match="1 missing"):
-        slacks(sta_log(skip=("TRIM[3]", "SEL[15]", "max")), "slow")
+        slacks(sta_log(skip=(source, sink, "max")), "slow")
+
+
+@pytest.mark.parametrize("line", ["path TRIM[0] DSEL[3] max 1.0", "path DCTRIM[0] SEL[3] min 5.0",
+                                  "path TRIM[4] SEL[3] max 1.0", "path DCTRIM[0] DSEL[16] max 1.0"])
+def test_pair_outside_the_arrays_fails(line):
+    with pytest.raises(ReportError, match="1 unexpected"):
+        slacks(sta_log(extra=[line]), "slow")
 
 
 def test_other_corner_fails():
@@ -63,7 +80,8 @@ def test_cut_log_fails():
 
 
 @pytest.mark.parametrize("line", ["path TRIM[0] SEL[0] max INF", "path TRIM[0] SEL[0] max nan",
-                                  "path TRIM[0] SEL[0] max", "path TRIM[0] SEL[0] setup 1.0"])
+                                  "path TRIM[0] SEL[0] max", "path TRIM[0] SEL[0] setup 1.0",
+                                  "path DC_TRIM[0] SEL[0] max 1.0", "path TRIM[0] SEL0 max 1.0"])
 def test_garbled_slack_fails(line):
     text = sta_log(skip=("TRIM[0]", "SEL[0]", "max"), extra=[line])
     with pytest.raises(ReportError):
@@ -158,7 +176,7 @@ def test_stale_or_missing_run_fails(tmp_path, monkeypatch):
 
 def test_corner_libraries_are_the_slow_and_fast_kit_files():
     if "PDK_ROOT" not in os.environ:
-        pytest.skip("PDK_ROOT is not set")
+        pytest.fail("PDK_ROOT is not set")
     libraries = run.corner_libraries()
     assert libraries["slow"].name.startswith("sky130_fd_sc_hd__ss_")
     assert libraries["fast"].name.startswith("sky130_fd_sc_hd__ff_")

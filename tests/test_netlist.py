@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -28,24 +29,46 @@ X0 VPWR VGND VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=870000u l=590000u
 """
 
 
-def decoder_verilog(none_from_trim=False, order=None):
+def nor_tree(name, inputs, port):
+    """Four nor4 cells on sixteen nets and an and4 of their outputs, buffered onto the port."""
+    cells = []
+    for index in range(4):
+        pins = ", ".join(f".{pin}({net})" for pin, net in zip("ABCD", inputs[4 * index:4 * index + 4]))
+        cells.append(f" sky130_fd_sc_hd__nor4_1 \\{name}/_{index}_  ({pins}, .Y({name}{index}));")
+    pins = ", ".join(f".{pin}({name}{index})" for index, pin in enumerate("ABCD"))
+    cells.append(f" sky130_fd_sc_hd__and4_1 {name}_all ({pins}, .X({name}_out));")
+    cells.append(f" sky130_fd_sc_hd__buf_2 {name}_output (.A({name}_out), .X({port}));")
+    return cells
+
+
+def decoder_verilog(none_from_trim=False, matched_from_dctrim=False, matched_from_sel=False, order=None):
     """A decoder made of the cells above: input buffers, and4 terms on the buffered bits (the
-    inversions do not matter here), output buffers, and SEL[0] as a NOR tree of the terms."""
+    inversions do not matter here), output buffers, and SEL[0] and DSEL[8] as NOR trees of the
+    other terms of their arrays."""
     lines = ["// a routed netlist in the form OpenROAD writes",
-             "module decoder (SEL,\n    TRIM);", " output [15:0] SEL;", " input [3:0] TRIM;", " wire \\none/_0_ ;"]
+             "module decoder (DCTRIM,\n    DSEL,\n    SEL,\n    TRIM);", " input [3:0] DCTRIM;", " output [15:0] DSEL;",
+             " output [15:0] SEL;", " input [3:0] TRIM;", " wire \\none/_0_ ;", " wire \\matched/_0_ ;"]
     cells = []
     for bit in range(4):
         cells.append(f" sky130_fd_sc_hd__buf_2 input{bit} (.A(TRIM[{bit}]),\n    .X(t{bit}));")
+        cells.append(f" sky130_fd_sc_hd__buf_2 input{bit + 4} (.A(DCTRIM[{bit}]),\n    .X(d{bit}));")
     for code in range(1, 16):
         cells.append(f" sky130_fd_sc_hd__and4_1 term{code} (.A(t0), .B(t1), .C(t2), .D(t3), .X(s{code}));")
         cells.append(f" sky130_fd_sc_hd__buf_2 output{code} (.A(s{code}), .X(SEL[{code}]));")
-    groups = [[1, 2, 3, 4], [5, 6, 7, 8], [9, 10, 11, 12], [13, 14, 15, 15]]
-    for index, group in enumerate(groups):
-        inputs = ["t0", "t1", "t2", "t3"] if none_from_trim and index == 0 else [f"s{code}" for code in group]
-        pins = ", ".join(f".{pin}({net})" for pin, net in zip("ABCD", inputs))
-        cells.append(f" sky130_fd_sc_hd__nor4_1 \\none/_{index}_  ({pins}, .Y(n{index}));")
-    cells.append(" sky130_fd_sc_hd__and4_1 all (.A(n0), .B(n1), .C(n2), .D(n3), .X(s0));")
-    cells.append(" sky130_fd_sc_hd__buf_2 output0 (.A(s0), .X(SEL[0]));")
+    for code in [*range(8), *range(9, 16)]:
+        cells.append(f" sky130_fd_sc_hd__and4_1 dcterm{code} (.A(d0), .B(d1), .C(d2), .D(d3), .X(c{code}));")
+        cells.append(f" sky130_fd_sc_hd__buf_2 dcoutput{code} (.A(c{code}), .X(DSEL[{code}]));")
+
+    none = [f"s{code}" for code in range(1, 16)] + ["s15"]
+    if none_from_trim:
+        none[:4] = ["t0", "t1", "t2", "t3"]
+    matched = [f"c{code}" for code in range(16) if code != 8] + ["c15"]
+    if matched_from_dctrim:
+        matched[:4] = ["d0", "d1", "d2", "d3"]
+    if matched_from_sel:
+        matched[12:] = ["s13", "s14", "s15", "s15"]
+    cells += nor_tree("none", none, "SEL[0]") + nor_tree("matched", matched, "DSEL[8]")
+
     cells.append(" sky130_fd_sc_hd__fill_1 FILLER_0_0 ();")
     cells.append(" sky130_fd_sc_hd__decap_3 DECAP_0_0 ();")
     if order:
@@ -64,11 +87,15 @@ def instance_line(spice, name):
 def test_reads_ports_escaped_names_and_pins():
     module = parse_verilog(decoder_verilog())
     assert module.name == "decoder"
-    assert module.ports[:2] == ["SEL[15]", "SEL[14]"] and module.ports[-1] == "TRIM[0]"
+    assert module.ports[:2] == ["DCTRIM[3]", "DCTRIM[2]"] and module.ports[-1] == "TRIM[0]"
+    assert module.ports.index("DSEL[15]") == 4 and module.ports.index("SEL[15]") == 20
     assert module.directions["TRIM[2]"] == "input" and module.directions["SEL[0]"] == "output"
+    assert module.directions["DCTRIM[0]"] == "input" and module.directions["DSEL[8]"] == "output"
     names = {instance.name: instance for instance in module.instances}
-    assert names["none/_0_"].pins == {"A": "s1", "B": "s2", "C": "s3", "D": "s4", "Y": "n0"}
+    assert names["none/_0_"].pins == {"A": "s1", "B": "s2", "C": "s3", "D": "s4", "Y": "none0"}
+    assert names["matched/_1_"].pins == {"A": "c4", "B": "c5", "C": "c6", "D": "c7", "Y": "matched1"}
     assert names["input3"].pins["A"] == "TRIM[3]"
+    assert names["input7"].pins["A"] == "DCTRIM[3]"
     assert names["FILLER_0_0"].pins == {}
 
 
@@ -105,31 +132,51 @@ def test_subckt_without_ends_fails():
 
 
 # WRITING
+def subckt_header(spice):
+    lines = spice.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt"))
+    words = lines[start].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+ "):
+            break
+        words += line[2:].split()
+    return words
+
+
 def test_writes_kit_pin_order_supplies_and_ports_by_name():
     spice = write(parse_verilog(decoder_verilog()), parse_subckts(KIT), "6_final.v")
     lines = spice.splitlines()
     assert lines[0].startswith("* Generated by flow/write_spice.py from 6_final.v")
-    header = " ".join(line.lstrip("+ ") for line in lines if line.startswith((".subckt", "+ SEL")))
-    assert header.split()[:8] == [".subckt", "decoder", "VDD", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
-    assert header.split()[8:] == [f"SEL{bit}" for bit in range(16)]
+    assert subckt_header(spice) == [".subckt", "decoder", "VDD", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3",
+                                    "DCTRIM0", "DCTRIM1", "DCTRIM2", "DCTRIM3", *(f"SEL{bit}" for bit in range(16)),
+                                    *(f"DSEL{bit}" for bit in range(16))]
     # and4: A B C D VGND VNB VPB VPWR X
     assert instance_line(spice, "xterm5") == ["xterm5", "n_t0", "n_t1", "n_t2", "n_t3", "VSS", "VSS", "VDD", "VDD",
                                               "n_s5", "sky130_fd_sc_hd__and4_1"]
     # buf_2: A VGND VNB VPB VPWR X, the port by name
     assert instance_line(spice, "xoutput12") == ["xoutput12", "n_s12", "VSS", "VSS", "VDD", "VDD", "SEL12",
                                                  "sky130_fd_sc_hd__buf_2"]
+    assert instance_line(spice, "xdcoutput12") == ["xdcoutput12", "n_c12", "VSS", "VSS", "VDD", "VDD", "DSEL12",
+                                                   "sky130_fd_sc_hd__buf_2"]
     assert instance_line(spice, "xinput2")[1] == "TRIM2"
-    assert instance_line(spice, "xnone__0_")[-2] == "n_n0"
+    assert instance_line(spice, "xinput6")[1] == "DCTRIM2"
+    assert instance_line(spice, "xnone_output")[6] == "SEL0"
+    assert instance_line(spice, "xmatched_output")[6] == "DSEL8"
+    assert instance_line(spice, "xnone__0_")[-2] == "n_none0"
     assert "FILLER" not in spice and "1 sky130_fd_sc_hd__fill_1" in spice
     assert instance_line(spice, "xDECAP_0_0") == ["xDECAP_0_0", "VSS", "VSS", "VDD", "VDD", "sky130_fd_sc_hd__decap_3"]
     assert lines[-1] == ".ends decoder"
 
 
-def test_select_mapping_does_not_follow_position():
-    # The same netlist with its instances reversed: each SEL pin still lands on its own node
-    spice = write(parse_verilog(decoder_verilog(order=lambda cells: cells[::-1])), parse_subckts(KIT), "x.v")
+@pytest.mark.parametrize("order", [lambda cells: cells, lambda cells: cells[::-1]])
+def test_select_mapping_does_not_follow_position(order):
+    # The instances in both orders: each SEL and DSEL pin still lands on its own node
+    spice = write(parse_verilog(decoder_verilog(order=order)), parse_subckts(KIT), "x.v")
+    assert subckt_header(spice)[12:] == [*(f"SEL{bit}" for bit in range(16)), *(f"DSEL{bit}" for bit in range(16))]
     for code in range(1, 16):
         assert instance_line(spice, f"xoutput{code}")[6] == f"SEL{code}"
+    for code in [*range(8), *range(9, 16)]:
+        assert instance_line(spice, f"xdcoutput{code}")[6] == f"DSEL{code}"
 
 
 def test_unknown_cell_fails():
@@ -139,34 +186,69 @@ def test_unknown_cell_fails():
 
 
 def test_unconnected_input_fails():
-    text = decoder_verilog().replace(".D(t3), .X(s9)", ".X(s9)")
+    text = decoder_verilog().replace(".D(d3), .X(c9)", ".X(c9)")
     with pytest.raises(NetlistError, match="pin D"):
         write(parse_verilog(text), parse_subckts(KIT), "x.v")
 
 
-def test_undriven_select_fails():
-    text = decoder_verilog().replace(".X(SEL[9])", ".X(dangling)")
-    with pytest.raises(NetlistError, match=r"SEL\[9\]"):
+@pytest.mark.parametrize("port", ["SEL[9]", "DSEL[9]", "DSEL[8]"])
+def test_undriven_select_fails(port):
+    text = decoder_verilog().replace(f".X({port})", ".X(dangling)")
+    with pytest.raises(NetlistError, match=re.escape(port)):
         write(parse_verilog(text), parse_subckts(KIT), "x.v")
 
 
-def test_wrong_ports_fail():
-    text = decoder_verilog().replace("input [3:0] TRIM", "input [4:0] TRIM")
-    with pytest.raises(NetlistError, match="extra"):
+@pytest.mark.parametrize("old, new, message", [
+    ("input [3:0] TRIM", "input [4:0] TRIM", "extra"),
+    ("input [3:0] DCTRIM", "input [2:0] DCTRIM", r"missing \['DCTRIM\[3\]'\]"),
+    ("output [15:0] DSEL", "inout [15:0] DSEL", "wrong direction"),
+])
+def test_wrong_ports_fail(old, new, message):
+    text = decoder_verilog().replace(old, new)
+    with pytest.raises(NetlistError, match=message):
         write(parse_verilog(text), parse_subckts(KIT), "x.v")
 
 
-# STRUCTURE OF SEL0
-def test_none_select_reads_the_other_selects():
+def test_netlist_without_dc_ports_fails():
+    # the first decoder's netlist, TRIM and SEL alone
+    text = decoder_verilog().replace("module decoder (DCTRIM,\n    DSEL,\n", "module decoder (")
+    with pytest.raises(NetlistError, match="missing"):
+        write(parse_verilog(text), parse_subckts(KIT), "x.v")
+
+
+# STRUCTURE OF THE NOR SELECTS
+def test_nor_selects_read_the_other_selects():
     assert none_select_problems(parse_verilog(decoder_verilog())) == []
 
 
 def test_none_select_from_trim_is_found():
     problems = none_select_problems(parse_verilog(decoder_verilog(none_from_trim=True)))
-    assert any("TRIM" in problem for problem in problems)
-    assert any("SEL[1, 2, 3, 4]" in problem for problem in problems)
+    assert any(problem.startswith("SEL[0] reaches TRIM") for problem in problems)
+    assert any("SEL[0] does not read SEL[1, 2, 3, 4]" in problem for problem in problems)
+    assert not any(problem.startswith("DSEL") for problem in problems)
+
+
+def test_matched_select_from_dctrim_is_found():
+    problems = none_select_problems(parse_verilog(decoder_verilog(matched_from_dctrim=True)))
+    assert any(problem.startswith("DSEL[8] reaches DCTRIM") for problem in problems)
+    assert any("DSEL[8] does not read DSEL[0, 1, 2, 3]" in problem for problem in problems)
+    assert not any(problem.startswith("SEL") for problem in problems)
+
+
+def test_matched_select_from_the_tail_array_is_found():
+    problems = none_select_problems(parse_verilog(decoder_verilog(matched_from_sel=True)))
+    assert any(problem.startswith("DSEL[8] reaches TRIM") for problem in problems)
+    assert any("DSEL[8] does not read DSEL[13, 14, 15]" in problem for problem in problems)
+
+
+def test_missing_select_port_is_a_problem():
+    text = decoder_verilog().replace(" output [15:0] DSEL;", " output [15:9] DSEL;")
+    assert none_select_problems(parse_verilog(text)) == ["no port DSEL[0]"]
 
 
 def test_committed_netlist_is_generated():
-    first = (ROOT / "circuits" / "decoder.sp").read_text().splitlines()[0]
-    assert first.startswith("* Generated by flow/write_spice.py")
+    text = (ROOT / "circuits" / "decoder.sp").read_text()
+    assert text.splitlines()[0].startswith("* Generated by flow/write_spice.py")
+    assert subckt_header(text)[2:] == ["VDD", "VSS", *(f"TRIM{bit}" for bit in range(4)),
+                                       *(f"DCTRIM{bit}" for bit in range(4)), *(f"SEL{bit}" for bit in range(16)),
+                                       *(f"DSEL{bit}" for bit in range(16))]
