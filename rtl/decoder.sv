@@ -51,8 +51,8 @@ module decoder_none (
 endmodule
 
 // DSEL[8] is the NOR of the other fifteen DC selects for the same reason. An input state that
-// leaves them low falls back to code 8, the code the main OTA's DC array is tied to, and the
-// flow keeps this module as well.
+// leaves them low falls back to code 8, which the main OTA's DC array is tied to, so the two DC
+// arrays still match. The flow keeps this module as well.
 module decoder_matched (
   input  logic [14:0] OTHERS,
   output logic        MATCHED
