@@ -64,7 +64,7 @@ def test_bench_and_reset_pass_the_decoder(tmp_path, icarus):
 
 
 def test_bench_catches_a_two_hot_tail_decoder(tmp_path, icarus):
-    # SEL[5] also rises at code 0, which each of the 512 vectors applies 32 times
+    # SEL[5] also rises at code 0, which 32 of the 512 vectors apply
     broken = variant(tmp_path, "assign SEL[15:1] = upper;", "assign SEL[15:1] = upper | {10'b0, SEL[0], 4'b0};")
     assert run_both(tmp_path, broken) == (32, logic.STROBES)
 
@@ -77,7 +77,7 @@ def test_bench_catches_a_two_hot_dc_decoder(tmp_path, icarus):
 
 
 def test_bench_catches_a_nor_that_misses_a_dc_select(tmp_path, icarus):
-    # DSEL[0] and DSEL[8] both rise at code 0; the reset code is 8, so the reset test passes
+    # DSEL[0] and DSEL[8] both rise at code 0. The reset test holds code 8 and passes.
     broken = variant(tmp_path, "assign MATCHED = ~|OTHERS;", "assign MATCHED = ~|OTHERS[14:1];")
     assert run_both(tmp_path, broken) == (32, 0)
 
