@@ -8,3 +8,4 @@ rtrim0 trimsource0 trim0 1k
 rtrim1 trimsource1 trim1 1k
 rtrim2 trimsource2 trim2 1k
 rtrim3 trimsource3 trim3 1k
+.include "dctrim_matched.inc"

@@ -1,5 +1,5 @@
 * Lyntrim bias tree
-.subckt bias VDD VSS IBIAS NB NC PC ISM ISA
+.subckt bias VDD VSS IBIAS NB NC PC ISM ISA NL
 
 * INPUT DIODE
 * same device as one OTA tail candidate, so each tail copies IBIAS 1:1
@@ -13,7 +13,7 @@ xfiltercap VSS NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 
 * PMOS CASCODE BIAS
 xpcleg PC NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpcdiode PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpcdiode PC PC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NMOS CASCODE BIAS
 xpbleg pb NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -27,4 +27,10 @@ xncdiode NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 * pole at zero load, and 262 uA keeps the main loop 45 deg or more there.
 xsinkm ISM NB VSS VSS sky130_fd_pr__nfet_01v8 w=196 l=2 nf=12 ad=28.4 as=28.4 pd=218 ps=218
 xsinka ISA NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* LOAD-TRACKING TAIL BIAS
+* The pass sense unit feeds NL with 1/400 of the main pass current. The sink takes out the
+* share of I_M, so the diode, and each OTA's load-tracking tail, carry nothing at zero load.
+xloadsub NL NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.53 l=2 ad=0.15 as=0.15 pd=1.64 ps=1.64
+xloaddiode NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends bias
