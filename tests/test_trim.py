@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from trim import WaveformError, choose_code, choose_matched, demodulate, read_wrdata, supply_gain
+from trim import (WaveformError, choose_code, choose_in_phase, choose_matched, choose_quadrature, demodulate,
+                  read_wrdata, supply_gain)
 from trim.__main__ import main
 
 CASES = Path(__file__).parent / "cases"
@@ -217,3 +218,43 @@ def test_record_shorter_than_asked(rc_record):
     with pytest.raises(WaveformError, match="periods"):
         demodulate(time, output, FREQUENCY, periods=3, settle=150e-6)
     assert main([str(rc_record), "--periods", "5"]) == 1
+
+
+# PRODUCTION TRIM, TWO ARRAYS
+@pytest.mark.parametrize("best, other", [(5, 12), (12, 5)])
+def test_quadrature_choice_ignores_in_phase(best, other):
+    gains = {code: 1e-4 + 3e-5j for code in range(16)}
+    gains[best] = 9e-4 - 2e-6j
+    gains[other] = 1e-6 + 8e-6j  # least whole ripple, more in quadrature
+    choice = choose_quadrature(gains)
+    assert choice.code == best and not choice.rejected
+    assert choice.gain_db == pytest.approx(20 * np.log10(abs(9e-4 - 2e-6j)))
+
+
+@pytest.mark.parametrize("best, other", [(2, 14), (14, 2)])
+def test_in_phase_choice_ignores_quadrature(best, other):
+    gains = {code: 4e-4 + 1e-5j for code in range(16)}
+    gains[best] = -3e-6 + 2e-4j
+    gains[other] = 1e-5 + 1e-6j  # least whole ripple, more in phase
+    choice = choose_in_phase(gains, -60.0)
+    assert choice.code == best and not choice.rejected
+    assert choice.gain_db == pytest.approx(20 * np.log10(abs(-3e-6 + 2e-4j)))
+
+
+def test_in_phase_choice_rejects_on_whole_ripple():
+    gains = {code: 4e-4 + 1e-5j for code in range(16)}
+    gains[7] = 1e-6 + 4e-4j  # -68.0 dB whole
+    assert not choose_in_phase(gains, -67.0).rejected
+    choice = choose_in_phase(gains, -69.0)
+    assert choice.rejected and choice.code == 7
+
+
+@pytest.mark.parametrize("gains", [{code: 1e-4 for code in range(15)}, {**{code: 1e-4 for code in range(16)}, 4: "x"},
+                                   {**{code: 1e-4 for code in range(16)}, 4: 0}, {**{code: 1e-4 for code in range(16)}, 4: complex("nan")}])
+def test_bad_two_array_tables(gains):
+    with pytest.raises(ValueError):
+        choose_quadrature(gains)
+    with pytest.raises(ValueError):
+        choose_in_phase(gains, -60.0)
+    with pytest.raises(ValueError):
+        choose_in_phase({code: 1e-4 for code in range(16)}, float("nan"))

@@ -75,3 +75,39 @@ def choose_matched(gains, limit_db):
         return Choice(least, decibels[least], True)
     best = min(allowed, key=lambda code: (abs(values[code].imag), code))
     return Choice(best, decibels[best], False)
+
+
+def _gains(gains):
+    table = _codes(gains)
+    values = {}
+    for code in CODES:
+        try:
+            value = complex(table[code])
+        except (TypeError, ValueError):
+            raise ValueError(f"code {code}: gain {table[code]!r} is not a number") from None
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value == 0:
+            raise ValueError(f"code {code}: gain {table[code]!r} is not a finite, non-zero number")
+        values[code] = value
+    return values
+
+
+# PRODUCTION TRIM
+# TRIM is chosen first, with DCTRIM at the matched code 8, and DCTRIM then at the chosen TRIM.
+# One pass is enough, because a DC code moves the quadrature part by far less than a TRIM step.
+
+def choose_quadrature(gains):
+    """TRIM: the code whose supply gain has the least part in quadrature with the supply."""
+    values = _gains(gains)
+    best = min(CODES, key=lambda code: (abs(values[code].imag), code))
+    return Choice(best, 20 * math.log10(abs(values[best])), False)
+
+
+def choose_in_phase(gains, limit_db):
+    """DCTRIM: the code whose supply gain has the least part in phase with the supply. The part
+    is rejected when the whole ripple at that code is above the limit."""
+    values = _gains(gains)
+    if not math.isfinite(limit_db):
+        raise ValueError(f"reject limit {limit_db!r} dB is not finite")
+    best = min(CODES, key=lambda code: (abs(values[code].real), code))
+    gain_db = 20 * math.log10(abs(values[best]))
+    return Choice(best, gain_db, gain_db > limit_db)
