@@ -29,8 +29,11 @@ xsinkm ISM NB VSS VSS sky130_fd_pr__nfet_01v8 w=196 l=2 nf=12 ad=28.4 as=28.4 pd
 xsinka ISA NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * LOAD-TRACKING TAIL BIAS
-* The pass sense unit feeds NL with 1/400 of the main pass current. The sink takes out the
-* share of I_M, so the diode, and each OTA's load-tracking tail, carry nothing at zero load.
-xloadsub NL NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.53 l=2 ad=0.15 as=0.15 pd=1.64 ps=1.64
-xloaddiode NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The sense unit runs at a higher Vsd than the pass units, so it carries about 4.4 uA at zero
+* load and 14.5 uA at 2 mA (tt), not the 1/400 its width gives. The sink takes out a little
+* more than the zero-load part, so the load-tracking tails carry nothing at zero load, where
+* the first cut's 2 uA cost 2 deg of zero-load margin and 10 uA of quiescent current. The
+* diode then gives each OTA about 7.5 uA more tail at full load.
+xloadsub NL NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.07 as=1.07 pd=7.98 ps=7.98
+xloaddiode NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=2 ad=3.05 as=3.05 pd=21.58 ps=21.58
 .ends bias

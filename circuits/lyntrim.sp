@@ -26,8 +26,8 @@ xpassm8 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.
 xpassm9 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
 
 * PASS CURRENT SENSE
-* One fortieth of a unit on GM copies 1/400 of the main pass current into NL. Its twin on GA
-* gives GA the same gate load, and its current joins the auxiliary output.
+* One fortieth of a unit on GM feeds NL with a current that follows the main pass current.
+* Its twin on GA gives GA the same gate load, and its current joins the auxiliary output.
 xsensem NL GM VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xsensea VA GA VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
 
@@ -50,13 +50,14 @@ xequal8 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2
 xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * MILLER COMPENSATION
-* 3.5 pF sets a coupled crossover of 2 to 6 MHz over the corners at gm 150 uS. The
-* 7.9 kohm puts the Miller zero near 6 MHz, which adds phase lead at zero load and at the hot,
-* low-capacitance crossings. Near 10 kohm, with res high and IBIAS 20% up at ss_cold,
-* the loop crossed over where the gate pole adds phase, and the gain margin fell to 2 dB.
-xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=33
+* 3.5 pF sets a coupled crossover of 2.4 to 5 MHz at zero load and up to 8 MHz at 2 mA,
+* where the load-tracking tails double gm. The 7.7 kohm puts the Miller zero near 6 MHz,
+* which adds phase lead at zero load and at the hot, low-capacitance crossings. It is also
+* the gate pole's resistance: with the full-load crossover it sets a gain margin near 10 dB
+* (12.4 dB at 6.0 kohm, but the zero-load margin at ss, 125 C, low capacitance fell to 43 deg).
+xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=32
 xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=7
-xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=33
+xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=32
 xcmillera millera VA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=7
 
 * FEEDBACK NETWORK
