@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -6,12 +7,12 @@ import klayout.db as db
 # DEVICE SIZES (W, L in um)
 SIZES = {
     "pair": (20, 1),  # xinp, xinn, drawn as two fingers each
-    "tail": (8, 2),
-    "switch": (2, 0.15),
-    "pload": (8, 2),  # xloadp, xloadn, xsrc1, xsrc2, xturn1, xturn2
-    "pcas": (8, 0.5),  # xsrccas, xturncas
+    "tail": (8, 2),  # xtail0..15, xtailload
+    "switch": (2, 0.15),  # xswitch0..15, xdcswitch0..15
+    "pload": (16, 1),  # xloadp, xloadn, xsrc1, xsrc2, xturn1, xturn2
+    "pcas": (16, 0.5),  # xsrccas, one finger at each end of the row
     "ncas": (4, 0.5),  # xdiodecas, xsinkcas
-    "nmirror": (4, 2),  # xdiode, xsink
+    "nmirror": (16, 2),  # xdiode, xsink
     "sense": (2, 2),
     "senseload": (0.42, 20),
     "senseinvp": (0.42, 0.15),
@@ -21,6 +22,13 @@ SIZES = {
     "vaload": (0.42, 20),
     "start": (1, 0.5),  # xstarta, xstartenablea, xstartm, xstartenablem
 }
+DC_WIDTHS = [7.87, 8.17, 8.57, 8.98, 9.41, 9.87, 10.49, 11.22, 12.0, 13.11, 14.41, 16.11, 18.6, 21.94, 27.45,
+             37.34]  # xdccas0..15
+DC_LENGTH = 0.5
+# The mirror and the loads are single fingers, because the extracted netlist simulates each
+# finger at its own width: 4 and 8 um fingers cost up to 8 dB of rail ripple at ss_cold.
+FINGER = 16.0  # widest finger, the height of the PMOS row and of the mirror's row
+FAR = FINGER + 0.8  # far tap strip, past the gate contacts
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
 
@@ -117,10 +125,22 @@ class Band:
                     raise RuntimeError(f"tracks of {net} and {other} overlap")
 
 
-def island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net, dummy=False):
+class Bands:
+    """Several bands seen as one by a row whose nets go to more than one of them."""
+
+    def __init__(self, *bands):
+        self.bands = bands
+        self.y = {net: y for band in bands for net, y in band.y.items()}
+
+    def hit(self, net, x):
+        next(band for band in self.bands if net in band.y).hit(net, x)
+
+
+def island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net, dummy=False, far=None):
     """One diffusion strip: columns of source and drain, gates between them.
 
-    Local v runs from the tap side of the diffusion (v = 0) towards the band."""
+    Local v runs from the tap side of the diffusion (v = 0) towards the band. Columns on the
+    tap net reach the far tap strip too, when the row has one starting at v = far."""
 
     def box(layer, x1, v1, x2, v2, net=None):
         sheet.box(layer, x1, base + sign * v1, x2, base + sign * v2, net)
@@ -141,7 +161,8 @@ def island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net, dum
         for v in rows:
             box("licon", centre - CUT / 2, v - CUT / 2, centre + CUT / 2, v + CUT / 2)
         low = min(rows[0] - CUT / 2 - 0.1, 0.025) if net != tap_net else -TAP_GAP - TAP_H / 2
-        box("li", centre - CUT / 2, low, centre + CUT / 2, rows[-1] + CUT / 2 + 0.1)
+        high = far + TAP_H / 2 if far is not None and net == tap_net else rows[-1] + CUT / 2 + 0.1
+        box("li", centre - CUT / 2, low, centre + CUT / 2, high)
         if net in band.y:
             for v in rows:
                 box("mcon", centre - CUT / 2, v - CUT / 2, centre + CUT / 2, v + CUT / 2)
@@ -178,26 +199,51 @@ def island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net, dum
     return total, centres, rows
 
 
-def row(sheet, x, base, sign, kind, islands, band, tap=True, dummy=False):
-    """Islands left to right; neighbours that end on the same net are joined in li."""
+def row(sheet, x, base, sign, kind, islands, band, tap=True, dummy=False, starts=None, far=None):
+    """Islands left to right, packed from x or at the given starts; packed neighbours that end on
+    the same net are joined in li. A second tap strip starting at v = far keeps tall devices within
+    the latch-up distance of a tap."""
     tap_net = "VDD" if kind.startswith("p") else "VSS"
-    start = x
+    starts = list(starts) if starts else None
+    start = starts[0] if starts else x
+    lefts = []
     previous = None
-    for columns, gates, width in islands:
-        total, centres, rows = island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net, dummy)
-        if previous and previous[0] == columns[0]:
+    for index, (columns, gates, width) in enumerate(islands):
+        if starts:
+            x = starts[index]
+        lefts.append(x)
+        total, centres, rows = island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net, dummy, far)
+        if previous and previous[0] == columns[0] and not starts:
             v = rows[0] if width <= previous[2] else previous[3]
             sheet.box("li", previous[1], base + sign * (v - CUT / 2), centres[0], base + sign * (v + CUT / 2))
         previous = (columns[-1], centres[-1], width, rows[0])
         x += total + GAP
     end = x - GAP
     if tap:
-        strip(sheet, start, end, base - sign * (TAP_GAP + TAP_H), base - sign * TAP_GAP,
-              "n" if kind.startswith("p") else "p")
+        strips(sheet, start, end, base, sign, "n" if kind.startswith("p") else "p", far)
     if kind.startswith("p"):
         height = max(width for _, _, width in islands)
-        sheet.box("nwell", start - 0.3, base - sign * (TAP_GAP + TAP_H + 0.3), end + 0.3, base + sign * (height + 0.18))
-    return end
+        top = far + TAP_H + 0.3 if far is not None else height + 0.18
+        sheet.box("nwell", start - 0.3, base - sign * (TAP_GAP + TAP_H + 0.3), end + 0.3, base + sign * top)
+    return end, lefts
+
+
+def strips(sheet, x1, x2, base, sign, kind, far=None):
+    strip(sheet, x1, x2, base - sign * (TAP_GAP + TAP_H), base - sign * TAP_GAP, kind)
+    if far is not None:
+        strip(sheet, x1, x2, base + sign * far, base + sign * (far + TAP_H), kind)
+
+
+def pack(x, islands):
+    lefts = []
+    for columns, gates, _ in islands:
+        lefts.append(x)
+        x += span(columns, gates) + GAP
+    return lefts
+
+
+def span(columns, gates):
+    return SD * len(columns) + sum(length for _, length in gates)
 
 
 def strip(sheet, x1, x2, y1, y2, kind):
@@ -217,7 +263,7 @@ def strip(sheet, x1, x2, y1, y2, kind):
 ota = Sheet("ota")
 INNER = 3.0
 OUTER = 1.5
-RISERS = {"md": 0.6, "TAIL": 1.3, "OUT": 2.0}
+TAIL_RISER = 1.3
 
 pair_w, pair_l = SIZES["pair"]
 tail_w, tail_l = SIZES["tail"]
@@ -227,8 +273,9 @@ pcas_w, pcas_l = SIZES["pcas"]
 ncas_w, ncas_l = SIZES["ncas"]
 nmirror_w, nmirror_l = SIZES["nmirror"]
 
-# tail row: dummy, switch, pair of tails, switch pair, ..., switch, dummy
-tails = [(["VSS", "VSS"], [("VSS", tail_l)], tail_w), (["TAIL", "t0"], [("SEL0", switch_l)], switch_w)]
+# tail row: dummy, load-tracking tail, switch, pair of tails, switch pair, ..., switch, dummy
+tails = [(["VSS", "VSS"], [("VSS", tail_l)], tail_w), (["VSS", "TAIL"], [("NL", tail_l)], tail_w),
+         (["TAIL", "t0"], [("SEL0", switch_l)], switch_w)]
 for index in range(0, 16, 2):
     first, second = f"t{index}", f"t{index + 1}"
     tails.append(([first, "VSS", second], [("NB", tail_l), ("NB", tail_l)], tail_w))
@@ -237,49 +284,84 @@ for index in range(0, 16, 2):
                       [(f"SEL{index + 1}", switch_l), (f"SEL{index + 2}", switch_l)], switch_w))
 tails += [(["t15", "TAIL"], [("SEL15", switch_l)], switch_w), (["VSS", "VSS"], [("VSS", tail_l)], tail_w)]
 
-band2 = Band(tail_w + 0.95, [f"SEL{index}" for index in range(16)] + ["NB", "TAIL", "VSS", "md", "NC", "OUT"])
-tail_end = row(ota, INNER, 0, 1, "n", tails, band2)
-width = tail_end + OUTER
+band2 = Band(tail_w + 0.95, [f"SEL{index}" for index in range(16)] + ["NB", "NL", "TAIL", "VSS"])
+tail_end, _ = row(ota, INNER, 0, 1, "n", tails, band2)
 
-mirror_top = band2.top() + 0.95 + ncas_w
-row(ota, INNER, mirror_top, -1, "n",
-    [(["md", "mc", "VSS", "ms", "OUT"],
-      [("NC", ncas_l), ("md", nmirror_l), ("md", nmirror_l), ("NC", ncas_l)], ncas_w)], band2)
+middle_base = band2.top() + 0.95 + TAP_H + TAP_GAP
+band1 = Band(middle_base + FAR + TAP_H + 0.95,
+             ["INP", "INN", "TAIL", "NC", "VSS", "md", ("dp", *(f"dc{index}" for index in range(16))), "dn", "OUT",
+              "sp", "sn", "PC", "VDD"])
+selects = Band(middle_base + switch_w + 0.95, [f"DSEL{index}" for index in range(16)])  # above the DC switches
 
-pair_bottom = mirror_top + 2 * TAP_GAP + TAP_H
-band1 = Band(pair_bottom + pair_w + 0.95, ["INP", "INN", "TAIL", "dp", "dn", "md", "sn", "sp", "OUT", "PC", "VDD"])
+# PMOS row: output cascode, source and turn pairs round the loads, output cascode
+main = [(["OUT", "sp"], [("PC", pcas_l)], pcas_w / 2),
+        (["sp", "VDD", "sn"], [("dp", pload_l), ("dn", pload_l)], pload_w),
+        (["dp", "VDD", "dn"], [("dp", pload_l), ("dn", pload_l)], pload_w),
+        (["sn", "VDD", "sp"], [("dn", pload_l), ("dp", pload_l)], pload_w),
+        (["sp", "OUT"], [("PC", pcas_l)], pcas_w / 2)]
+main_lefts = pack(INNER, main)
 
-pmos_top = band1.top() + 0.95 + pload_w
-pmos_end = row(ota, INNER, pmos_top, -1, "plvt",
-    [(["OUT", "sp"], [("PC", pcas_l)], pcas_w),
-     (["sp", "VDD", "sn"], [("dp", pload_l), ("dn", pload_l)], pload_w),
-     (["dp", "VDD", "dn"], [("dp", pload_l), ("dn", pload_l)], pload_w),
-     (["sn", "VDD", "sp"], [("dn", pload_l), ("dp", pload_l)], pload_w),
-     (["sn", "md"], [("PC", pcas_l)], pcas_w)], band1)
-
-# The pair sits under the middle of the PMOS row, which keeps its dn strap clear of the dp straps coming down.
+# The pair sits under the loads, which keeps its dn strap clear of the dp straps coming down.
 pair_span = 5 * SD + 4 * pair_l
-pair_x = snap((INNER + pmos_end - pair_span) / 2)
-row(ota, pair_x, pair_bottom, 1, "nlvt",
+pair_x = snap(main_lefts[2] + span(*main[2][:2]) / 2 - pair_span / 2)
+pair_margin = 0.4 + pair_l  # dummy poly and the lvtn edge
+row(ota, pair_x, middle_base, 1, "nlvt",
     [(["dp", "TAIL", "dn", "TAIL", "dp"],
-      [("INP", pair_l), ("INN", pair_l), ("INN", pair_l), ("INP", pair_l)], pair_w / 2)], band1, tap=False, dummy=True)
+      [("INP", pair_l), ("INN", pair_l), ("INN", pair_l), ("INP", pair_l)], pair_w / 2)],
+    band1, tap=False, dummy=True, far=FAR)
+
+# mirror beside the pair, OUT at the outer end, away from the straps of the PMOS row
+mirror = [(["md", "mc"], [("NC", ncas_l)], ncas_w),
+          (["mc", "VSS", "ms"], [("md", nmirror_l), ("md", nmirror_l)], nmirror_w),
+          (["ms", "OUT"], [("NC", ncas_l)], ncas_w)]
+mirror_x = pair_x + pair_span + pair_margin + GAP
+mirror_end, _ = row(ota, mirror_x, middle_base, 1, "n", mirror, band1, tap=False, far=FAR)
+
+# DC array: one island a cascode, its fingers sharing the source, dummies at both ends
+dc_islands = []
+for index, total in enumerate(DC_WIDTHS):
+    fingers = math.ceil(total / FINGER)
+    columns = [f"dc{index}" if column % 2 == 0 else "sn" for column in range(fingers + 1)]
+    dc_islands.append((columns, [("PC", DC_LENGTH)] * fingers, snap(total / fingers)))
+dc_dummies = [(["VDD", "VDD"], [("VDD", DC_LENGTH)], dc_islands[end][2]) for end in (0, -1)]
+dc_row = dc_dummies[:1] + dc_islands + dc_dummies[1:]
+
+# DC switches: each under its own cascode with its dc column in line, so the dc nets share one track height
+switches = [([f"dc{index}", "md"], [(f"DSEL{index}", switch_l)], switch_w) for index in range(16)]
+switch_dummy = (["VSS", "VSS"], [("VSS", switch_l)], switch_w)
+switch_dummy_span = span(*switch_dummy[:2])
+dc_offset = span(*dc_row[0][:2]) - switch_dummy_span  # from the DC dummy to the switch dummy
+dc_x = snap(max(main_lefts[-1] + span(*main[-1][:2]) + GAP, mirror_end + GAP - dc_offset))
+dc_lefts = pack(dc_x, dc_row)
+pmos_top = band1.top() + 0.95 + TAP_H + FAR
+pmos_end, _ = row(ota, INNER, pmos_top, -1, "plvt", main + dc_row, band1, starts=main_lefts + dc_lefts,
+                  far=FAR)
+
+switch_lefts = dc_lefts[1:17]
+switch_end, _ = row(ota, 0, middle_base, 1, "n", [switch_dummy] + switches + [switch_dummy], Bands(band1, selects),
+                    tap=False,
+                    starts=[switch_lefts[0] - GAP - switch_dummy_span] + switch_lefts
+                    + [switch_lefts[-1] + span(*switches[-1][:2]) + GAP], far=FAR)
+strips(ota, pair_x - pair_margin, switch_end, middle_base, 1, "p", FAR)
+width = max(tail_end, pmos_end, switch_end) + OUTER
 
 # risers and track ends
-for net, x in RISERS.items():
-    for band in (band1, band2):
-        ota.via2(x, band.y[net])
-        band.hit(net, x)
-    ota.box("met3", x - 0.2, band2.y[net] - 0.2, x + 0.2, band1.y[net] + 0.2)
-for net in ("INP", "INN", "PC", "VDD", "OUT"):
+for band in (band1, band2):
+    ota.via2(TAIL_RISER, band.y["TAIL"])
+    band.hit("TAIL", TAIL_RISER)
+ota.box("met3", TAIL_RISER - 0.2, band2.y["TAIL"] - 0.2, TAIL_RISER + 0.2, band1.y["TAIL"] + 0.2)
+for net in ("INP", "INN", "NC", "PC", "VDD", "OUT"):
     band1.hit(net, 0.3)
-for net in ("NB", "NC", "VSS", "OUT"):
+for net in ("NB", "NL", "VSS"):
     band2.hit(net, 0.3)
 for index in range(16):
     band2.hit(f"SEL{index}", width - 0.3)
+    selects.hit(f"DSEL{index}", width - 0.3)
 band2.hit("VSS", width - 0.3)
+band1.hit("VSS", width - 0.3)
 band1.hit("VDD", width - 0.3)
-band1.draw(ota)
-band2.draw(ota)
+for band in (band1, band2, selects):
+    band.draw(ota)
 ota.finish()
 ota_height = pmos_top + TAP_GAP + TAP_H
 
@@ -301,15 +383,15 @@ half = CHANNEL / 2
 row(core, -half - start_span, 0, 1, "n", [(["VSS", "pdm", "GM"], [("VSS", start_l), ("VSS", start_l)], start_w)], band3)
 row(core, half, 0, 1, "n", [(["GA", "pda", "VSS"], [("valow", start_l), ("biasok", start_l)], start_w)], band3)
 row(core, -half - start_span - 3 - pullup_span, 0, 1, "p", [(["VDD", "GM"], [("biasok", pullup_l)], pullup_w)], band3)
-x = row(core, half + start_span + 3, 0, 1, "p",
-        [(["GA", "VDD"], [("biasok", pullup_l)], pullup_w),
-         (["VDD", "biasok"], [("biaslow", SIZES["senseinvp"][1])], SIZES["senseinvp"][0]),
-         (["VDD", "biaslow"], [("VSS", SIZES["senseload"][1])], SIZES["senseload"][0]),
-         (["VDD", "valow"], [("VSS", SIZES["vaload"][1])], SIZES["vaload"][0])], band3)
-small_end = row(core, x + 3, 0, 1, "n",
-                [(["biaslow", "VSS"], [("NB", SIZES["sense"][1])], SIZES["sense"][0]),
-                 (["VSS", "biasok"], [("biaslow", SIZES["senseinvn"][1])], SIZES["senseinvn"][0]),
-                 (["VSS", "valow"], [("VA", SIZES["vasense"][1])], SIZES["vasense"][0])], band3)
+x, _ = row(core, half + start_span + 3, 0, 1, "p",
+           [(["GA", "VDD"], [("biasok", pullup_l)], pullup_w),
+            (["VDD", "biasok"], [("biaslow", SIZES["senseinvp"][1])], SIZES["senseinvp"][0]),
+            (["VDD", "biaslow"], [("VSS", SIZES["senseload"][1])], SIZES["senseload"][0]),
+            (["VDD", "valow"], [("VSS", SIZES["vaload"][1])], SIZES["vaload"][0])], band3)
+small_end, _ = row(core, x + 3, 0, 1, "n",
+                   [(["biaslow", "VSS"], [("NB", SIZES["sense"][1])], SIZES["sense"][0]),
+                    (["VSS", "biasok"], [("biaslow", SIZES["senseinvn"][1])], SIZES["senseinvn"][0]),
+                    (["VSS", "valow"], [("VA", SIZES["vasense"][1])], SIZES["vasense"][0])], band3)
 
 ota_y = band3.top() + 1.5 + TAP_GAP + TAP_H
 left_edge = -half - width
@@ -326,10 +408,14 @@ def y2(net):
     return ota_y + band2.y[net]
 
 
+def y3(net):
+    return ota_y + selects.y[net]
+
+
 # shared nets straight across the channel
-for net in ("PC", "VDD"):
+for net in ("NC", "PC", "VDD"):
     core.box("met2", -half - 0.3, y1(net) - 0.16, half + 0.3, y1(net) + 0.16)
-for net in ("NB", "NC", "VSS"):
+for net in ("NB", "NL", "VSS"):
     core.box("met2", -half - 0.3, y2(net) - 0.16, half + 0.3, y2(net) + 0.16)
 
 # X joins the main OTA's INP to the auxiliary OTA's INN
@@ -340,12 +426,12 @@ core.via2(CENTRE["X"], y1("INN"))
 core.box("met3", CENTRE["X"] - 0.2, y1("INP") - 0.2, CENTRE["X"] + 0.2, y1("INN") + 0.2)
 
 # risers from the small-device tracks up to the OTAs
-core.box("met2", -half - 0.3, y2("OUT") - 0.16, CENTRE["GM"] + 0.2, y2("OUT") + 0.16)
-core.box("met2", CENTRE["GA"] - 0.2, y2("OUT") - 0.16, half + 0.3, y2("OUT") + 0.16)
+core.box("met2", -half - 0.3, y1("OUT") - 0.16, CENTRE["GM"] + 0.2, y1("OUT") + 0.16)
+core.box("met2", CENTRE["GA"] - 0.2, y1("OUT") - 0.16, half + 0.3, y1("OUT") + 0.16)
 # VDD comes down outside both OTAs, away from GM and GA
 core.box("met2", left_edge - 1.0, y1("VDD") - 0.16, left_edge + 0.3, y1("VDD") + 0.16)
 core.box("met2", right_edge - 0.3, y1("VDD") - 0.16, right_edge + 1.0, y1("VDD") + 0.16)
-for net, x, top in (("GM", CENTRE["GM"], y2("OUT")), ("GA", CENTRE["GA"], y2("OUT")),
+for net, x, top in (("GM", CENTRE["GM"], y1("OUT")), ("GA", CENTRE["GA"], y1("OUT")),
                     ("NB", BIAS[0], y2("NB")), ("NB", BIAS[1], y2("NB")),
                     ("VDD", left_edge - 0.8, y1("VDD")), ("VDD", right_edge + 0.8, y1("VDD"))):
     core.via2(x, band3.y[net])
@@ -353,15 +439,21 @@ for net, x, top in (("GM", CENTRE["GM"], y2("OUT")), ("GA", CENTRE["GA"], y2("OU
     band3.hit(net, x)
     core.box("met3", x - 0.2, band3.y[net] - 0.2, x + 0.2, top + 0.2)
 
-# main OTA's select inputs: SEL0 to VDD, the others to VSS
+# main OTA's select inputs: SEL0 and DSEL8 to VDD, the others to VSS
 tie = left_edge + 0.5
 core.box("met1", tie - 0.16, y2("SEL1") - 0.16, tie + 0.16, y2("VSS") + 0.16, "VSS")
 for index in range(1, 16):
     core.via1(tie, y2(f"SEL{index}"), "VSS")
 core.via1(tie, y2("VSS"), "VSS")
+core.box("met1", tie - 0.16, y3("DSEL0") - 0.16, tie + 0.16, y1("VSS") + 0.16, "VSS")
+for index in range(16):
+    if index != 8:
+        core.via1(tie, y3(f"DSEL{index}"), "VSS")
+core.via1(tie, y1("VSS"), "VSS")
 tie = left_edge + 1.0
 core.box("met1", tie - 0.16, y2("SEL0") - 0.16, tie + 0.16, y1("VDD") + 0.16, "VDD")
 core.via1(tie, y2("SEL0"), "VDD")
+core.via1(tie, y3("DSEL8"), "VDD")
 core.via1(tie, y1("VDD"), "VDD")
 
 # guard ring on VSS
@@ -386,10 +478,11 @@ for x1, ya, x2, yb in ring:
 for x, y in points:
     core.cut("licon", x, y)
     core.cut("mcon", x, y)
-core.box("met2", low_x - 0.3, y2("VSS") - 0.16, left_edge + 0.3, y2("VSS") + 0.16)
-core.box("met2", right_edge - 0.3, y2("VSS") - 0.16, high_x + 0.3, y2("VSS") + 0.16)
-core.via1(low_x, y2("VSS"), "VSS")
-core.via1(high_x, y2("VSS"), "VSS")
+for y in (y2("VSS"), y1("VSS")):
+    core.box("met2", low_x - 0.3, y - 0.16, left_edge + 0.3, y + 0.16)
+    core.box("met2", right_edge - 0.3, y - 0.16, high_x + 0.3, y + 0.16)
+    core.via1(low_x, y, "VSS")
+    core.via1(high_x, y, "VSS")
 band3.hit("VSS", low_x)
 band3.hit("VSS", high_x)
 core.via1(low_x, band3.y["VSS"], "VSS")
@@ -400,12 +493,14 @@ band3.draw(core)
 # PORTS
 ports = {
     "VDD": (half + 0.5, y1("VDD")), "VREF": (-half - 0.5, y1("INN")), "X": (half + 0.5, y1("INN")),
-    "FBA": (half + 0.5, y1("INP")), "GM": (-half - 0.5, y2("OUT")), "GA": (half + 0.5, y2("OUT")),
-    "NB": (half + 0.5, y2("NB")), "NC": (half + 0.5, y2("NC")), "PC": (half + 0.5, y1("PC")),
+    "FBA": (half + 0.5, y1("INP")), "GM": (-half - 0.5, y1("OUT")), "GA": (half + 0.5, y1("OUT")),
+    "NB": (half + 0.5, y2("NB")), "NL": (half + 0.5, y2("NL")), "NC": (half + 0.5, y1("NC")),
+    "PC": (half + 0.5, y1("PC")),
     "VA": (small_end + 0.8, band3.y["VA"]),
 }
 for index in range(16):
     ports[f"SEL{index}"] = (right_edge - 0.5, y2(f"SEL{index}"))
+    ports[f"DSEL{index}"] = (right_edge - 0.5, y3(f"DSEL{index}"))
 for name, (x, y) in ports.items():
     core.via1(x, y, name)
     core.cell.shapes(LAYER["label"]).insert(db.DText(name, db.DTrans(x, y)))
