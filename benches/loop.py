@@ -65,6 +65,26 @@ def margins(frequency, ratio):
     return crossover, margin
 
 
+def gain_margin(frequency, ratio):
+    """Gain margin in dB and its frequency: 1/|T| where the phase first falls to -180 degrees
+    above the crossover. A dip below -180 degrees that comes back up still counts."""
+    crossover, _ = margins(frequency, ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    phase -= 360 * np.round(phase[0] / 360)
+    lag = 180 + phase
+    above = np.flatnonzero((frequency > crossover) & (lag <= 0))
+    if len(above) == 0:
+        raise LoopError(f"the phase never falls to -180 deg up to {frequency[-1]:g} Hz, so no gain margin is read")
+    index = above[0]
+    if index == 0 or lag[index - 1] <= 0:
+        raise LoopError(f"the phase is already below -180 deg at {frequency[index]:g} Hz")
+    share = lag[index - 1] / (lag[index - 1] - lag[index])
+    decade = np.log10(frequency[index - 1:index + 1])
+    level = np.log10(np.abs(ratio[index - 1:index + 1]))
+    at = 10 ** (decade[0] + share * (decade[1] - decade[0]))
+    return -20 * (level[0] + share * (level[1] - level[0])), at
+
+
 def magnitude_at(frequency, ratio, hz):
     if not frequency[0] <= hz <= frequency[-1]:
         raise LoopError(f"{hz:g} Hz lies outside the sweep")
@@ -178,12 +198,15 @@ def main():
                 crossover, margin = margins(voltage[0], ratio)
             except LoopError as error:
                 raise LoopError(f"{loop} loop, {label} run: {error}") from None
+            gain_db, _ = gain_margin(voltage[0], ratio)
             if label == "load":
                 figures[f"pm_{loop}_deg"] = margin
+                figures[f"gm_{loop}_db"] = gain_db
                 figures[f"crossover_{loop}_hz"] = crossover
                 figures[f"gain_100k_{loop}"] = magnitude_at(voltage[0], ratio, FIGURE_HZ)
             else:
                 figures[f"pm_zero_{loop}_deg"] = margin
+                figures[f"gm_zero_{loop}_db"] = gain_db
     figures["ibias_ua"] = IBIAS * environment["ibias_scale"] * 1e6
     print_figures(figures)
 

@@ -33,6 +33,10 @@ ROWS = [
     ("pm_aux", "loop.pm_aux_deg", "min = 50", "deg", False, 'at = {iload = ["0.2m", "2m"]}'),
     ("pm_zero_main", "loop.pm_zero_main_deg", "min = 45", "deg", False, 'at = {iload = ["0.2m"]}'),
     ("pm_zero_aux", "loop.pm_zero_aux_deg", "min = 45", "deg", False, 'at = {iload = ["0.2m"]}'),
+    ("gm_main", "loop.gm_main_db", "min = 10", "dB", False, 'at = {iload = ["0.2m", "2m"]}'),
+    ("gm_aux", "loop.gm_aux_db", "min = 10", "dB", False, 'at = {iload = ["0.2m", "2m"]}'),
+    ("gm_zero_main", "loop.gm_zero_main_db", "min = 10", "dB", False, 'at = {iload = ["0.2m"]}'),
+    ("gm_zero_aux", "loop.gm_zero_aux_db", "min = 10", "dB", False, 'at = {iload = ["0.2m"]}'),
     ("load_step", "step.step_dev_mv", "max = 80", "mV", True, ""),
     ("zero_load_ringing", "quiescent.zero_ring_ratio", "max = 0.233", "", True, ""),
 ]

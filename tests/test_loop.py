@@ -84,6 +84,41 @@ def test_wrong_current_sign_is_caught(runs):
     assert misread(frequency, loop.return_ratio((v_voltage, -i_voltage), (v_current, -i_current)))
 
 
+# GAIN MARGIN
+def test_gain_margin_of_three_equal_poles():
+    # A/(1 + s/p)^3 reaches -180 deg at sqrt(3) p, where |T| = A/8
+    frequency = np.logspace(0, 9, 901)
+    for gain, pole in ((4.0, 1e6), (2.0, 3e5)):
+        found, at = loop.gain_margin(frequency, gain / (1 + 1j * frequency / pole) ** 3)
+        assert found == pytest.approx(20 * np.log10(8 / gain), abs=0.05)
+        assert at == pytest.approx(np.sqrt(3) * pole, rel=0.01)
+
+
+def test_gain_margin_reads_the_first_dip():
+    # A sharp complex pole pair takes the phase below -180 deg, and a zero pair above it brings
+    # it back; the first fall counts
+    frequency = np.logspace(0, 9, 1801)
+    s = 1j * frequency
+    pole, zero = 2e7, 4e7
+    ratio = 1e5 / (1 + s / 10) * (1 + s / zero * 0.1 + (s / zero) ** 2) / (1 + s / pole * 0.2 + (s / pole) ** 2)
+    found, at = loop.gain_margin(frequency, ratio)
+    assert 1.9e7 < at < 2.2e7
+    index = np.argmin(np.abs(frequency - at))
+    assert found == pytest.approx(-20 * np.log10(abs(ratio[index])), abs=0.3)
+
+
+def test_two_pole_loop_has_no_gain_margin_reading(runs):
+    frequency, voltage, current = runs
+    with pytest.raises(loop.LoopError, match="never falls"):
+        loop.gain_margin(frequency, loop.return_ratio(voltage, current))
+
+
+def test_gain_margin_needs_a_phase_crossing():
+    frequency = np.logspace(0, 9, 451)
+    with pytest.raises(loop.LoopError, match="never falls"):
+        loop.gain_margin(frequency, 1e3 / (1 + 1j * frequency / 1e2) / (1 + 1j * frequency / 1e8))
+
+
 # CROSSINGS
 def test_no_crossing_and_double_crossing_fail():
     frequency = np.logspace(0, 9, 451)
