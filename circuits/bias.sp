@@ -33,7 +33,7 @@ xsinka ISA NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps
 * load and 14.5 uA at 2 mA (tt), not the 1/400 its width gives. The sink takes out a little
 * more than the zero-load part, so the load-tracking tails carry nothing at zero load, where
 * the first cut's 2 uA cost 2 deg of zero-load margin and 10 uA of quiescent current. The
-* diode then gives each OTA about 7.5 uA more tail at full load.
+* diode then gives each OTA about 10 uA more tail at full load.
 xloadsub NL NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.07 as=1.07 pd=7.98 ps=7.98
-xloaddiode NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=2 ad=3.05 as=3.05 pd=21.58 ps=21.58
+xloaddiode NL NL VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends bias

@@ -50,15 +50,15 @@ xequal8 VDD GA VDD VDD sky130_fd_pr__pfet_01v8 w=29 l=0.15 ad=4.2 as=4.2 pd=30.2
 xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * MILLER COMPENSATION
-* 3.5 pF sets a coupled crossover of 2.4 to 5 MHz at zero load and up to 8 MHz at 2 mA,
-* where the load-tracking tails double gm. The 7.7 kohm puts the Miller zero near 6 MHz,
-* which adds phase lead at zero load and at the hot, low-capacitance crossings. It is also
-* the gate pole's resistance: with the full-load crossover it sets a gain margin near 10 dB
-* (12.4 dB at 6.0 kohm, but the zero-load margin at ss, 125 C, low capacitance fell to 43 deg).
-xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=32
-xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=7
-xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=32
-xcmillera millera VA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=7
+* 4.0 pF and 6.5 kohm. The loop gain at 100 kHz goes as gm/C_M, and at full load the tails
+* nearly double gm. The gain margin goes as 1/(gm R_M), because above the Miller zero the gate
+* sees R_M, and the zero-load margin needs R_M C_M for lead at the hot, low-capacitance
+* crossings. At 3.5 pF and 7.7 kohm the full-load gain margin was 10.7 dB but the zero-load
+* margin at ss, 125 C, low capacitance was 45.3 deg after extraction, and a step there rang.
+xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=27
+xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=8
+xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=27
+xcmillera millera VA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=8
 
 * FEEDBACK NETWORK
 * Every resistor is one 30 kohm unit of narrow res_high_po. X = 2/7 (VOUT + VA) from
