@@ -55,9 +55,16 @@ xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * sees R_M, and the zero-load margin needs R_M C_M for lead at the hot, low-capacitance
 * crossings. At 3.5 pF and 7.7 kohm the full-load gain margin was 10.7 dB but the zero-load
 * margin at ss, 125 C, low capacitance was 45.3 deg after extraction, and a step there rang.
+* An LVT NMOS with its gate on VDD shunts each R_M by the pass device's Vsg. It conducts
+* at full load and at the cold corners, where gm is highest, and hardly at zero load, where
+* the lead is needed. Without it the gain margin at ff, -40 C, res high and 2 mA was 4 dB.
+* GA always carries full-load density, so its shunt is always on, and the two Miller
+* networks differ only at light main load.
 xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=27
+xmillernm GM VDD millerm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=8
 xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=27
+xmillerna GA VDD millera VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmillera millera VA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=8
 
 * FEEDBACK NETWORK

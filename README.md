@@ -1,19 +1,24 @@
 # Lyntrim
 
-Lyntrim is a SKY130 hard macro that regulates a 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end. It is a dual op amp regulator: a main regulator drives the rail, an auxiliary regulator drives a one-tenth replica load, and a network of matched res_high_po resistors subtracts the auxiliary loop's supply error from the main loop's. A 4-bit production trim picks one of sixteen tail transistors in the auxiliary error amplifier, so that the two supply gains still match after mismatch. The main figure is a power supply gain of -45 dB or lower at 100 kHz after trim.
+Lyntrim is a SKY130 hard macro that regulates a 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end. It is a dual op amp regulator: a main regulator drives the rail, an auxiliary regulator drives a one-tenth replica load, and a network of matched res_high_po resistors subtracts the auxiliary loop's supply error from the main loop's. Two 4-bit production trims act on the auxiliary error amplifier. TRIM picks one of sixteen tail transistors, which moves the part of the rail's supply gain in quadrature with the supply. DCTRIM picks one of sixteen turn cascodes of graded width, which moves the part in phase with it, the DC error. The main figure is a power supply gain of -45 dB or lower at 100 kHz after trim.
+
+Both error amplifiers carry a second tail that follows the load. A sense unit on the main pass device's gate feeds it, net of the minimum-load sink, so gm nearly doubles at full load while the zero-load crossover stays where it was. This raises the auxiliary loop gain at 100 kHz, which sets the rail's floor of 1.85/T_A² in phase with the supply.
 
 ```
  VDD ─────┬──────────────────────────┬────────────────────────────┐
           │                          │                            │
       ┌───┴────┐ GM        ┌─────────┴──────┐                     │
 VREF ─┤− OTA_M │──────┬────┤ MP_M, 10 units │── VOUT ──┬── C_OUT 100p ── front end
-   X ─┤+ tail 0│   R_M+C_M to VOUT          │          3Ru
-      └────────┘                                       X ──── 2Ru ── VSS
-      ┌────────┐ GA                                    3Ru
+   X ─┤+ tail 0│   R_M+C_M to VOUT, sense   │          3Ru
+      │  DC 8  │                                       X ──── 2Ru ── VSS
+      └────────┘                                       3Ru
+      ┌────────┐ GA                                    │
    X ─┤− OTA_A │──────┬────┤ MP_A, 1 unit   │── VA ────┼── C_A 10p ── R_A 7k
  FBA ─┤+ tail T│   R_M+C_M to VA, gate equaliser       └── 3Ru ── FBA ── 4Ru ── VSS
+      │  DC D  │
       └────────┘
- TRIM[3:0] ── decoder ── SEL[15:0] ── OTA_A        IBIAS ── bias tree ── NB, NC, PC, sinks
+ TRIM[3:0], DCTRIM[3:0] ── decoder ── SEL[15:0], DSEL[15:0] ── OTA_A
+ IBIAS ── bias tree ── NB, NC, PC, sinks         sense ── NL ── load-tracking tails
 ```
 
 ## Results

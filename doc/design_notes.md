@@ -214,6 +214,16 @@ The decoder is `rtl/decoder.sv`, run through the kit's stock OpenROAD flow on sk
 
 The decoder is timed with a 10 ns virtual clock, 3 ns input and output delays, a buf_1 driver, 20 fF on each SEL and a 5% derate, at ss_100C_1v60 and ff_n40C_1v95, one corner a session. These are the kit's nearest libraries to the regulator's 1.70 to 1.95 V and -40 to 125 C. Each of the 64 TRIM to SEL pairs must have a finite setup and hold slack, or the flow bench fails. The resizer's own port buffer was a delay cell (clkdlybuf4s15_1) that cost 0.7 ns of setup slack, so the port buffers are buf_2. The reset test uses the kit's power-aware cell models, whose outputs are unknown until VPWR is 1. From 5 ns after that exactly SEL0 is high, with no unknown output. A planted fault's copy holds `build/`, so the fault on the RTL rebuilds the flow (`build = "make decoder"`), or the logic bench would stop on the out-of-date run instead of failing.
 
+## Second generation
+
+The first generation's main figure was a floor of 1.85/T_A² in phase with the supply, which the sixteen tails could not reach, plus an untrimmed DC error. We changed three things.
+
+- **Load-tracking tails.** Each OTA has a ninth 8/2 um tail (xtailload) on NL. A 0.9/0.15 um sense unit on GM feeds NL, and a sink from NB takes out its zero-load current, so the extra tail follows the front end's load and carries nothing at zero load. At 2 mA it adds about 10 uA to the fixed 10 uA. The sense unit runs at a higher Vsd than the pass units and carries 4.4 uA at zero load and 14.5 uA at 2 mA (tt), three times what its width alone gives. A twin on GA keeps the gate loads equal, and its current joins the auxiliary output.
+- **Headroom for twice the current.** At ff_hot and 2 mA the pass gate sits 0.62 V below VDD. The 8/2 um LVT mirrors with an 8/0.5 um cascode were in triode at twice the current and put -64 dB of DC supply gain on the rail with no mismatch. The PMOS loads, mirrors and turn devices are now 16/1 um and the cascodes 16/0.5 um, with the PC diode 1.2 um long. The NMOS mirror is 16/2 um, which also lowers its flicker noise.
+- **DC array.** The turn cascode is now sixteen candidates behind NMOS switches (DSEL), of widths 7.87 to 37.34 um at 0.5 um. The cascode's Vsg sets the turn devices' Vsd, and their output conductance sets the loop's DC supply gain. Schematic operating points at tt gave steps near 120 uV/V at the rail about candidate 8, which the main OTA holds. A cascode moves no current, so the extreme codes shift VOUT by -2.4 and +1.7 mV. The same steps are about 1.2 times larger at ff_hot.
+
+Raising gm at full load raised the full-load crossover from 3 to 5-7 MHz, towards the gate pole that R_M forms with the pass gates, and the gain margin became the limit. The runs in `runs/floor/README.md` trade T_A at 100 kHz against the gain margin at 2 mA and the zero-load margin at the hot, low-capacitance crossing. The drawn design uses 4.0 pF and 6.5 kohm. On the extracted core (`signoff sim signoff/lyntrim.toml loop`, 2026-12-24, no mismatch) T_A at 100 kHz and 2 mA is 65.6, 76.6 and 47.4 at tt, ss_cold and ff_hot, the least gain margin is 11.3 dB (auxiliary loop, 2 mA, ff_hot), and `signoff run signoff/crossings.toml` gives 47.6 deg at zero load and a ring ratio of 0.223 at the hot crossing.
+
 ## Design failures
 
 **Output voltage spread too wide.** With 4/1 um LVT PMOS loads and a 10/1 um pair, VOUT over 8 samples at tt spread with a sigma of 15.4 mV, so a larger sample would leave the 1.358 to 1.442 V window. The threshold spread of the small PMOS loads (10.9 mV·um for pfet_01v8_lvt) dominated the OTA offset. A second run with the network resistors made very large showed that the 0.35 um network units gave 9.8 mV of the sigma. We moved to 8/2 um loads and mirrors, a 20/1 um pair, and 0.69 um network units, and the sigma fell to 8.9 mV (vout bench, `signoff sim ... vout --corner tt`, 8 samples).
@@ -229,6 +239,12 @@ The decoder is timed with a 10 ns virtual clock, 3 ns input and output delays, a
 **Trim code picked by the whole ripple.** The tester's first rule wrote the code with the least ripple at 10 kHz. The model bench showed that this code ranked 7, 0, 0, 13, 10, 14, 15 and 12 of 15 at 100 kHz in eight tt samples, and the first yield run put 2 to 9% of parts above the 3 dB choice row. The in-phase DC term of the supply-gain difference competes with the capacitive term at 10 kHz and moves against it from tail to tail. The fix is the matched rule of the trim section, with the reject limit unchanged.
 
 **Yield parts drawn with a lost network.** The first yield draw took the network's and gates' blocks from a Gaussian factorised by numpy, and every synthetic part came out near -3 dB. The covariance entries span twenty decades, so the factorisation lost the divider ratios' small spread in rounding. Each group is now drawn as Gaussian weights of its centred samples, which needs no factorisation. An earlier fit with a single capacitive slope for each loop rebuilt the sampled parts only within 2.2 dB at 10 kHz, so each loop now carries a complex step of its supply gain at each point.
+
+**Mirrors in triode at twice the tail current.** The first load-tracking tail, about 2.5 times the fixed tail, raised T_A at ff_hot from 26.8 to only 29.8. The 8/2 um PMOS mirrors had 0.2 V across them against 0.46 V of saturation voltage, so the extra current bought almost no gm and the OTA's offset moved VA by 25 mV. Wider and shorter PMOS devices (16/1 um), a lower PC and a 16/2 um NMOS mirror fixed it (`runs/floor/README.md`, runs t1 to t8).
+
+**Zero-load ringing at the hot crossing.** With 3.5 pF and 7.7 kohm the schematic kept 48.7 deg at zero load at ss, 125 C, low capacitance and IBIAS 8 uA, but the extracted core kept 45.3 deg and its 20 uA step rang (ratio 0.243 against 0.233, `signoff run signoff/crossings.toml`). Extraction costs 3.4 deg there, more than the first generation's 2 deg, because the DC array adds wiring on the turn nodes. A larger R_M would buy the margin back but costs gain margin at full load. Going to 4.0 pF with 6.5 kohm and slightly more load-tracking tail gave 47.6 deg and a ratio of 0.223, with 11.3 dB of gain margin at 2 mA.
+
+**Fingered devices in the extracted netlist.** A mirror drawn as four 4 um fingers and loads as two 8 um fingers pass LVS against single devices, but the extracted netlist simulates each finger at its own width, with other mismatch draws and edge effects. That layout gave -42.0 dB of rail ripple at ss_cold against -50.1 dB with the fingers merged. The matched mirrors and loads are now single 16 um fingers, and only the widest DC cascodes are split.
 
 ## Probing the extracted core
 
