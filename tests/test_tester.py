@@ -5,8 +5,8 @@ import pytest
 from scipy.signal import welch
 
 from trim import WaveformError, choose_code, demodulate, supply_gain
-from trim.tester import (demodulated_noise, noise_density, noise_record, record_periods, repeat_record,
-                         ripple_difference)
+from trim.tester import (DC_PERIODS, DC_STEP_GAIN, PERIODS, demodulated_noise, noise_density, noise_record,
+                         record_periods, repeat_record, ripple_difference)
 
 FREQUENCY = 10e3
 FLAT = [(1.0, 100e-9), (1e6, 100e-9)]
@@ -134,6 +134,14 @@ def test_record_length_from_decibels():
     assert ripple_difference(0.1, -80, 1) == pytest.approx(1.22018e-6, rel=1e-5)
     assert record_periods(240e-9, 0.1, difference_db=1, gain_db=-80) == 38688
     assert record_periods(240e-9, 0.05, difference_db=1, gain_db=-80) == 154751
+
+
+def test_dc_record_length():
+    # the part's 240 nV/sqrt(Hz) and a tenth of a 120 uV/V step at 100 mV of ripple
+    needed = record_periods(240e-9, 0.1, difference_v=0.1 * DC_STEP_GAIN)
+    assert needed == DC_PERIODS == 400
+    assert demodulated_noise(240e-9, DC_PERIODS) == pytest.approx(1.2e-6, rel=1e-9)
+    assert DC_PERIODS < PERIODS
 
 
 def test_sized_noise_sits_a_factor_below():
