@@ -95,4 +95,11 @@ CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest, and
 
 ## Trim on the tester
 
-Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds 100 mV of 10 kHz ripple to VDD, which keeps the supply inside 1.70 to 1.95 V, records VDD and VOUT for 3000 periods (0.3 s) at each of the sixteen codes, and demodulates both with `trim.supply_gain`. Over that record the part's own output noise, about 235 nV/√Hz at 10 kHz, leaves about 0.43 uVrms in each demodulated quadrature. `trim.choose_matched` writes the code whose supply gain has the least part in quadrature with the supply among the codes whose whole ripple is -65 dB or lower, and rejects a part with no such code. The record length comes from the model's yield (`runs/yield`): at 3000 periods the choice loses at most 0.2 dB more at the 99th percentile than a noiseless tester's. `trim.tester.record_periods` sizes a record from the noise density, the ripple amplitude and the smallest ripple difference worth resolving. In simulation the trim bench repeats each code's settled periods to the tester's length and adds seeded noise with the part's own .noise spectrum before demodulating. TRIM must always be driven, because an undriven input leaves the selected tail undefined.
+Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds 100 mV of 10 kHz ripple to VDD, which keeps the supply inside 1.70 to 1.95 V, and demodulates VDD and VOUT with `trim.supply_gain`. The trim takes two steps in this order, in one pass with no iteration:
+
+1. With DCTRIM at the matched code 8, the tester records each TRIM code for 3000 periods (0.3 s). `trim.choose_quadrature` writes the code whose supply gain has the least part in quadrature with the supply.
+2. At that TRIM code, the tester records each DCTRIM code for 400 periods (40 ms). `trim.choose_in_phase` writes the code with the least part in phase with the supply, and rejects the part if the whole ripple at that pair is above `trim.tester.REJECT_DB`.
+
+`trim.tester.record_periods` sizes a record from the noise density, the ripple amplitude and the smallest ripple difference worth resolving. The TRIM record comes from the model's yield (`runs/yield`), in which 3000 periods lose at most 0.2 dB more at the 99th percentile than a noiseless tester. A DCTRIM step moves the in-phase gain at the rail by about 120 uV/V, which is 12 uV of ripple, and 400 periods at 240 nV/√Hz put the demodulated noise at a tenth of that.
+
+In simulation the trim bench runs the procedure in one ngspice run. Between the steps ngspice calls the bench's own Python, which makes the choice from the records so far, and loads it back, so both steps and the corner see one mismatch sample. The bench repeats each code's settled periods to the tester's length and adds seeded noise with the part's own .noise spectrum before demodulating. TRIM and DCTRIM must always be driven, because an undriven input leaves the selected tail or cascode undefined.
