@@ -561,10 +561,12 @@ def main():
         "ripple_10k_db": dc_choice.gain_db,
         "tran_ac_error_db": worst_disagreement,
         "repeat_error_db": max(trim_step.repeat_error_db, dc_step.repeat_error_db),
-        # The held pair against the best of every pair measured at 27 C and 1.80 V, the TRIM codes
-        # at DCTRIM 8 and the DCTRIM codes at the chosen TRIM
-        "choice_loss_db": tester_100k[held] - min(tester_100k.values()),
-        # the same over the pairs measured at the corner's own temperature and supply
+        # The TRIM choice against the best TRIM code, both at DCTRIM 8 where the tester chose it
+        "choice_loss_db": tester_100k[(held[0], MATCHED_DC)] - min(tester_100k[(code, MATCHED_DC)] for code in CODES),
+        # The held pair against the best of every pair measured, at 27 C and 1.80 V and at the corner.
+        # DCTRIM nulls the in-phase part at 10 kHz, while at 100 kHz the floor adds an in-phase part
+        # that another DC code can cancel, so this loss can be large.
+        "pair_loss_db": tester_100k[held] - min(tester_100k.values()),
         "choice_loss_corner_db": corner_100k[held] - min(corner_100k.values()),
         "code_spread_100k_db": max(corner_trim_100k) - min(corner_trim_100k),
         "trim_gain_10k_db": trim_step.ripple_db[0] - dc_step.ripple_db[held[1]],

@@ -92,8 +92,9 @@ def _gains(gains):
 
 
 # PRODUCTION TRIM
-# TRIM is chosen first, with DCTRIM at the matched code 8, and DCTRIM then at the chosen TRIM.
-# One pass is enough, because a DC code moves the quadrature part by far less than a TRIM step.
+# TRIM is chosen first, with DCTRIM at the matched code 8, and DCTRIM then at the chosen TRIM,
+# in one pass. A DC code also moves the quadrature part a little (a third of the TRIM codes'
+# spread for one DC step in a tt sample), which a second TRIM pass would take out.
 
 def choose_quadrature(gains):
     """TRIM: the code whose supply gain has the least part in quadrature with the supply."""

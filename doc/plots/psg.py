@@ -25,18 +25,19 @@ def tester_code():
     with contextlib.redirect_stdout(printed):
         trim_bench.main()
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", printed.getvalue()))
-    for name in ("code", "psg_100k_db", "trim_gain_10k_db"):
+    for name in ("code", "dc_code", "psg_100k_db", "trim_gain_10k_db"):
         if name not in figures:
             raise BenchError(f"the trim procedure printed no {name}")
     return {name: float(value) for name, value in figures.items()}
 
 
-def control_block(environment, code):
+def control_block(environment, code, dc_code):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(vout)",
              f"option temp = {environment['temp']}", f"alter vdd dc = {environment['vdd']}"]
-    for label, setting in (("code0", 0), ("trimmed", code)):
-        lines += [*trim_bench.set_code(setting, environment["nominal"]), f"ac {SWEEP}", f"wrdata psg_{label}.txt v(vout)",
-                  "destroy all"]
+    high = environment["nominal"]
+    for label, setting, dc_setting in (("code0", 0, trim_bench.MATCHED_DC), ("trimmed", code, dc_code)):
+        lines += [*trim_bench.set_code(setting, high), *trim_bench.set_dc_code(dc_setting, high, environment["vdd"]),
+                  f"ac {SWEEP}", f"wrdata psg_{label}.txt v(vout)", "destroy all"]
     return lines + [".endc"]
 
 
@@ -52,6 +53,7 @@ def main():
     # TESTER PROCEDURE
     trim = tester_code()
     code = int(trim["code"])
+    dc_code = int(trim["dc_code"])
 
     # WIDE SWEEP
     # The netlist part of the trim deck is kept card for card, so this run draws the same mismatch.
@@ -59,7 +61,7 @@ def main():
     if len(parts) != 2:
         raise BenchError("the trim deck does not hold exactly one .control block")
     netlist = parts[0]
-    (folder / "psg.sp").write_text("\n".join([netlist, *control_block(environment, code), ".end", ""]))
+    (folder / "psg.sp").write_text("\n".join([netlist, *control_block(environment, code, dc_code), ".end", ""]))
     run_ngspice(folder, "psg.sp")
     curves = {}
     for label in ("code0", "trimmed"):
@@ -71,10 +73,10 @@ def main():
     # SAME SAMPLE
     trimmed_100k = level_at(*curves["trimmed"], 100e3)
     if abs(trimmed_100k - trim["psg_100k_db"]) > AGREEMENT_DB:
-        raise BenchError(f"the sweep reads {trimmed_100k:.3f} dB at 100 kHz with code {code}, the trim "
+        raise BenchError(f"the sweep reads {trimmed_100k:.3f} dB at 100 kHz with codes {code} and {dc_code}, the trim "
                          f"procedure {trim['psg_100k_db']:.3f} dB, so the two runs differ")
 
-    figures = {"code": code, "trim_gain_10k_db": trim["trim_gain_10k_db"]}
+    figures = {"code": code, "dc_code": dc_code, "trim_gain_10k_db": trim["trim_gain_10k_db"]}
     for hz in POINTS_HZ:
         name = f"{hz / 1e3:g}k" if hz < 1e6 else f"{hz / 1e6:g}meg"
         for label in ("code0", "trimmed"):
