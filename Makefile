@@ -5,20 +5,25 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 BENCHES := rail trim vout line loop step quiescent noise logic flow
 
+# The benches' post scripts and the tests need numpy and scipy, which the machine's own
+# python3 lacks, so every target that runs them puts this venv first on PATH.
+VENV ?= build/venv
+RUN := PATH=$(abspath $(VENV))/bin:$$PATH
+
 .PHONY: rail test unit signoff pending crossings ramp-down plots yield layout layout-png decoder $(BENCHES)
 
 # MAIN JOB
-rail:
-	signoff sim $(CONFIG) rail --corner $(CORNER)
+rail: layout $(VENV)/bin/python
+	$(RUN) signoff sim $(CONFIG) rail --corner $(CORNER)
 
 # TESTS
 test: unit signoff pending
 
-unit:
-	python3 -m pytest -q tests
+unit: $(VENV)/bin/python
+	$(RUN) python3 -m pytest -q tests
 
-signoff: layout decoder
-	@set -e; for config in signoff/*.toml; do \
+signoff: layout decoder $(VENV)/bin/python
+	@set -e; export PATH=$(abspath $(VENV))/bin:$$PATH; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \
@@ -31,17 +36,17 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ONE BENCH AT ONE CORNER
-$(filter-out rail,$(BENCHES)):
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+$(filter-out rail,$(BENCHES)): layout $(VENV)/bin/python
+	$(RUN) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # CROSSINGS
 # every bench once at the crossings of process, temperature, supply, passives and bias;
 # the verdict may be FAIL, and the table is kept either way
-crossings: layout
+crossings: layout $(VENV)/bin/python
 	python3 runs/crossings_config.py > runs/crossings.toml
 	mkdir -p runs/crossings
 	echo "signoff run runs/crossings.toml" > runs/crossings/command.txt
-	signoff run runs/crossings.toml > runs/crossings/signoff.log 2>&1 || true
+	$(RUN) signoff run runs/crossings.toml > runs/crossings/signoff.log 2>&1 || true
 	tail -n 1 runs/crossings/signoff.log
 	cp build/signoff/crossing_sweep/spec/table.md build/signoff/crossing_sweep/spec/values.csv runs/crossings/
 
@@ -76,11 +81,11 @@ yield: layout decoder
 # RAMP-DOWN
 # the supply falls to 0 V in 100 us to 100 ns at zero and full load; the rows gate nothing,
 # and the waveforms stay in build/signoff/ramp_down
-ramp-down: layout
+ramp-down: layout $(VENV)/bin/python
 	mkdir -p build runs/ramp_down
 	python3 runs/ramp_down_config.py > build/ramp_down.toml
 	echo "signoff run build/ramp_down.toml -j 2" > runs/ramp_down/command.txt
-	signoff run build/ramp_down.toml -j 2 > build/ramp_down.log 2>&1 || true
+	$(RUN) signoff run build/ramp_down.toml -j 2 > build/ramp_down.log 2>&1 || true
 	tail -n 1 build/ramp_down.log
 	cp build/signoff/ramp_down/spec/table.md build/signoff/ramp_down/spec/values.csv runs/ramp_down/
 	python3 runs/ramp_down_table.py runs/ramp_down/values.csv runs/ramp_down/cases.md
@@ -103,6 +108,10 @@ plots: layout $(PLOT_VENV)/bin/python
 $(PLOT_VENV)/bin/python:
 	python3 -m venv $(PLOT_VENV)
 	$(PLOT_VENV)/bin/pip install numpy scipy matplotlib
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 
 # LAYOUT
 layout:

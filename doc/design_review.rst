@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they could show, and the plan was then fixed with no requirement eased.
-F1 to F7 come from a later review of the first cut, which read its netlists and waveforms and ran single benches at crossings of the specification's ranges that the three locked corners leave out.
+F1 to F7 come from a later review of the first cut, which read its netlists and waveforms and ran single benches at crossings of the specification's ranges that the three locked corners leave out. F8 to F17 come from a review of the complete first generation, and F8 and F9 set the second generation.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,63 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - One OTA is drawn once and placed twice, mirrored, and X, FBA, GM and GA are routed alike and away from VDD. GM and GA each see 16.3 to 16.4 fF of wiring capacitance, and X 16.5 fF against FBA's 7.7 fF, close to the 2:1 that matches their time constants.
      - rail_core in ``signoff/core.toml`` at the three corners, and psg_100k with its samples on the extracted core.
      - met
+   * - F8
+     - With no mismatch the rail's PSG at 100 kHz is a floor of 1.85/T_A² in phase with the supply (-58.0, -59.8 and -51.8 dB at tt, ss_cold and ff_hot), while a trim code moves the rail's phasor at right angles to it, so the trim bought 0.40 dB on average at tt.
+     - serious
+     - Each OTA has a second tail that follows the load, fed from a sense unit on GM net of the minimum-load sink, with wider PMOS mirrors for the doubled current. C_M is 4.0 pF with 6.5 kohm, shunted by an LVT NMOS on the pass device's Vsg so that the gain margin holds at the cold, high-resistance crossings.
+     - Loop bench at 0.2, 0.6 and 2 mA at every corner (T_A at 100 kHz, phase and gain margins); ``signoff/crossings.toml``; the model bench's floor figures; ``runs/floor/README.md``.
+     - met on the extracted core: T_A at 100 kHz and 2 mA is 65.6, 76.6 and 47.4 (tt, ss_cold, ff_hot, loop bench run of 2026-12-24); see the pending list for the gain margin at the crossings
+   * - F9
+     - The in-phase DC error of the supply-gain match (sigma 258 to 300 uV/V) is untrimmed, adds linearly to the floor, and the -65 dB reject limit rejects 7 to 12% of parts that would pass.
+     - serious
+     - A second array of sixteen turn cascodes of graded width in both OTAs, the main OTA held at code 8 and the auxiliary one on DCTRIM. The tester picks TRIM from the quadrature part at DCTRIM 8, then DCTRIM from the in-phase part, in one pass, with records of 3000 and 400 periods.
+     - Trim bench (dc_step_max_uvv, dc_range, psg_dc_inphase_uvv at every corner with 8 samples), vout bench over both arrays, the model's yield.
+     - built: the DC error is trimmed (psg_dc -72 dB or lower in the schematic sample runs at ff_hot); the step and range budgets are missed under mismatch, see the pending list
+   * - F10
+     - Output noise is dominated by the NMOS mirror's flicker noise.
+     - serious
+     - The NMOS mirror is now 16/2 um, 4 times the gate area. The noise bench gives 56.5, 51.9 and 65.2 uVrms (tt, ss_cold, ff_hot, ``signoff sim`` of 2026-12-24).
+     - Noise bench at every corner.
+     - open: the stretch row is missed at ff_hot
+   * - F11
+     - The minimum-load sink is half the quiescent current, and ss_cold draws 607 uA.
+     - serious
+     - Not addressed in this generation.
+     - Quiescent bench at every corner.
+     - open
+   * - F12
+     - A 1.70 to 1.95 V supply step with 100 ns edges moves VOUT out of its window.
+     - serious
+     - Not addressed in this generation.
+     - A supply-step bench, not written yet.
+     - open
+   * - F13
+     - The rail's PSG peaks above 0 dB near 18 MHz.
+     - minor
+     - Not addressed in this generation.
+     - A PSG sweep to 100 MHz, not written yet.
+     - open
+   * - F14
+     - At light load the cancellation is lost (-46.3 dB at zero load, ff_hot).
+     - minor
+     - The tracking auxiliary load is later work.
+     - PSG against load, not written yet.
+     - open
+   * - F15
+     - On a 1 us supply ramp with the bias present VOUT peaks at 1.66 V.
+     - minor
+     - Not addressed in this generation.
+     - Rail bench with a 1 us ramp, not written yet.
+     - open
+   * - F16
+     - A new user could not run the main job from a fresh clone, some tests skipped when a tool was missing, and unmet budgets were missing from the pending list.
+     - serious
+     - The README's two commands set up what they need; tests fail when a tool is missing; the pending list carries every budget still missed.
+     - ``.ci/run`` on a clean clone with an empty HOME, and ``make rail`` in a fresh clone.
+     - met for this generation's CI run
+   * - F17
+     - The core takes 15541 um2 against 10000 um2.
+     - minor
+     - The redrawn core takes 16583 um2 with the DC array. Compacting it is the next step.
+     - core.area_um2.
+     - open
