@@ -1,3 +1,6 @@
+import argparse
+import cmath
+import json
 import math
 import os
 import re
@@ -13,14 +16,17 @@ from spice import (ROOT, BenchError, cut_core_ports, includes, print_figures, re
 from model import (EXCITATIONS, ModelError, extract, first_order_gain, integrated, network_residual,  # noqa: E402
                    output_noise, output_voltages, supply_gain)
 from model import params  # noqa: E402
-from trim import choose_matched, tester  # noqa: E402
+from trim import choose_in_phase, choose_quadrature, tester  # noqa: E402
 
 CODES = range(16)
-REFERENCE_CODE = 0
+MATCHED = params.MATCHED
+REFERENCE_CODE = 0  # TRIM code whose runs at the matched DC code also inject the currents
 SWEEP = "dec 10 1 100k"
+CODE_SWEEP = "dec 1 1 100k"  # 1 Hz, 10 kHz and 100 kHz, all the yield reads
 NOISE_SWEEP = "dec 10 10 100k"
 TRIM_HZ = 10e3
 FIGURE_HZ = 100e3
+FLOOR_FACTOR = 1.85  # the matched floor is 1.85/T_A^2 (design review F8)
 REJECT_DB = tester.REJECT_DB
 
 # The loops are cut where the network meets the core's inputs. Closed, the cut is a 1 nH
@@ -35,8 +41,17 @@ INJECTED_A = 1e-6
 OP_NODES = ("vout", "xdut.va", "xdut.x", "xdut.fba", "xdut.x_cut", "xdut.fba_cut", "xdut.gm", "xdut.ga", "vref")
 OP_TOLERANCE_V = 10e-6
 
+# DC points are read after each code's last AC run from an ideal buffer into a diode that
+# conducts nothing, because a diode keeps its voltage in its state vector, which an AC run
+# leaves at the operating point. An op a code would cost as much as one more excitation.
+SENSED = {"vout": "VOUT", "va": "VA", "x": None, "fba": None, "vref": "VREF"}
+SENSE_TOLERANCE_V = 1e-6
+
 VECTORS = ("v(vout) v(xdut.va) v(xdut.x) v(xdut.fba) v(xdut.x_cut) v(xdut.fba_cut) "
            "i(v.xdut.vcutx) i(v.xdut.vcutfba)")
+HELD_FILE = "held.json"
+SCRIPTS = {"trim": "tester_dctrim.cir", "dctrim": "corner.cir"}
+PLAIN_PATH = re.compile(r"[\w./+-]+")
 
 
 # CUT MACRO
@@ -47,16 +62,33 @@ def cut_cards(label, moved, net):
     return cards, moved
 
 
+def sense_cards(nodes):
+    cards = ["* DC SENSORS"]
+    for label, node in nodes.items():
+        cards += [f"esense{label} sense{label} 0 {node} 0 1", f"dsense{label} sense{label} 0 dcsense"]
+    return cards + [".model dcsense d is=1e-300"]
+
+
 def cut_macro():
     core_ports = subckt_ports((ROOT / "circuits" / "core.sp").read_text(), "core")
-    text, _ = cut_core_ports((ROOT / "circuits" / "lyntrim.sp").read_text(), core_ports, CUTS, "CUT",
-                             cut_cards, "LOOP CUTS")
-    return text
+    text, moved = cut_core_ports((ROOT / "circuits" / "lyntrim.sp").read_text(), core_ports, CUTS, "CUT",
+                                 cut_cards, "LOOP CUTS")
+    nodes = {label: node or moved[label] for label, node in SENSED.items()}
+    ending = re.search(r"(?im)^\.ends\s+lyntrim\b", text)
+    if ending is None:
+        raise BenchError("no .ends lyntrim in the cut macro")
+    return text[:ending.start()] + "\n".join(sense_cards(nodes)) + "\n" + text[ending.start():]
 
 
 # DECKS
-def set_code(code, high):
+def set_trim(code, high):
     return [f"alter vtrim{bit} dc = {high if (code >> bit) & 1 else 0}" for bit in range(4)]
+
+
+def set_dctrim(code, high):
+    # Bit 3's source sits on the supply, so 0 V drives it high and -vdd low
+    lines = [f"alter vdctrim{bit} dc = {high if (code >> bit) & 1 else 0}" for bit in range(3)]
+    return lines + [f"alter vdctrim3 dc = {0 if (code >> 3) & 1 else -high}"]
 
 
 def excite(name, on):
@@ -74,22 +106,27 @@ def operating_point(label):
     return lines + [f'echo "op {label} {report}"']
 
 
-def open_cuts(temperature):
-    return [*(f"alterparam {name} = {value}" for name, value in OPEN.items()), "reset",
-            f"option temp = {temperature}"]
+def set_cuts(values):
+    return [f"alter {kind}.xdut.{kind}cut{label} = {values[kind + 'cut']}" for label in CUTS for kind in ("l", "c")]
 
 
-def excitations(code):
-    # The network and the response to the current injections do not depend on the code
-    return EXCITATIONS if code == REFERENCE_CODE else EXCITATIONS[:3]
+def sense(label):
+    lines = [f"let sense{index} = @d.xdut.dsense{name}[vd]" for index, name in enumerate(SENSED)]
+    report = " ".join(f"$&sense{index}" for index in range(len(SENSED)))
+    return lines + [f'echo "dc {label} {report}"']
 
 
-def code_runs(place, code, names):
+def excitations(array, code):
+    # The network and the response to the current injections do not depend on either code
+    return EXCITATIONS if array == "trim" and code == REFERENCE_CODE else EXCITATIONS[:3]
+
+
+def code_runs(place, array, code, sweep):
     lines = []
-    for name in names:
-        lines += [excite(name, True), f"ac {SWEEP}", f"wrdata {place}_{code}_{name}.txt {VECTORS}",
+    for name in excitations(array, code):
+        lines += [excite(name, True), f"ac {sweep}", f"wrdata {place}_{array}_{code}_{name}.txt {VECTORS}",
                   excite(name, False), "destroy all"]
-    return lines
+    return lines + sense(f"{place} {array} {code}")
 
 
 def noise_run(output, file_name):
@@ -97,25 +134,56 @@ def noise_run(output, file_name):
             f"wrdata {file_name} onoise_spectrum", "destroy all"]
 
 
+def choice_step(step):
+    bench = Path(__file__).resolve()
+    for path in (sys.executable, str(bench)):
+        if not PLAIN_PATH.fullmatch(path):
+            raise BenchError(f"{path}: ngspice's shell command needs a path without spaces or quotes")
+    return [f"shell {sys.executable} {bench} --after {step}", f"source {SCRIPTS[step]}"]
+
+
 def tester_control(environment):
     temperature, high = environment["trim_temp"], environment["nominal"]
-    lines = [f"option temp = {temperature}", *operating_point("closed"), *open_cuts(temperature),
-             *operating_point("open")]
+    # Every analysis after a reset ran about 1.5 times faster than on the netlist as first loaded,
+    # with the same iterations and results, so the deck starts with one (about 9 s). Every
+    # operating point here needs gmin stepping, and a factor of 3 a step took a third fewer
+    # iterations over the DC codes than the default of 10, to the same point within 1e-10 V.
+    lines = ["reset", "option gminfactor = 3", f"option temp = {temperature}", *set_trim(REFERENCE_CODE, high),
+             *set_dctrim(MATCHED, high), *operating_point("tester_closed"), *set_cuts(OPEN),
+             *operating_point("tester_open")]
     for code in CODES:
-        lines += [*set_code(code, high), *code_runs("tester", code, excitations(code))]
+        grid = SWEEP if code == REFERENCE_CODE else CODE_SWEEP
+        lines += [*set_trim(code, high), *code_runs("tester", "trim", code, grid)]
+    # The product's own rule picks each code between the sweeps, in a process that the shell
+    # starts, so that the whole part is one ngspice run and loads its netlist once.
+    return lines + choice_step("trim") + choice_step("dctrim")
+
+
+def tester_dctrim_control(environment, held_trim):
+    high = environment["nominal"]
+    lines = set_trim(held_trim, high)
+    for code in CODES:
+        if code != MATCHED:
+            lines += [*set_dctrim(code, high), *code_runs("tester", "dctrim", code, CODE_SWEEP)]
     return lines
 
 
 def corner_control(environment, held):
     temperature, high = environment["temp"], environment["vdd"]
-    lines = [f"option temp = {temperature}", *set_code(held, high), *operating_point("closed"),
-             excite("vdd", True), f"ac {SWEEP}", "wrdata closed.txt v(vout) v(xdut.va)", "destroy all",
-             *noise_run("v(vout)", "noise_closed.txt"), excite("vdd", False),
-             *open_cuts(temperature), *set_code(held, high), *operating_point("open")]
+    lines = [f"alter vdd dc = {high}", f"option temp = {temperature}", *set_dctrim(MATCHED, high)]
     for code in CODES:
-        lines += [*set_code(code, high), *operating_point(f"code{code}"), *code_runs("corner", code, excitations(code))]
-    lines += [*set_code(held, high), excite("vdd", True), *noise_run("v(vout)", "noise_main.txt"),
-              *noise_run("v(xdut.va)", "noise_aux.txt")]
+        full = code == REFERENCE_CODE or (held["dctrim"] == MATCHED and code == held["trim"])
+        lines += [*set_trim(code, high), *code_runs("corner", "trim", code, SWEEP if full else CODE_SWEEP)]
+    lines += set_trim(held["trim"], high)
+    for code in CODES:
+        if code != MATCHED:
+            grid = SWEEP if code == held["dctrim"] else CODE_SWEEP
+            lines += [*set_dctrim(code, high), *code_runs("corner", "dctrim", code, grid)]
+    lines += [*set_dctrim(held["dctrim"], high), *operating_point("corner_open"), excite("vdd", True),
+              *noise_run("v(vout)", "noise_main.txt"), *noise_run("v(xdut.va)", "noise_aux.txt"),
+              *set_cuts(CLOSED), *operating_point("corner_closed"), "ac " + SWEEP,
+              "wrdata closed.txt v(vout) v(xdut.va)", *noise_run("v(vout)", "noise_closed.txt"),
+              excite("vdd", False)]
     return lines
 
 
@@ -136,6 +204,10 @@ def deck(environment, title, supply, control):
     ])
 
 
+def script(control):
+    return "\n".join(["*ng_script", ".control", *control, ".endc", ""])
+
+
 # RECORDS
 def read_operating_points(log):
     points = {}
@@ -147,22 +219,45 @@ def read_operating_points(log):
     return points
 
 
-def check_settings(points, label):
-    closed, opened = points.get("closed"), points.get("open")
+def read_dc_points(log):
+    """DC point of each place, sweep and code, keyed (place, array, code)."""
+    points = {}
+    for place, array, code, values in re.findall(r"(?m)^dc (\w+) (\w+) (\d+) (.+?)\s*$", log):
+        try:
+            numbers = [float(value) for value in values.split()]
+        except ValueError:
+            numbers = []
+        if len(numbers) != len(SENSED) or not all(math.isfinite(number) for number in numbers):
+            raise BenchError(f"DC point of {place} {array} code {code} is garbled: {values!r}")
+        points[(place, array, int(code))] = dict(zip(SENSED, numbers))
+    return points
+
+
+def check_settings(points, place):
+    closed, opened = points.get(f"{place}_closed"), points.get(f"{place}_open")
     if closed is None or opened is None:
-        raise BenchError(f"{label}: no operating point in one of the two cut settings")
+        raise BenchError(f"{place}: no operating point in one of the two cut settings")
     worst = max(OP_NODES, key=lambda node: abs(closed[node] - opened[node]))
     difference = abs(closed[worst] - opened[worst])
     if difference > OP_TOLERANCE_V:
-        raise BenchError(f"{label}: the operating point moves {difference * 1e6:.1f} uV at {worst} "
+        raise BenchError(f"{place}: the operating point moves {difference * 1e6:.1f} uV at {worst} "
                          f"between the closed and the cut settings")
     return difference
 
 
-def read_runs(folder, place, code, names):
+def check_sensors(point, sensed):
+    """Largest difference between an op's nodes and the sensors' reading of the same state."""
+    nodes = {"vout": "vout", "va": "xdut.va", "x": "xdut.x_cut", "fba": "xdut.fba_cut", "vref": "vref"}
+    worst = max(abs(point[nodes[name]] - sensed[name]) for name in SENSED)
+    if worst > SENSE_TOLERANCE_V:
+        raise BenchError(f"the DC sensors differ from the operating point by {worst * 1e6:.2f} uV")
+    return worst
+
+
+def read_runs(folder, stem, names):
     runs = {}
     for name in names:
-        frequency, (vout, va, x, fba, ux, uf, source_x, source_fba) = read_ac(folder / f"{place}_{code}_{name}.txt", 8)
+        frequency, (vout, va, x, fba, ux, uf, source_x, source_fba) = read_ac(folder / f"{stem}_{name}.txt", 8)
         zero = np.zeros_like(vout)
         runs[name] = {"frequency": frequency, "vout": vout, "va": va, "x": x, "fba": fba, "ux": ux, "uf": uf,
                       # the core draws what leaves the cut's source
@@ -173,14 +268,30 @@ def read_runs(folder, place, code, names):
     return runs
 
 
-def extract_codes(folder, place):
-    reference_runs = read_runs(folder, place, REFERENCE_CODE, EXCITATIONS)
+def extract_trim(folder, place):
+    """Blocks of every TRIM code at the matched DC code, and the network's misfit."""
+    reference_runs = read_runs(folder, f"{place}_trim_{REFERENCE_CODE}", EXCITATIONS)
     reference = extract(reference_runs)
     blocks = {REFERENCE_CODE: reference}
     for code in CODES:
         if code != REFERENCE_CODE:
-            blocks[code] = extract(read_runs(folder, place, code, excitations(code)), reference)
+            blocks[code] = extract(read_runs(folder, f"{place}_trim_{code}", excitations("trim", code)), reference)
     return blocks, network_residual(reference_runs, reference)
+
+
+def extract_dctrim(folder, place, trim_blocks, held_trim):
+    """Blocks of every DCTRIM code at the held TRIM. The matched code's are the TRIM sweep's."""
+    reference = trim_blocks[REFERENCE_CODE]
+    blocks = {MATCHED: trim_blocks[held_trim]}
+    for code in CODES:
+        if code != MATCHED:
+            blocks[code] = extract(read_runs(folder, f"{place}_dctrim_{code}", excitations("dctrim", code)),
+                                   reference)
+    return blocks
+
+
+def gains_at(blocks, hz):
+    return {code: complex(supply_gain(entry)[entry.at(hz)]) for code, entry in blocks.items()}
 
 
 def read_noise(folder, name):
@@ -190,6 +301,55 @@ def read_noise(folder, name):
 
 def decibels(value):
     return 20 * math.log10(abs(value))
+
+
+def degrees(value):
+    return math.degrees(cmath.phase(value))
+
+
+def largest_step(gains):
+    """Largest gap in uV/V between neighbouring codes' in-phase parts."""
+    parts = [gains[code].real for code in CODES]
+    return 1e6 * max(abs(high - low) for low, high in zip(parts, parts[1:]))
+
+
+# CHOICE
+def read_held(folder):
+    try:
+        return json.loads((folder / HELD_FILE).read_text())
+    except (OSError, json.JSONDecodeError):
+        return {}
+
+
+def write_atomic(path, text):
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(text)
+    partial.replace(path)
+
+
+def choose_step(step):
+    """Run inside the deck's ngspice between the tester's sweeps: pick one code by the product's
+    rule from the model's gains at 10 kHz, and write the commands of the next sweep."""
+    environment = settings()
+    folder = environment["dir"]
+    trim_blocks, _ = extract_trim(folder, "tester")
+    held = read_held(folder)
+    if step == "trim":
+        held = {"trim": choose_quadrature(gains_at(trim_blocks, TRIM_HZ)).code}
+        control = tester_dctrim_control(environment, held["trim"])
+    else:
+        if "trim" not in held:
+            raise BenchError("the DC sweep ran before TRIM was chosen")
+        dctrim_blocks = extract_dctrim(folder, "tester", trim_blocks, held["trim"])
+        held["dctrim"] = choose_in_phase(gains_at(dctrim_blocks, TRIM_HZ), REJECT_DB).code
+        control = corner_control(environment, held)
+    write_atomic(folder / HELD_FILE, json.dumps(held))
+    write_atomic(folder / SCRIPTS[step], script(control))
+
+
+def tester_choice(trim_blocks, dctrim_blocks):
+    trim_choice = choose_quadrature(gains_at(trim_blocks, TRIM_HZ))
+    return trim_choice, choose_in_phase(gains_at(dctrim_blocks, TRIM_HZ), REJECT_DB)
 
 
 # RUN
@@ -211,47 +371,65 @@ def main():
     environment = settings()
     folder = environment["dir"]
     folder.mkdir(parents=True, exist_ok=True)
+    for name in (HELD_FILE, *SCRIPTS.values()):
+        (folder / name).unlink(missing_ok=True)
     (folder / "lyntrim_cut.sp").write_text(cut_macro())
+    (folder / "model.sp").write_text(deck(environment, "Lyntrim model: loop blocks of both trim arrays",
+                                          environment["nominal"], tester_control(environment)))
+    log = run_ngspice(folder, "model.sp")
 
-    # TESTER CONDITIONS
-    (folder / "tester.sp").write_text(deck(environment, "Lyntrim model: loop blocks at the tester's conditions",
-                                           environment["nominal"], tester_control(environment)))
-    log = run_ngspice(folder, "tester.sp")
-    tester_moved = check_settings(read_operating_points(log), "tester")
-    tester, tester_residual = extract_codes(folder, "tester")
-    # the tester's own rule on the model's gains at 10 kHz
-    trim_gains = {code: supply_gain(blocks)[blocks.at(TRIM_HZ)] for code, blocks in tester.items()}
-    ripple_db = {code: decibels(gain) for code, gain in trim_gains.items()}
-    held = choose_matched(trim_gains, REJECT_DB).code
+    # CHOICE
+    held = read_held(folder)
+    if set(held) != {"trim", "dctrim"}:
+        raise BenchError(f"the deck stopped before both codes were chosen (held {held}); see model.log")
+    tester_trim, tester_residual = extract_trim(folder, "tester")
+    tester_dctrim = extract_dctrim(folder, "tester", tester_trim, held["trim"])
+    trim_choice, dctrim_choice = tester_choice(tester_trim, tester_dctrim)
+    if (trim_choice.code, dctrim_choice.code) != (held["trim"], held["dctrim"]):
+        raise BenchError(f"the deck held TRIM {held['trim']} and DCTRIM {held['dctrim']}, the rule gives "
+                         f"{trim_choice.code} and {dctrim_choice.code}")
 
-    # CORNER CONDITIONS
-    (folder / "corner.sp").write_text(deck(environment, "Lyntrim model: loop blocks at the corner, held code",
-                                           environment["vdd"], corner_control(environment, held)))
-    log = run_ngspice(folder, "corner.sp")
+    # OPERATING POINTS
     points = read_operating_points(log)
-    corner_moved = check_settings(points, "corner")
-    corner, corner_residual = extract_codes(folder, "corner")
+    moved = max(check_settings(points, place) for place in params.PLACES)
+    sensed = read_dc_points(log)
+    dc = {}
+    for array in params.ARRAYS:
+        dc[array] = {}
+        for code in CODES:
+            key = ("corner", array, code) if array == "trim" or code != MATCHED else ("corner", "trim", held["trim"])
+            if key not in sensed:
+                raise BenchError(f"no DC point for corner {array} code {code}")
+            dc[array][code] = sensed[key]
+    held_dc = dc["dctrim"][held["dctrim"]]
+    sense_error = check_sensors(points["corner_open"], held_dc)
+
+    # CORNER
+    corner_trim, corner_residual = extract_trim(folder, "corner")
+    corner_dctrim = extract_dctrim(folder, "corner", corner_trim, held["trim"])
+    held_blocks = corner_dctrim[held["dctrim"]]
     frequency, (closed_vout, _) = read_ac(folder / "closed.txt", 2)
-    held_blocks = corner[held]
     if not np.allclose(frequency, held_blocks.frequency, rtol=1e-9):
-        raise BenchError("the closed-loop run has other frequencies than the cut runs")
+        raise BenchError("the closed-loop run has other frequencies than the held pair's cut runs")
 
     # AGREEMENT
     model_gain = supply_gain(held_blocks)
     index = held_blocks.at(FIGURE_HZ)
-    error_db = decibels(model_gain[index]) - decibels(closed_vout[index])
     low = held_blocks.at(1.0)
+    error_db = decibels(model_gain[index]) - decibels(closed_vout[index])
+
+    # FLOOR
+    loop_main = held_blocks.loop_main[index]
+    loop_aux = held_blocks.loop_aux[index]
+    supplies = {"main": held_blocks.supply_main, "aux": held_blocks.supply_aux}
+
+    # DC ARRAY
+    tester_dc = gains_at(tester_dctrim, 1.0)
+    corner_dc = gains_at(corner_dctrim, 1.0)
 
     # OPERATING POINT
-    dc = {}
-    for code in CODES:
-        point = points.get(f"code{code}")
-        if point is None:
-            raise BenchError(f"no operating point for code {code}")
-        dc[code] = {"vout": point["vout"], "va": point["xdut.va"], "x": point["xdut.x_cut"],
-                    "fba": point["xdut.fba_cut"], "vref": point["vref"]}
     # the loops hold X and FBA where the operating point puts them, offsets included
-    vout_model, _ = output_voltages(held_blocks.network[low, :, 0:2].real, [dc[held]["x"], dc[held]["fba"]])
+    vout_model, _ = output_voltages(held_blocks.network[low, :, 0:2].real, [held_dc["x"], held_dc["fba"]])
 
     # NOISE
     noise_frequency, closed_density = read_noise(folder, "noise_closed.txt")
@@ -259,45 +437,74 @@ def main():
     aux_frequency, aux_density = read_noise(folder, "noise_aux.txt")
     if not (np.array_equal(noise_frequency, main_frequency) and np.array_equal(noise_frequency, aux_frequency)):
         raise BenchError("the noise runs have other frequencies")
-    on_grid = np.array([held_blocks.at(hz) for hz in noise_frequency])
-    grid_blocks = type(held_blocks)(held_blocks.frequency[on_grid], held_blocks.regulators[on_grid],
-                                    held_blocks.network[on_grid], held_blocks.inputs[on_grid])
-    model_density, loops_density, network_density = output_noise(grid_blocks, main_density, aux_density,
-                                                                  environment["temp"])
+    model_density, loops_density, network_density = output_noise(held_blocks.select(noise_frequency), main_density,
+                                                                  aux_density, environment["temp"])
 
     params.save(folder / "model_params.json", {
         "conditions": {"corner": environment["corner"], "seed": environment["seed"], "temp": environment["temp"],
                        "vdd": environment["vdd"], "trim_temp": environment["trim_temp"],
                        "vdd_nominal": environment["nominal"]},
-        "held_code": held, "blocks": {"tester": tester, "corner": corner}, "dc": dc,
+        "held": held,
+        "blocks": {"tester": {"trim": tester_trim, "dctrim": tester_dctrim},
+                   "corner": {"trim": corner_trim, "dctrim": corner_dctrim}},
+        "dc": dc,
         "noise": {"frequency": noise_frequency, "main": main_density, "aux": aux_density, "closed": closed_density}})
 
     # Supply-gain match of the two loops at 100 kHz, the figure the trim sets
-    matches = {code: 100 * abs(blocks.supply_aux[index] - blocks.supply_main[index]) / abs(blocks.supply_main[index])
-               for code, blocks in corner.items()}
+    measured = [*corner_trim.values(), *corner_dctrim.values()]
+    matches = [100 * abs(blocks.supply_aux[blocks.at(FIGURE_HZ)] - blocks.supply_main[blocks.at(FIGURE_HZ)])
+               / abs(blocks.supply_main[blocks.at(FIGURE_HZ)]) for blocks in measured]
+    held_match = 100 * abs(supplies["aux"][index] - supplies["main"][index]) / abs(supplies["main"][index])
+    trim_ripple_db = [decibels(gain) for gain in gains_at(tester_trim, TRIM_HZ).values()]
 
     print_figures({
         "psg_error_db": abs(error_db),
-        "match_100k_pct": matches[held],
-        "match_best_100k_pct": min(matches.values()),
+        "match_100k_pct": held_match,
+        "match_best_100k_pct": min(matches),
         "psg_model_100k_db": decibels(model_gain[index]),
         "psg_transistor_100k_db": decibels(closed_vout[index]),
         "psg_first_order_100k_db": decibels(first_order_gain(held_blocks)[index]),
         "psg_model_dc_db": decibels(model_gain[low]),
         "psg_transistor_dc_db": decibels(closed_vout[low]),
-        "code": held,
-        "code_spread_10k_db": max(ripple_db.values()) - min(ripple_db.values()),
-        "loop_gain_100k_main": abs(held_blocks.gain_main[index]) * (4 / 7) / 2,
-        "loop_gain_100k_aux": abs(held_blocks.gain_aux[index]) * (4 / 7),
-        "vout_model_error_mv": 1e3 * abs(vout_model - dc[held]["vout"]),
+        "trim_code": held["trim"],
+        "dctrim_code": held["dctrim"],
+        "rejected": int(dctrim_choice.rejected),
+        "ripple_10k_db": dctrim_choice.gain_db,
+        "code_spread_10k_db": max(trim_ripple_db) - min(trim_ripple_db),
+        "loop_gain_100k_main": abs(loop_main),
+        "loop_gain_100k_aux": abs(loop_aux),
+        **{f"supply_{loop}_{point}_{unit}": (decibels if unit == "db" else degrees)(supplies[loop][at])
+           for loop in ("main", "aux") for point, at in (("100k", index), ("dc", low)) for unit in ("db", "deg")},
+        "floor_100k_db": decibels(FLOOR_FACTOR / abs(loop_aux) ** 2),
+        "dc_step_trim_uv": largest_step(tester_dc),
+        "dc_step_corner_uv": largest_step(corner_dc),
+        "dc_span_trim_uv": 1e6 * (max(gain.real for gain in tester_dc.values())
+                                  - min(gain.real for gain in tester_dc.values())),
+        "vout_model_error_mv": 1e3 * abs(vout_model - held_dc["vout"]),
         "model_noise_uvrms": 1e6 * integrated(noise_frequency, model_density),
         "model_noise_network_uvrms": 1e6 * integrated(noise_frequency, network_density),
         "model_noise_loops_uvrms": 1e6 * integrated(noise_frequency, loops_density),
         "noise_uvrms": 1e6 * integrated(noise_frequency, closed_density),
-        "op_moved_uv": 1e6 * max(tester_moved, corner_moved),
+        "op_moved_uv": 1e6 * moved,
+        "sense_error_uv": 1e6 * sense_error,
         "network_residual": max(tester_residual, corner_residual),
     })
 
 
+def command():
+    parser = argparse.ArgumentParser(description="Lyntrim model bench")
+    parser.add_argument("--after", choices=sorted(SCRIPTS), help="pick the code after this sweep (run by the deck)")
+    args = parser.parse_args()
+    if args.after is None:
+        run_bench(main, "model")
+    else:
+        try:
+            choose_step(args.after)
+        except (BenchError, ModelError, ValueError, OSError) as error:
+            # ngspice goes on to a script that is not there, and the bench reports this line
+            print(f"error: model bench, choice after the {args.after} sweep: {error}", file=sys.stderr)
+            sys.exit(1)
+
+
 if __name__ == "__main__":
-    run_bench(main, "model")
+    command()

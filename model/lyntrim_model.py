@@ -6,6 +6,7 @@ from scipy.integrate import trapezoid
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
+BETA = 4 / 7  # 0.8 V of VREF over 1.40 V at the rail
 
 # Each loop is measured with both loops cut at the core's inputs X and FBA. The excitations
 # are the two cut inputs, the supply and a current into each network node.
@@ -60,11 +61,26 @@ class Blocks:
     def supply_aux(self):
         return self.regulators[:, 1, 2] / self.gain_aux
 
+    @property
+    def loop_main(self):
+        """T_M, the main loop's own gain with the network's feedback of beta/2."""
+        return BETA * self.gain_main / 2
+
+    @property
+    def loop_aux(self):
+        return BETA * self.gain_aux
+
     def at(self, hz):
         index = np.flatnonzero(np.isclose(self.frequency, hz, rtol=1e-6))
         if len(index) != 1:
             raise ModelError(f"no point at {hz:g} Hz")
         return int(index[0])
+
+    def select(self, frequency):
+        """The blocks at the given frequencies, each of which must be a point of these blocks."""
+        indices = [self.at(hz) for hz in np.atleast_1d(frequency)]
+        return Blocks(self.frequency[indices], self.regulators[indices], self.network[indices],
+                      self.inputs[indices])
 
 
 # EXTRACTION
@@ -74,7 +90,7 @@ def extract(runs, reference=None):
     runs maps each excitation to a dict of complex arrays: vout, va, x, fba (network nodes),
     ux, uf (cut inputs), ix, if (currents drawn by the core), vdd and jx, jf (the excitations).
     With a reference, the current excitations may be missing: the network and the regulators'
-    response to j are then taken from the reference.
+    response to j are then taken from the reference, at the runs' frequencies.
     """
     present = [name for name in EXCITATIONS if name in runs]
     if reference is None and len(present) != len(EXCITATIONS):
@@ -101,8 +117,10 @@ def extract(runs, reference=None):
         regulators = solve_rows(drive, outputs)
         network = solve_rows(np.concatenate([outputs, drive[:, :, 3:]], axis=2), nodes)
     else:
-        if not np.array_equal(reference.frequency, frequency):
-            raise ModelError("reference has other frequencies")
+        try:
+            reference = reference.select(frequency)
+        except ModelError:
+            raise ModelError("reference lacks some of the runs' frequencies") from None
         known = np.einsum("frk,fok->fro", drive[:, :, 3:], reference.regulators[:, :, 3:])
         regulators = np.concatenate([solve_rows(drive[:, :, :3], outputs - known),
                                      reference.regulators[:, :, 3:]], axis=2)
@@ -167,7 +185,7 @@ def supply_gain(blocks):
     return closed_supply_gain(blocks.regulators, blocks.network, blocks.inputs)
 
 
-def first_order_gain(blocks, beta=4 / 7):
+def first_order_gain(blocks, beta=BETA):
     """The dual-loop formula with an ideal network and no input current, for comparison."""
     loop_main = beta * blocks.gain_main / 2
     loop_aux = beta * blocks.gain_aux

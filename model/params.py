@@ -5,8 +5,12 @@ import numpy as np
 
 from .lyntrim_model import Blocks, ModelError
 
-VERSION = 1
+VERSION = 2
 CODES = range(16)
+MATCHED = 8  # DC code of the main OTA
+ARRAYS = ("trim", "dctrim")  # TRIM codes at the matched DC code, DCTRIM codes at the held TRIM
+PLACES = ("tester", "corner")
+DC_NODES = ("vout", "va", "x", "fba", "vref")
 
 
 def _complex(value):
@@ -16,9 +20,12 @@ def _complex(value):
 
 def _array(entry, name):
     try:
-        value = np.asarray(entry["re"], dtype=float) + 1j * np.asarray(entry["im"], dtype=float)
+        real, imaginary = np.asarray(entry["re"], dtype=float), np.asarray(entry["im"], dtype=float)
     except (KeyError, TypeError, ValueError):
         raise ModelError(f"{name} is not a complex array") from None
+    if real.shape != imaginary.shape:
+        raise ModelError(f"{name}: real and imaginary parts differ in shape")
+    value = real + 1j * imaginary
     if not np.all(np.isfinite(value)):
         raise ModelError(f"{name} holds a NaN or infinite value")
     return value
@@ -45,15 +52,18 @@ def blocks_from_dict(entry, name):
 
 
 def save(path, part):
-    """Write one part's parameters: blocks for every code at the tester and corner conditions,
-    DC points, noise densities and conditions."""
+    """Write one part's parameters: blocks of every TRIM code at the matched DC code and of every
+    DCTRIM code at the held TRIM, at the tester's conditions and at the corner, the corner's DC
+    points of both sweeps, noise densities and conditions."""
     record = {
         "version": VERSION,
         "conditions": part["conditions"],
-        "held_code": int(part["held_code"]),
-        "blocks": {place: {str(code): blocks_to_dict(blocks) for code, blocks in part["blocks"][place].items()}
-                   for place in ("tester", "corner")},
-        "dc": {str(code): point for code, point in part["dc"].items()},
+        "held": {array: int(part["held"][array]) for array in ARRAYS},
+        "blocks": {place: {array: {str(code): blocks_to_dict(blocks)
+                                   for code, blocks in part["blocks"][place][array].items()}
+                           for array in ARRAYS}
+                   for place in PLACES},
+        "dc": {array: {str(code): point for code, point in part["dc"][array].items()} for array in ARRAYS},
         "noise": {key: np.asarray(value, dtype=float).tolist() for key, value in part["noise"].items()},
     }
     Path(path).write_text(json.dumps(record))
@@ -71,45 +81,66 @@ def load(path):
         raise ModelError(f"{path}: not a parameter file of version {VERSION}")
 
     part = {"conditions": _conditions(record.get("conditions"), path)}
-    held = record.get("held_code")
-    if not isinstance(held, int) or held not in CODES:
-        raise ModelError(f"{path}: held code {held!r} is not 0 to 15")
-    part["held_code"] = held
+    held = record.get("held")
+    if not isinstance(held, dict) or set(held) != set(ARRAYS):
+        raise ModelError(f"{path}: held must name a trim and a dctrim code")
+    for array in ARRAYS:
+        if isinstance(held[array], bool) or not isinstance(held[array], int) or held[array] not in CODES:
+            raise ModelError(f"{path}: held {array} code {held[array]!r} is not 0 to 15")
+    part["held"] = dict(held)
 
     blocks = record.get("blocks")
     if not isinstance(blocks, dict):
         raise ModelError(f"{path}: no blocks")
     part["blocks"] = {}
-    for place in ("tester", "corner"):
-        codes = blocks.get(place)
-        if not isinstance(codes, dict) or sorted(codes) != sorted(str(code) for code in CODES):
-            raise ModelError(f"{path}: {place} blocks must hold codes 0 to 15")
-        part["blocks"][place] = {code: blocks_from_dict(codes[str(code)], f"{path} {place} code {code}")
-                                 for code in CODES}
+    for place in PLACES:
+        arrays = blocks.get(place)
+        if not isinstance(arrays, dict) or set(arrays) != set(ARRAYS):
+            raise ModelError(f"{path}: {place} blocks must hold the trim and dctrim sweeps")
+        part["blocks"][place] = {}
+        for array in ARRAYS:
+            codes = arrays[array]
+            if not isinstance(codes, dict) or sorted(codes) != sorted(str(code) for code in CODES):
+                raise ModelError(f"{path}: {place} {array} blocks must hold codes 0 to 15")
+            part["blocks"][place][array] = {
+                code: blocks_from_dict(codes[str(code)], f"{path} {place} {array} code {code}") for code in CODES}
 
     dc = record.get("dc")
-    if not isinstance(dc, dict) or sorted(dc) != sorted(str(code) for code in CODES):
-        raise ModelError(f"{path}: DC points must hold codes 0 to 15")
+    if not isinstance(dc, dict) or set(dc) != set(ARRAYS):
+        raise ModelError(f"{path}: DC points must hold the trim and dctrim sweeps")
     part["dc"] = {}
-    for code in CODES:
-        point = dc[str(code)]
-        if not isinstance(point, dict) or set(point) != {"vout", "va", "x", "fba", "vref"}:
-            raise ModelError(f"{path}: DC point of code {code} must hold vout, va, x, fba and vref")
-        values = {key: float(value) for key, value in point.items()}
-        if not all(np.isfinite(value) for value in values.values()):
-            raise ModelError(f"{path}: DC point of code {code} is not finite")
-        part["dc"][code] = values
+    for array in ARRAYS:
+        points = dc[array]
+        if not isinstance(points, dict) or sorted(points) != sorted(str(code) for code in CODES):
+            raise ModelError(f"{path}: {array} DC points must hold codes 0 to 15")
+        part["dc"][array] = {code: _point(points[str(code)], f"{path}: {array} DC point of code {code}")
+                             for code in CODES}
 
     noise = record.get("noise")
     if not isinstance(noise, dict) or set(noise) != {"frequency", "main", "aux", "closed"}:
         raise ModelError(f"{path}: noise must hold frequency, main, aux and closed")
-    arrays = {key: np.asarray(value, dtype=float) for key, value in noise.items()}
+    try:
+        arrays = {key: np.asarray(value, dtype=float) for key, value in noise.items()}
+    except (TypeError, ValueError):
+        raise ModelError(f"{path}: noise holds a value that is not a number") from None
     if len({array.shape for array in arrays.values()}) != 1 or arrays["frequency"].ndim != 1:
         raise ModelError(f"{path}: noise vectors differ in length")
     if not all(np.all(np.isfinite(array)) and np.all(array >= 0) for array in arrays.values()):
         raise ModelError(f"{path}: noise holds a negative, NaN or infinite value")
     part["noise"] = arrays
     return part
+
+
+def _point(point, name):
+    if not isinstance(point, dict) or set(point) != set(DC_NODES):
+        raise ModelError(f"{name} must hold {', '.join(DC_NODES)}")
+    try:
+        values = {key: float(value) for key, value in point.items()}
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds a value that is not a number") from None
+    if not all(np.isfinite(value) for value in values.values()):
+        raise ModelError(f"{name} is not finite")
+    return values
 
 
 def _conditions(conditions, path):

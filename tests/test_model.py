@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import EXCITATIONS, Blocks, ModelError, extract, integrated, output_noise, output_voltages, supply_gain
+from model import (BETA, EXCITATIONS, Blocks, ModelError, extract, integrated, output_noise, output_voltages,
+                   supply_gain)
 from model import params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -51,7 +52,7 @@ def linear(tmp_path_factory):
     folder = tmp_path_factory.mktemp("linear")
     shutil.copy(CASES / "model_linear.cir", folder)
     subprocess.run(["ngspice", "-b", "model_linear.cir"], cwd=folder, check=True, capture_output=True)
-    runs = bench.read_runs(folder, "linear", 0, EXCITATIONS)
+    runs = bench.read_runs(folder, "linear_0", EXCITATIONS)
     frequency, (closed, _) = bench.read_ac(folder / "closed.txt", 2)
     return runs, frequency, closed
 
@@ -97,6 +98,21 @@ def test_missing_excitation_fails(linear):
         extract(runs)
 
 
+def test_code_runs_on_a_coarser_grid(linear):
+    # A code's three runs at 1 Hz, 10 kHz and 100 kHz give the full blocks there
+    full = extract(linear[0])
+    points = [full.at(hz) for hz in (1, 10e3, 100e3)]
+    coarse = {name: {key: value[points] for key, value in linear[0][name].items()} for name in EXCITATIONS[:3]}
+    blocks = extract(coarse, full)
+    assert np.allclose(blocks.regulators, full.regulators[points], rtol=1e-9)
+    assert np.allclose(supply_gain(blocks), supply_gain(full)[points], rtol=1e-9)
+    assert np.allclose(blocks.loop_aux, BETA * full.gain_aux[points])
+    with pytest.raises(ModelError, match="frequencies"):
+        extract(coarse, full.select([1, 100e3]))
+    with pytest.raises(ModelError, match="no point"):
+        full.select([12e3])
+
+
 def test_integrated_noise_of_white_density():
     frequency = np.logspace(1, 5, 41)
     assert integrated(frequency, np.full(41, 100e-9)) == pytest.approx(100e-9 * np.sqrt(100e3 - 10), rel=1e-3)
@@ -131,22 +147,42 @@ def test_output_voltages_from_offsets():
 
 
 # PARAMETER FILES
+def part_record(blocks, held=(3, 11)):
+    point = {"vout": 1.4, "va": 1.4, "x": 0.8, "fba": 0.8, "vref": 0.8}
+    return {"conditions": {"corner": "tt", "seed": "1", "temp": 27, "vdd": 1.8, "trim_temp": 27, "vdd_nominal": 1.8},
+            "held": dict(zip(params.ARRAYS, held)),
+            "blocks": {place: {array: {code: blocks for code in range(16)} for array in params.ARRAYS}
+                       for place in params.PLACES},
+            "dc": {array: {code: dict(point) for code in range(16)} for array in params.ARRAYS},
+            "noise": {"frequency": [10, 100], "main": [1e-6, 1e-6], "aux": [1e-6, 1e-6], "closed": [1e-7, 1e-7]}}
+
+
 def test_parameter_file_round_trip(linear, tmp_path):
     blocks = extract(linear[0])
-    part = {"conditions": {"corner": "tt", "seed": "1", "temp": 27, "vdd": 1.8, "trim_temp": 27, "vdd_nominal": 1.8},
-            "held_code": 3, "blocks": {place: {code: blocks for code in range(16)} for place in ("tester", "corner")},
-            "dc": {code: {"vout": 1.4, "va": 1.4, "x": 0.8, "fba": 0.8, "vref": 0.8} for code in range(16)},
-            "noise": {"frequency": [10, 100], "main": [1e-6, 1e-6], "aux": [1e-6, 1e-6], "closed": [1e-7, 1e-7]}}
     path = tmp_path / "model_params.json"
-    params.save(path, part)
+    params.save(path, part_record(blocks))
     loaded = params.load(path)
-    assert loaded["held_code"] == 3
-    assert np.allclose(loaded["blocks"]["corner"][7].regulators, blocks.regulators)
+    assert loaded["held"] == {"trim": 3, "dctrim": 11}
+    assert np.allclose(loaded["blocks"]["corner"]["dctrim"][7].regulators, blocks.regulators)
+    assert loaded["dc"]["dctrim"][15]["vref"] == 0.8
 
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda record: record["blocks"]["tester"]["dctrim"].pop("5"), "codes 0 to 15"),
+    (lambda record: record["blocks"]["corner"].pop("dctrim"), "trim and dctrim sweeps"),
+    (lambda record: record.update(held={"trim": 3}), "held"),
+    (lambda record: record["held"].update(dctrim=16), "dctrim code 16"),
+    (lambda record: record["dc"]["dctrim"]["4"].pop("fba"), "DC point of code 4"),
+    (lambda record: record["dc"]["trim"]["2"].update(vout="high"), "not a number"),
+    (lambda record: record["blocks"]["tester"]["trim"]["0"]["regulators"].update(re=[1.0]), "differ in shape"),
+])
+def test_spoiled_parameter_file_fails(linear, tmp_path, spoil, message):
+    path = tmp_path / "model_params.json"
+    params.save(path, part_record(extract(linear[0])))
     record = json.loads(path.read_text())
-    del record["blocks"]["tester"]["5"]
+    spoil(record)
     path.write_text(json.dumps(record))
-    with pytest.raises(ModelError, match="codes 0 to 15"):
+    with pytest.raises(ModelError, match=message):
         params.load(path)
 
 
@@ -154,13 +190,55 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
     with pytest.raises(ModelError, match="cannot read"):
         params.load(tmp_path / "absent.json")
     garbled = tmp_path / "garbled.json"
-    garbled.write_text('{"version": 1, "conditions": ')
+    garbled.write_text('{"version": 2, "conditions": ')
     with pytest.raises(ModelError, match="not JSON"):
         params.load(garbled)
     wrong = tmp_path / "wrong.json"
-    wrong.write_text(json.dumps({"version": 1, "conditions": {"corner": "tt"}}))
+    wrong.write_text(json.dumps({"version": 2, "conditions": {"corner": "tt"}}))
     with pytest.raises(ModelError, match="conditions"):
         params.load(wrong)
+    old = tmp_path / "old.json"
+    old.write_text(json.dumps({"version": 1}))
+    with pytest.raises(ModelError, match="version 2"):
+        params.load(old)
+
+
+# BENCH PIECES
+def test_code_sources():
+    assert bench.set_trim(5, 1.8) == [f"alter vtrim{bit} dc = {level}" for bit, level in enumerate((1.8, 0, 1.8, 0))]
+    # bit 3 of DCTRIM is driven from the supply node, so 0 V is high
+    assert bench.set_dctrim(8, 1.7) == ["alter vdctrim0 dc = 0", "alter vdctrim1 dc = 0", "alter vdctrim2 dc = 0",
+                                        "alter vdctrim3 dc = 0"]
+    assert bench.set_dctrim(7, 1.7) == ["alter vdctrim0 dc = 1.7", "alter vdctrim1 dc = 1.7",
+                                        "alter vdctrim2 dc = 1.7", "alter vdctrim3 dc = -1.7"]
+
+
+def test_cut_macro_senses_both_cut_inputs():
+    text = bench.cut_macro()
+    sensors = text[text.index("* DC SENSORS"):]
+    for node in ("VOUT", "VA", "X_CUT", "FBA_CUT", "VREF"):
+        assert f" 0 {node} 0 1" in sensors
+    assert sensors.rstrip().lower().endswith(".ends lyntrim")
+
+
+def test_dc_points_and_sensors():
+    log = "dc corner trim 3 1.4 1.399 0.8001 0.8002 0.8\ndc corner dctrim 12 1.401 1.398 0.8 0.8003 0.8\n"
+    points = bench.read_dc_points(log)
+    assert points[("corner", "dctrim", 12)]["fba"] == pytest.approx(0.8003)
+    op = {"vout": 1.4, "xdut.va": 1.399, "xdut.x_cut": 0.8001, "xdut.fba_cut": 0.8002, "vref": 0.8}
+    assert bench.check_sensors(op, points[("corner", "trim", 3)]) < 1e-9
+    with pytest.raises(bench.BenchError, match="sensors"):
+        bench.check_sensors({**op, "xdut.fba_cut": 0.80021}, points[("corner", "trim", 3)])
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.read_dc_points("dc corner trim 3 1.4 1.399 0.8\n")
+    with pytest.raises(bench.BenchError, match="garbled"):
+        bench.read_dc_points("dc corner trim 3 1.4 1.399 0.8 nan 0.8\n")
+
+
+def test_largest_step():
+    gains = {code: complex(120e-6 * (code - 8), 3e-5) for code in range(16)}
+    gains[4] = complex(-300e-6, 0)
+    assert bench.largest_step(gains) == pytest.approx(300)
 
 
 # TRANSISTORS
@@ -199,13 +277,15 @@ def transistor_part(folder, tail_width):
                                                   f'.include "{cells}"', ""]))
     (folder / "lyntrim_cut.sp").write_text(bench.cut_macro())
     environment = {"header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice")}
-    control = [*bench.set_code(TAIL, 1.8), "op", "alter vdd acmag=1", f"ac {bench.SWEEP}",
-               "wrdata closed.txt v(vout) v(xdut.va)", "alter vdd acmag=0", *bench.open_cuts(27),
-               *bench.set_code(TAIL, 1.8), *bench.code_runs("part", TAIL, EXCITATIONS)]
+    runs = [line for name in EXCITATIONS for line in (bench.excite(name, True), f"ac {bench.SWEEP}",
+                                                     f"wrdata part_{name}.txt {bench.VECTORS}",
+                                                     bench.excite(name, False), "destroy all")]
+    control = [*bench.set_trim(TAIL, 1.8), "op", "alter vdd acmag=1", f"ac {bench.SWEEP}",
+               "wrdata closed.txt v(vout) v(xdut.va)", "alter vdd acmag=0", *bench.set_cuts(bench.OPEN), *runs]
     (folder / "part.sp").write_text(bench.deck(environment, "Lyntrim model test: one tail widened", 1.8, control))
     bench.run_ngspice(folder, "part.sp")
     frequency, (closed, _) = bench.read_ac(folder / "closed.txt", 2)
-    return extract(bench.read_runs(folder, "part", TAIL, EXCITATIONS)), closed
+    return extract(bench.read_runs(folder, "part", EXCITATIONS)), closed
 
 
 @pytest.fixture(scope="module")
