@@ -56,22 +56,26 @@ decoder:
 # YIELD
 # The model bench at each corner over YIELD_SAMPLES mismatch samples, then the model over
 # 10,000 synthetic parts a corner with the tester's record, noise and reject limit.
+# YIELD_FLAGS goes to signoff sim, for example "--schematic -j 3".
 YIELD_SAMPLES ?= 20
-YIELD_CORNERS := tt ss_cold ff_hot
+YIELD_CORNERS ?= tt ss_cold ff_hot
+YIELD_FLAGS ?=
+YIELD_NETLIST = $(if $(findstring --schematic,$(YIELD_FLAGS)),schematic core,extracted core)
 
 yield: layout decoder
 	rm -rf build/yield
 	mkdir -p build/yield runs/yield
 	set -e; for corner in $(YIELD_CORNERS); do \
-	  signoff sim $(CONFIG) model --corner $$corner --samples $(YIELD_SAMPLES) --out build/yield/$$corner \
+	  signoff sim $(CONFIG) model --corner $$corner --samples $(YIELD_SAMPLES) $(YIELD_FLAGS) --out build/yield/$$corner \
 	    > build/yield/$$corner.log 2>&1 || { tail -n 5 build/yield/$$corner.log; exit 1; }; \
 	  tail -n 3 build/yield/$$corner.log; \
 	done
-	echo "make yield YIELD_SAMPLES=$(YIELD_SAMPLES)" > runs/yield/command.txt
+	echo 'make yield YIELD_SAMPLES=$(YIELD_SAMPLES) YIELD_CORNERS="$(YIELD_CORNERS)" YIELD_FLAGS="$(YIELD_FLAGS)"' \
+	  > runs/yield/command.txt
 	cat build/yield/*.log > runs/yield/model_runs.log
 	python3 -m model.trimmed_yield build/yield/*/spec/model/*_sample_*/model_params.json --parts 10000 --seed 1 \
-	  --out runs/yield > /dev/null
-	tail -n +1 runs/yield/yield.md | head -n 40
+	  --netlist "$(YIELD_NETLIST)" --out runs/yield > /dev/null
+	head -n 40 runs/yield/yield.md
 
 # RAMP-DOWN
 # the supply falls to 0 V in 100 us to 100 ns at zero and full load; the rows gate nothing,

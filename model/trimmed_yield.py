@@ -5,12 +5,14 @@ from pathlib import Path
 
 import numpy as np
 
-from trim import choose_code, choose_matched, tester
+from trim import choose_in_phase, choose_quadrature, tester
 
 from . import params
 from .lyntrim_model import ModelError, closed_supply_gain, output_voltages
 
 CODES = 16
+MATCHED = params.MATCHED
+PLACES = params.PLACES
 POINTS = {"dc": 1.0, "trim": 10e3, "figure": 100e3}
 WINDOW_V = (1.358, 1.442)
 PSG_100K_LIMIT_DB = -45.0
@@ -18,57 +20,98 @@ PSG_DC_LIMIT_DB = -60.0
 CHOICE_LIMIT_DB = 3.0
 REJECT_DB = tester.REJECT_DB
 TRIM_HZ = tester.FREQUENCY_HZ
-FLOORS_DB = (-80.0, -85.0, -65.0)
+LIMIT_SWEEP = (-74.0, -72.0, -70.0, -68.0, -66.0, -65.0, -64.0, -63.0, -62.0, -61.0, -60.0, -58.0, -56.0)
+PERIOD_SWEEP = (300, 1000, 3000, 10000)
+CHUNK = 250  # parts at a time when every pair is solved
 
-# TESTER
-WORTH_DB = 1.0
-PERIOD_SWEEP = (3, 30, 300, 1000, 3000, 10000, 30000)
-
-# A loop's deviation from the corner's mean: its gain A scales by 1 + gain, and its input-referred
-# supply gain P moves by a complex step at each point.
-TERMS = ("gain", "dc_re", "dc_im", "trim_re", "trim_im", "figure_re", "figure_im")
-PLACES = ("tester", "corner")
-
-
-# MEAN BLOCKS
-def point_indices(blocks):
-    return [blocks.at(hz) for hz in POINTS.values()]
+# A part's state is one complex vector: for each place, the regulators' response to u_X, u_F and
+# the supply and the gates' input currents at the three points, then the main and auxiliary
+# loops' offsets (x - vref, fba - x). The regulators' response to the injected currents is the
+# corner's mean, and the network is drawn with the part.
+PLACE_SIZE = 2 * 3 * 2 * 3
+OFFSETS = slice(2 * PLACE_SIZE, 2 * PLACE_SIZE + 2)
+SIZE = 2 * PLACE_SIZE + 2
 
 
-def stacked(parts, place):
-    """regulators, network and inputs of every part and code at the three points: (parts, codes, 3, ...)."""
-    first = parts[0]["blocks"][place][0]
-    indices = point_indices(first)
-    arrays = {name: np.array([[getattr(part["blocks"][place][code], name)[indices] for code in range(CODES)]
-                              for part in parts]) for name in ("regulators", "network", "inputs")}
-    return arrays
+def _place_slices(place):
+    start = PLACES.index(place) * PLACE_SIZE
+    return slice(start, start + PLACE_SIZE // 2), slice(start + PLACE_SIZE // 2, start + PLACE_SIZE)
 
 
-def loop_terms(gain, supply, mean_gain, mean_supply):
-    """Deviation of one loop from the mean at the three points: (..., 7), as TERMS."""
-    ratio = gain[..., 1:] / mean_gain[..., 1:]
-    step = supply - mean_supply
-    parts = [np.real(ratio).mean(axis=-1) - 1]
-    for point in range(len(POINTS)):
-        parts += [step[..., point].real, step[..., point].imag]
-    return np.stack(parts, axis=-1)
+def _groups():
+    """Indices of the state drawn apart at the part level: each loop's row, the gates, the offsets."""
+    layout = np.arange(PLACE_SIZE // 2).reshape(3, 2, 3)
+    groups = {"main": [], "aux": [], "gates": [], "offsets": list(range(OFFSETS.start, OFFSETS.stop))}
+    for place in PLACES:
+        regulators, inputs = _place_slices(place)
+        groups["main"] += list(regulators.start + layout[:, 0, :].ravel())
+        groups["aux"] += list(regulators.start + layout[:, 1, :].ravel())
+        groups["gates"] += list(range(inputs.start, inputs.stop))
+    return {name: np.array(sorted(indices)) for name, indices in groups.items()}
 
 
-def apply_terms(mean_regulators, row, terms):
-    """The regulators with one row moved by its terms; terms (..., 7) broadcast over the leading axes."""
-    gain = -mean_regulators[..., row, row]
-    supply = mean_regulators[..., row, 2] / gain
-    scale = 1 + terms[..., 0][..., None]
-    new_supply = supply + terms[..., 1::2] + 1j * terms[..., 2::2]
-    shape = np.broadcast_shapes(mean_regulators.shape, scale.shape[:-1] + mean_regulators.shape[-3:])
-    regulators = np.array(np.broadcast_to(mean_regulators, shape))
-    regulators[..., row, 0:2] *= scale[..., None]
-    regulators[..., row, 2] = new_supply * gain * scale
-    return regulators
+GROUPS = _groups()
+
+
+# SAMPLED PARTS
+def point_arrays(blocks):
+    indices = [blocks.at(hz) for hz in POINTS.values()]
+    return blocks.regulators[indices], blocks.network[indices], blocks.inputs[indices]
+
+
+def pack(regulators, inputs, offsets):
+    """State vectors from regulators (..., place, 3, 2, 5), inputs (..., place, 3, 2, 3) and offsets (..., 2)."""
+    shape = regulators.shape[:-4]
+    parts = []
+    for index in range(len(PLACES)):
+        parts += [regulators[..., index, :, :, :3].reshape(*shape, -1), inputs[..., index, :, :, :].reshape(*shape, -1)]
+    return np.concatenate([*parts, np.asarray(offsets, dtype=complex)], axis=-1)
+
+
+def unpack(state, place, currents):
+    """Regulators (..., 3, 2, 5) and inputs (..., 3, 2, 3) of one place, with the mean current columns."""
+    regulators, inputs = _place_slices(place)
+    shape = state.shape[:-1]
+    drive = state[..., regulators].reshape(*shape, 3, 2, 3)
+    full = np.concatenate([drive, np.broadcast_to(currents, (*shape, 3, 2, 2))], axis=-1)
+    return full, state[..., inputs].reshape(*shape, 3, 2, 3)
+
+
+def part_arrays(part, array):
+    """State vectors of the sixteen codes of one sweep (16, SIZE) and the part's network (place, 3, 2, 4)."""
+    regulators, networks, inputs = [], [], []
+    for place in PLACES:
+        rows = [point_arrays(part["blocks"][place][array][code]) for code in range(CODES)]
+        regulators.append([row[0] for row in rows])
+        networks.append(rows[0][1])
+        inputs.append([row[2] for row in rows])
+    regulators = np.moveaxis(np.array(regulators), 0, 1)
+    inputs = np.moveaxis(np.array(inputs), 0, 1)
+    points = part["dc"][array]
+    offsets = np.array([[points[code]["x"] - points[code]["vref"], points[code]["fba"] - points[code]["x"]]
+                        for code in range(CODES)])
+    return pack(regulators, inputs, offsets), np.array(networks), regulators[..., 3:]
+
+
+def pooled(deviations, count):
+    """Deviations about each part's own mean, (parts, 16, n), pooled with 15 degrees of freedom a part."""
+    flat = deviations.reshape(-1, deviations.shape[-1])
+    return {"vectors": flat, "scale": 1 / math.sqrt(count * (CODES - 1))}
+
+
+def draw_group(rng, centred, count, scale=None):
+    """Deviations with the samples' own covariance, drawn as Gaussian weights of the centred samples.
+
+    This needs no factorisation of the covariance, whose entries span twenty decades here.
+    """
+    if scale is None:
+        scale = 1 / math.sqrt(len(centred) - 1)
+    weights = rng.normal(size=(count, len(centred)))
+    return weights @ centred * scale
 
 
 class Corner:
-    """Mean blocks and mismatch statistics of one corner, fitted from its sampled parts."""
+    """Mean state and mismatch statistics of one corner, fitted from its sampled parts."""
 
     def __init__(self, parts):
         if len(parts) < 3:
@@ -78,135 +121,92 @@ class Corner:
             raise ModelError(f"parts from several corners: {sorted(names)}")
         self.name = names.pop()
         self.count = len(parts)
-        self.temperature = float(parts[0]["conditions"]["temp"])
-        self.mean = {}
-        self.terms = {}
-        for place in PLACES:
-            arrays = stacked(parts, place)
-            mean = {name: value.mean(axis=(0, 1)) for name, value in arrays.items()}
-            self.mean[place] = mean
-            regulators = arrays["regulators"]
-            gain_main, gain_aux = -regulators[..., 0, 0], -regulators[..., 1, 1]
-            mean_main, mean_aux = -mean["regulators"][..., 0, 0], -mean["regulators"][..., 1, 1]
-            main = loop_terms(gain_main.mean(axis=1), (regulators[..., 0, 2] / gain_main).mean(axis=1),
-                              mean_main, mean["regulators"][..., 0, 2] / mean_main)
-            aux = loop_terms(gain_aux, regulators[..., 1, 2] / gain_aux, mean_aux,
-                             mean["regulators"][..., 1, 2] / mean_aux)
-            self.terms[place] = {"main": main, "aux": aux}
+        self.parts = parts
 
-        # DC: offsets of both loops and the network's ratios at the corner
-        offsets_main = np.array([[part["dc"][code]["x"] - part["dc"][code]["vref"] for code in range(CODES)]
-                                 for part in parts]).mean(axis=1)
-        offsets_aux = np.array([[part["dc"][code]["fba"] - part["dc"][code]["x"] for code in range(CODES)]
-                                for part in parts])
-        self.vref = float(np.mean([part["dc"][0]["vref"] for part in parts]))
+        trim, dctrim, networks, currents = [], [], [], []
+        for part in parts:
+            states, network, current = part_arrays(part, "trim")
+            trim.append(states)
+            networks.append(network)
+            currents.append(current)
+            dctrim.append(part_arrays(part, "dctrim")[0])
+        trim, dctrim, networks = np.array(trim), np.array(dctrim), np.array(networks)
+        held = np.array([part["held"]["trim"] for part in parts])
+        self.currents = np.array(currents).mean(axis=(0, 1))  # (place, 3, 2, 2)
+        self.vref = float(np.mean([part["dc"]["trim"][0]["vref"] for part in parts]))
 
-        # Network and input currents of each part, both places in one vector: the same resistors
-        # and gates at two temperatures
-        self.passive_shapes = {}
-        vectors = []
-        for place in PLACES:
-            arrays = stacked(parts, place)
-            for name in ("network", "inputs"):
-                value = arrays[name].mean(axis=1)
-                self.passive_shapes[(place, name)] = value.shape[1:]
-                vectors += [value.real.reshape(self.count, -1), value.imag.reshape(self.count, -1)]
-        passive = np.concatenate(vectors, axis=1)
+        # PART LEVEL
+        part_states = trim.mean(axis=1)
+        self.mean = part_states.mean(axis=0)
+        self.network_mean = networks.mean(axis=0)
+        self.centred = {name: part_states[:, indices] - self.mean[indices] for name, indices in GROUPS.items()}
+        # the gates' currents and the network are one group, both passive
+        self.centred_network = (networks - self.network_mean).reshape(self.count, -1)
 
-        # STATISTICS
-        # Between parts: each group is drawn apart, since its devices are apart
-        main = np.concatenate([self.terms[place]["main"] for place in PLACES], axis=-1)
-        aux_part = np.concatenate([self.terms[place]["aux"].mean(axis=1) for place in PLACES], axis=-1)
-        aux_code = np.concatenate([self.terms[place]["aux"] - self.terms[place]["aux"].mean(axis=1, keepdims=True)
-                                   for place in PLACES], axis=-1)
-        offset_code = offsets_aux - offsets_aux.mean(axis=1, keepdims=True)
-        self.groups = {
-            "main": covariance(main),
-            "aux": covariance(aux_part),
-            "offsets": covariance(np.stack([offsets_main, offsets_aux.mean(axis=1)], axis=-1)),
-            "passive": covariance(passive),
-        }
-        code_vectors = np.concatenate([aux_code, offset_code[..., None]], axis=-1).reshape(-1, 2 * len(TERMS) + 1)
-        # 15 free deviations a part, since the sixteen sum to zero about their mean
-        self.code_covariance = code_vectors.T @ code_vectors / (self.count * (CODES - 1))
+        # TRIM CODES
+        self.trim_codes = pooled(trim - part_states[:, None, :], self.count)
+
+        # DC CODES
+        # A part's DC steps are taken at its own held TRIM and applied at every TRIM code
+        steps = dctrim - trim[np.arange(self.count), held][:, None, :]
+        self.dc_mean = steps.mean(axis=0)
+        residual = steps - self.dc_mean
+        self.dc_codes = pooled(residual - residual.mean(axis=1, keepdims=True), self.count)
+
         self.noise_10k = float(np.mean([np.interp(np.log10(TRIM_HZ), np.log10(part["noise"]["frequency"]),
                                                   part["noise"]["closed"]) for part in parts]))
-        self.parts = parts
+        self.samples = {"trim": trim, "dctrim": dctrim, "networks": networks, "held": held}
 
     # SYNTHETIC PARTS
     def draw(self, count, rng):
-        main = draw_group(rng, self.groups["main"], count)
-        aux = draw_group(rng, self.groups["aux"], count)
-        offsets = draw_group(rng, self.groups["offsets"], count)
-        passive = draw_group(rng, self.groups["passive"], count) + self.groups["passive"]["mean"]
-        # drawn in units of each term's own spread, which differ by decades
-        spread = np.sqrt(np.diag(self.code_covariance))
-        correlation = self.code_covariance / np.outer(spread, spread)
-        code = spread * rng.multivariate_normal(np.zeros(len(spread)), correlation, size=(count, CODES), method="svd")
-        code -= code.mean(axis=1, keepdims=True)
-        return {"main": main, "aux": aux[:, None, :] + code[..., :-1], "offset_main": offsets[:, 0],
-                "offset_aux": offsets[:, 1][:, None] + code[..., -1], **self.unpack(passive)}
+        part = np.broadcast_to(self.mean, (count, SIZE)).copy()
+        for name, indices in GROUPS.items():
+            if name == "gates":
+                continue
+            part[:, indices] += draw_group(rng, self.centred[name], count)
+        passive = draw_group(rng, np.concatenate([self.centred["gates"], self.centred_network], axis=1), count)
+        part[:, GROUPS["gates"]] += passive[:, :len(GROUPS["gates"])]
+        network = self.network_mean + passive[:, len(GROUPS["gates"]):].reshape(count, *self.network_mean.shape)
 
-    def unpack(self, passive):
-        """Network and input blocks of each part from its passive vector: (parts, 1, 3, ...)."""
-        blocks = {}
-        start = 0
-        for place in PLACES:
-            for name in ("network", "inputs"):
-                shape = self.passive_shapes[(place, name)]
-                size = int(np.prod(shape))
-                real = passive[:, start:start + size].reshape(-1, 1, *shape)
-                imaginary = passive[:, start + size:start + 2 * size].reshape(-1, 1, *shape)
-                blocks[f"{place}_{name}"] = real + 1j * imaginary
-                start += 2 * size
-        return blocks
+        codes = draw_group(rng, self.trim_codes["vectors"], count * CODES, self.trim_codes["scale"])
+        codes = codes.reshape(count, CODES, SIZE)
+        codes -= codes.mean(axis=1, keepdims=True)
+        candidates = draw_group(rng, self.dc_codes["vectors"], count * CODES, self.dc_codes["scale"])
+        candidates = candidates.reshape(count, CODES, SIZE)
+        steps = self.dc_mean + candidates - candidates[:, MATCHED:MATCHED + 1]
+        return {"part": part, "trim": codes, "dctrim": steps, "network": network}
 
-    def gains(self, drawn, place):
-        """Closed-loop supply gain of every drawn part and code at the three points: (parts, codes, 3)."""
-        width = len(TERMS)
-        column = {"tester": slice(0, width), "corner": slice(width, 2 * width)}[place]
-        mean = self.mean[place]
-        regulators = apply_terms(mean["regulators"], 0, drawn["main"][:, None, column])
-        regulators = apply_terms(regulators, 1, drawn["aux"][:, :, column])
-        return closed_supply_gain(regulators, drawn[f"{place}_network"], drawn[f"{place}_inputs"])
+    def gains(self, states, network, place, point=None):
+        """Closed-loop supply gain of states (..., SIZE) with networks (..., place, 3, 2, 4), at the three
+        points or at one of them."""
+        regulators, inputs = unpack(states, place, self.currents[PLACES.index(place)])
+        network = network[..., PLACES.index(place), :, :, :]
+        if point is not None:
+            index = list(POINTS).index(point)
+            regulators, network, inputs = (array[..., index, :, :] for array in (regulators, network, inputs))
+        return closed_supply_gain(regulators, network, inputs)
 
-    def outputs(self, drawn):
-        """VOUT of every drawn part and code at the corner, from offsets and network ratios."""
-        count = len(drawn["offset_main"])
-        ratios = np.broadcast_to(drawn["corner_network"][:, :, 0, :, 0:2].real, (count, CODES, 2, 2))
-        x = np.broadcast_to((self.vref + drawn["offset_main"])[:, None], (count, CODES))
-        nodes = np.stack([x, x + drawn["offset_aux"]], axis=-1)
-        return output_voltages(ratios, nodes)[..., 0]
+    def outputs(self, offsets, network):
+        """VOUT at the corner from the loops' offsets (..., 2) and the network's ratios at DC."""
+        ratios = network[..., PLACES.index("corner"), list(POINTS).index("dc"), :, 0:2].real
+        x = self.vref + offsets[..., 0]
+        return output_voltages(ratios, np.stack([x, x + offsets[..., 1]], axis=-1))[..., 0]
 
     def reconstruction_error_db(self):
-        """Largest error of the fitted loop terms against each sampled part's own blocks, at the three
-        points. A gain below FLOORS_DB counts as the floor, since no row or limit looks there."""
+        """Largest error of the packed states against each sampled part's own blocks at the three points.
+
+        Only the current columns are the corner's mean, so this checks the packing."""
         worst = 0.0
-        floor = 10 ** (np.array(FLOORS_DB) / 20)
-        for place in PLACES:
-            arrays = stacked(self.parts, place)
-            actual = closed_supply_gain(arrays["regulators"], arrays["network"], arrays["inputs"])
-            regulators = apply_terms(self.mean[place]["regulators"], 0, self.terms[place]["main"][:, None, :])
-            regulators = apply_terms(regulators, 1, self.terms[place]["aux"])
-            fitted = closed_supply_gain(regulators, arrays["network"], arrays["inputs"])
-            error = np.abs(fitted - actual) / np.maximum(np.abs(actual), floor)
-            worst = max(worst, float(np.max(20 * np.log10(1 + error))))
+        for index, part in enumerate(self.parts):
+            for array in params.ARRAYS:
+                network = self.samples["networks"][index]
+                for place in PLACES:
+                    rebuilt = self.gains(self.samples[array][index], network, place)
+                    actual = np.array([closed_supply_gain(*point_arrays(part["blocks"][place][array][code]))
+                                       for code in range(CODES)])
+                    error = np.abs(rebuilt - actual) / np.abs(actual)
+                    worst = max(worst, float(np.max(20 * np.log10(1 + error))))
         return worst
-
-
-def covariance(vectors):
-    vectors = np.asarray(vectors, dtype=float)
-    return {"mean": vectors.mean(axis=0), "centred": vectors - vectors.mean(axis=0)}
-
-
-def draw_group(rng, group, count):
-    """Deviations with the samples' own covariance, drawn as Gaussian weights of the centred samples.
-
-    This needs no factorisation of the covariance, whose entries span twenty decades here.
-    """
-    centred = group["centred"]
-    weights = rng.normal(size=(count, len(centred)))
-    return weights @ centred / math.sqrt(len(centred) - 1)
 
 
 # TESTER
@@ -214,89 +214,101 @@ def decibels(value):
     return 20 * np.log10(np.abs(value))
 
 
-def choose(gain, criterion):
-    """Held code and rejection of each part by the tester's own procedure, from its supply gains
-    at 10 kHz, (parts, codes). magnitude is the least whole ripple, matched the product's rule."""
-    held = np.empty(len(gain), dtype=int)
-    rejected = np.empty(len(gain), dtype=bool)
-    for part, gains in enumerate(gain):
-        if criterion == "matched":
-            choice = choose_matched(dict(enumerate(gains)), REJECT_DB)
-        elif criterion == "magnitude":
-            choice = choose_code(dict(enumerate(np.abs(gains))), limit_db=REJECT_DB, linear=True)
-        else:
-            raise ModelError(f"unknown criterion {criterion!r}")
-        held[part], rejected[part] = choice.code, choice.rejected
-    return held, rejected
+def noisy(gains, sigma, rng):
+    return gains + sigma * (rng.normal(size=gains.shape) + 1j * rng.normal(size=gains.shape))
 
 
-def tester_choice(trim_gain, noise_density, periods, rng, criterion, ripple_v=tester.RIPPLE_V):
-    """Codes chosen from demodulated ripple with the part's own noise, and their rejection."""
-    sigma = tester.demodulated_noise(noise_density, periods, TRIM_HZ)
-    noisy = trim_gain + (rng.normal(0, sigma, trim_gain.shape) + 1j * rng.normal(0, sigma, trim_gain.shape)) / ripple_v
-    return choose(noisy, criterion)
+def tester_choice(corner, drawn, periods, rng, ripple_v=tester.RIPPLE_V):
+    """The held pair of each part by the product's procedure on its demodulated 10 kHz gains.
+
+    TRIM is picked at the matched DC code and DCTRIM at that TRIM, each sweep a record of its own.
+    Returns the pair and the whole ripple the tester read at it (dB). A periods of None is a
+    noiseless tester.
+    """
+    sigma = 0.0 if periods is None else tester.demodulated_noise(corner.noise_10k, periods, TRIM_HZ) / ripple_v
+    rows = np.arange(len(drawn["part"]))
+
+    trim_states = drawn["part"][:, None, :] + drawn["trim"]
+    trim_gains = corner.gains(trim_states, drawn["network"][:, None], "tester", "trim")
+    measured = noisy(trim_gains, sigma, rng)
+    held_trim = np.array([choose_quadrature(dict(enumerate(gains))).code for gains in measured])
+
+    dc_states = drawn["part"][:, None, :] + drawn["trim"][rows, held_trim][:, None, :] + drawn["dctrim"]
+    dc_gains = corner.gains(dc_states, drawn["network"][:, None], "tester", "trim")
+    measured = noisy(dc_gains, sigma, rng)
+    choices = [choose_in_phase(dict(enumerate(gains)), REJECT_DB) for gains in measured]
+    held_dc = np.array([choice.code for choice in choices])
+    read_db = np.array([choice.gain_db for choice in choices])
+    return held_trim, held_dc, read_db
 
 
-def resolution_periods(tester_gains, noise_density, ripple_v=tester.RIPPLE_V):
-    """Whole periods a code that put the demodulated noise tester.FACTOR below the ripple
-    difference between the best code and any code WORTH_DB worse at 100 kHz, for 95% of parts."""
-    ripple = np.abs(tester_gains[..., 1]) * ripple_v
-    figure = decibels(tester_gains[..., 2])
-    best = np.argmin(ripple, axis=1)
-    rows = np.arange(len(best))
-    worse = figure - figure[rows, best][:, None] > WORTH_DB
-    difference = np.where(worse, ripple - ripple[rows, best][:, None], np.inf).min(axis=1)
-    finite = difference[np.isfinite(difference)]
-    if len(finite) == 0:
-        raise ModelError("no part has a code worth resolving")
-    needed = float(np.percentile(finite, 5))
-    return tester.record_periods(noise_density, ripple_v, difference_v=needed), needed
+def pair_states(drawn, trim, dctrim):
+    return drawn["part"] + drawn["trim"][np.arange(len(trim)), trim] + drawn["dctrim"][np.arange(len(trim)), dctrim]
 
 
-def evaluate(corner, tester_gains, at_corner, vout, held, rejected):
-    rows = np.arange(len(held))
-    tester_figure = decibels(tester_gains[..., 2])
-    corner_figure = decibels(at_corner[..., 2])
-    corner_dc = decibels(at_corner[..., 0])
-    held_vout = vout[rows, held]
-    passing = ((corner_figure[rows, held] <= PSG_100K_LIMIT_DB) & (corner_dc[rows, held] <= PSG_DC_LIMIT_DB)
-               & (held_vout >= WINDOW_V[0]) & (held_vout <= WINDOW_V[1]))
-    # A rejected part is not trimmed, so the choice is judged on the accepted parts alone
+def every_pair(corner, drawn, place, point):
+    """Supply gain of every part at every pair at one point: (parts, 16, 16)."""
+    result = np.empty((len(drawn["part"]), CODES, CODES), dtype=complex)
+    for start in range(0, len(drawn["part"]), CHUNK):
+        part = slice(start, start + CHUNK)
+        states = (drawn["part"][part, None, None, :] + drawn["trim"][part, :, None, :]
+                  + drawn["dctrim"][part, None, :, :])
+        result[part] = corner.gains(states, drawn["network"][part, None, None], place, point)
+    return result
+
+
+def judge(corner, drawn, held_trim, held_dc, read_db, limit_db, grids=None):
+    rows = np.arange(len(held_trim))
+    states = pair_states(drawn, held_trim, held_dc)
+    at_corner = corner.gains(states, drawn["network"], "corner")
+    figure_db = decibels(at_corner[:, list(POINTS).index("figure")])
+    dc_db = decibels(at_corner[:, list(POINTS).index("dc")])
+    vout = corner.outputs(states[:, OFFSETS].real, drawn["network"])
+    rejected = read_db > limit_db
     accepted = ~rejected
+    fails = {"psg_100k": figure_db > PSG_100K_LIMIT_DB, "psg_dc": dc_db > PSG_DC_LIMIT_DB,
+             "window": (vout < WINDOW_V[0]) | (vout > WINDOW_V[1])}
+    failing = fails["psg_100k"] | fails["psg_dc"] | fails["window"]
+    result = {
+        "parts": len(held_trim),
+        "trimmed_yield": float(np.mean(accepted & ~failing)),
+        "rejected": float(np.mean(rejected)),
+        "escapes": float(np.mean(accepted & failing)),
+        **{f"escapes_{row}": float(np.mean(accepted & failed)) for row, failed in fails.items()},
+        "rejected_passing": float(np.mean(rejected & ~failing)),
+    }
+    if grids is None:
+        return result
     if not accepted.any():
         raise ModelError(f"{corner.name}: every part is rejected")
-    loss = (tester_figure[rows, held] - tester_figure.min(axis=1))[accepted]
-    corner_loss = (corner_figure[rows, held] - corner_figure.min(axis=1))[accepted]
-    beaten = ((corner_figure > corner_figure[rows, held][:, None]).sum(axis=1) / (CODES - 1))[accepted]
-    inside = (vout >= WINDOW_V[0]) & (vout <= WINDOW_V[1])
-    return {
-        "parts": len(held),
-        "trimmed_yield": float(np.mean(passing & ~rejected)),
-        "rejected": float(np.mean(rejected)),
-        "psg_100k_pass": float(np.mean(corner_figure[rows, held] <= PSG_100K_LIMIT_DB)),
-        "psg_dc_pass": float(np.mean(corner_dc[rows, held] <= PSG_DC_LIMIT_DB)),
-        "window_pass": float(np.mean((held_vout >= WINDOW_V[0]) & (held_vout <= WINDOW_V[1]))),
-        "no_code_in_window": float(np.mean(~inside.any(axis=1))),
-        "psg_100k_worst_db": float(corner_figure[rows, held].max()),
-        "psg_100k_p99_db": float(np.percentile(corner_figure[rows, held], 99)),
-        "psg_dc_worst_db": float(corner_dc[rows, held].max()),
-        "choice_loss_p50_db": float(np.percentile(loss, 50)),
-        "choice_loss_p99_db": float(np.percentile(loss, 99)),
-        "choice_loss_worst_db": float(loss.max()),
-        "choice_loss_over_limit": float(np.mean(loss > CHOICE_LIMIT_DB)),
-        "corner_loss_p99_db": float(np.percentile(corner_loss, 99)),
-        "beats_random_code": float(np.mean(beaten)),
-        "vout_extreme_low_v": float(vout.min(axis=1).min()),
-        "vout_extreme_low_p1_v": float(np.percentile(vout.min(axis=1), 1)),
-        "vout_extreme_high_v": float(vout.max(axis=1).max()),
-        "vout_extreme_high_p99_v": float(np.percentile(vout.max(axis=1), 99)),
-    }
+    shipped = {"psg_100k": figure_db[accepted], "psg_dc": dc_db[accepted]}
+    for row, values in shipped.items():
+        for level in (50, 90, 99, 99.9):
+            result[f"{row}_p{level:g}_db"] = float(np.percentile(values, level))
+        result[f"{row}_worst_db"] = float(values.max())
+    corner_figure = decibels(grids["corner_figure"])
+    corner_dc = decibels(grids["corner_dc"])
+    tester_figure = decibels(grids["tester_figure"])
+    held_figure = corner_figure[rows, held_trim, held_dc]
+    others = CODES * CODES - 1
+    result["beats_random_pair_100k"] = float(np.mean(
+        ((corner_figure > held_figure[:, None, None]).sum(axis=(1, 2)) / others)[accepted]))
+    result["beats_random_pair_dc"] = float(np.mean(
+        ((corner_dc > corner_dc[rows, held_trim, held_dc][:, None, None]).sum(axis=(1, 2)) / others)[accepted]))
+    loss = (tester_figure[rows, held_trim, held_dc] - tester_figure.min(axis=(1, 2)))[accepted]
+    result["choice_loss_p99_db"] = float(np.percentile(loss, 99))
+    result["choice_loss_over_limit"] = float(np.mean(loss > CHOICE_LIMIT_DB))
+    offsets = (drawn["part"][:, None, None, OFFSETS] + drawn["trim"][:, :, None, OFFSETS]
+               + drawn["dctrim"][:, None, :, OFFSETS]).real
+    extremes = corner.outputs(offsets, drawn["network"][:, None, None])
+    result["vout_held_low_v"] = float(vout.min())
+    result["vout_held_high_v"] = float(vout.max())
+    result["vout_any_pair_low_v"] = float(extremes.min())
+    result["vout_any_pair_high_v"] = float(extremes.max())
+    return result
 
 
 # REPORT
-CRITERIA = ("matched", "magnitude")
-
-
 def run(paths, count, seed, periods=tester.PERIODS):
     by_corner = {}
     for path in paths:
@@ -308,46 +320,75 @@ def run(paths, count, seed, periods=tester.PERIODS):
     for name, parts in sorted(by_corner.items()):
         corner = Corner(parts)
         drawn = corner.draw(count, np.random.default_rng(seed))
-        tester_gains = corner.gains(drawn, "tester")
-        at_corner = corner.gains(drawn, "corner")
-        vout = corner.outputs(drawn)
-        needed, difference = resolution_periods(tester_gains, corner.noise_10k)
-        result = {"samples": corner.count, "noise_10k_nv": corner.noise_10k * 1e9, "resolution_uv": difference * 1e6,
-                  "needed_periods": needed, "periods": periods, "reconstruction_db": corner.reconstruction_error_db()}
-        for criterion in CRITERIA:
-            noiseless, rejected = choose(tester_gains[..., 1], criterion)
-            sweep = {"noiseless": {**evaluate(corner, tester_gains, at_corner, vout, noiseless, rejected),
-                                   "same_as_noiseless": 1.0}}
-            for length in sorted(set(PERIOD_SWEEP) | {periods}):
-                held, rejected = tester_choice(tester_gains[..., 1], corner.noise_10k, length,
-                                               np.random.default_rng([seed, length]), criterion)
-                sweep[length] = {**evaluate(corner, tester_gains, at_corner, vout, held, rejected),
-                                 "same_as_noiseless": float(np.mean(held == noiseless))}
-            result[criterion] = sweep
+        grids = {"corner_figure": every_pair(corner, drawn, "corner", "figure"),
+                 "corner_dc": every_pair(corner, drawn, "corner", "dc"),
+                 "tester_figure": every_pair(corner, drawn, "tester", "figure")}
+        choice = tester_choice(corner, drawn, periods, np.random.default_rng([seed, periods]))
+        noiseless = tester_choice(corner, drawn, None, np.random.default_rng([seed, 0]))
+        result = {"samples": corner.count, "noise_10k_nv": corner.noise_10k * 1e9,
+                  "reconstruction_db": corner.reconstruction_error_db(),
+                  **judge(corner, drawn, *choice, REJECT_DB, grids),
+                  "same_as_noiseless": float(np.mean((choice[0] == noiseless[0]) & (choice[1] == noiseless[1])))}
+        result["limits"] = {limit: judge(corner, drawn, *choice, limit) for limit in LIMIT_SWEEP}
+        records = {"noiseless": (noiseless, 1.0)}
+        for length in PERIOD_SWEEP:
+            held = choice if length == periods else tester_choice(corner, drawn, length,
+                                                                  np.random.default_rng([seed, length]))
+            records[length] = (held, float(np.mean((held[0] == noiseless[0]) & (held[1] == noiseless[1]))))
+        result["records"] = {length: {**judge(corner, drawn, *held, REJECT_DB), "same_as_noiseless": same}
+                             for length, (held, same) in records.items()}
         results[name] = result
     return results
 
 
-def table(results, criterion):
+SUMMARY = ("samples", "noise_10k_nv", "reconstruction_db", "parts", "trimmed_yield", "rejected", "escapes",
+           "escapes_psg_100k", "escapes_psg_dc", "escapes_window", "rejected_passing", "beats_random_pair_100k",
+           "beats_random_pair_dc", "choice_loss_p99_db", "choice_loss_over_limit", "same_as_noiseless",
+           "vout_held_low_v", "vout_held_high_v", "vout_any_pair_low_v", "vout_any_pair_high_v")
+SPREAD = ("p50", "p90", "p99", "p99.9", "worst")
+
+
+def cell(value):
+    return f"{value:d}" if isinstance(value, int) else f"{value:.4g}"
+
+
+def table(results):
     names = list(results)
     lines = ["| Figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
-    for key in ("samples", "noise_10k_nv", "resolution_uv", "needed_periods", "periods", "reconstruction_db"):
-        lines.append(f"| {key} | " + " | ".join(f"{results[name][key]:.4g}" for name in names) + " |")
-    chosen = {name: results[name][criterion][results[name]["periods"]] for name in names}
-    for key in chosen[names[0]]:
-        lines.append(f"| {key} | " + " | ".join(f"{chosen[name][key]:.4g}" for name in names) + " |")
+    for key in SUMMARY:
+        lines.append(f"| {key} | " + " | ".join(cell(results[name][key]) for name in names) + " |")
     return "\n".join(lines)
 
 
-def sweep_table(results):
-    lines = ["| Corner | Rule | Periods | Same code as noiseless | Choice loss p99 dB | Over 3 dB | Rejected "
-             "| Trimmed yield |", "|---|---|---|---|---|---|---|---|"]
+def spread_table(results):
+    lines = ["| Corner | Row | " + " | ".join(SPREAD) + " |", "|---|---|" + "---|" * len(SPREAD)]
     for name, result in results.items():
-        for criterion in CRITERIA:
-            for length, figures in result[criterion].items():
-                lines.append(f"| {name} | {criterion} | {length} | {figures['same_as_noiseless']:.4f} "
-                             f"| {figures['choice_loss_p99_db']:.3f} | {figures['choice_loss_over_limit']:.4f} "
-                             f"| {figures['rejected']:.4f} | {figures['trimmed_yield']:.4f} |")
+        for row, label in (("psg_100k", "PSG at 100 kHz, dB"), ("psg_dc", "PSG at DC, dB")):
+            values = " | ".join(f"{result[f'{row}_{level}_db']:.2f}" for level in SPREAD)
+            lines.append(f"| {name} | {label} | {values} |")
+    return "\n".join(lines)
+
+
+def limit_table(results):
+    heads = " | ".join(f"{name} rejected | {name} escapes | {name} yield" for name in results)
+    lines = [f"| Limit dB | {heads} |",
+             "|---|" + "---|---|---|" * len(results)]
+    for limit in LIMIT_SWEEP:
+        cells = []
+        for result in results.values():
+            figures = result["limits"][limit]
+            cells.append(f"{figures['rejected']:.4f} | {figures['escapes']:.4f} | {figures['trimmed_yield']:.4f}")
+        lines.append(f"| {limit:g} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def record_table(results):
+    lines = ["| Corner | Periods | Same pair as noiseless | Rejected | Escapes | Trimmed yield |",
+             "|---|---|---|---|---|---|"]
+    for name, result in results.items():
+        for length, figures in result["records"].items():
+            lines.append(f"| {name} | {length} | {figures['same_as_noiseless']:.4f} | {figures['rejected']:.4f} "
+                         f"| {figures['escapes']:.4f} | {figures['trimmed_yield']:.4f} |")
     return "\n".join(lines)
 
 
@@ -358,6 +399,7 @@ def main(argv=None):
     parser.add_argument("--parts", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--periods", type=int, default=tester.PERIODS, help="tester record a code, in periods")
+    parser.add_argument("--netlist", required=True, help="the netlist of the model bench's runs, for the report")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     if args.parts < 100:
@@ -368,12 +410,21 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     args.out.mkdir(parents=True, exist_ok=True)
+    corners = ", ".join(results)
+    samples = ", ".join(f"{result['samples']} at {name}" for name, result in results.items())
     text = "\n\n".join([
-        "# Trimmed yield", f"{args.parts} parts a corner, seed {args.seed}, tester record {args.periods} periods "
-        f"of {tester.RIPPLE_V * 1e3:g} mV at {TRIM_HZ / 1e3:g} kHz, reject limit {REJECT_DB:g} dB.",
-        "## Product rule (matched)", table(results, "matched"),
-        "## Least whole ripple, for comparison", table(results, "magnitude"),
-        "## Tester record", sweep_table(results), ""])
+        "# Trimmed yield",
+        f"Sampled parts from the model bench on the {args.netlist} ({samples}). {args.parts} synthetic parts a "
+        f"corner ({corners}), seed {args.seed}. The tester records {args.periods} periods of "
+        f"{tester.RIPPLE_V * 1e3:g} mV at {TRIM_HZ / 1e3:g} kHz a code, picks TRIM from the part in quadrature at "
+        f"DCTRIM {MATCHED}, then DCTRIM from the part in phase at that TRIM, and rejects a part whose ripple there "
+        f"is above {REJECT_DB:g} dB. An escape is an accepted part that fails psg_100k ({PSG_100K_LIMIT_DB:g} dB), "
+        f"psg_dc ({PSG_DC_LIMIT_DB:g} dB) or the output window ({WINDOW_V[0]:g} to {WINDOW_V[1]:g} V) at the "
+        f"corner. A sampled part's DC steps are taken at its own held TRIM and applied at every TRIM code.",
+        "## Product procedure", table(results),
+        "## Held pair's supply gain at the corner, accepted parts", spread_table(results),
+        "## Reject limit", limit_table(results),
+        "## Tester record", record_table(results), ""])
     (args.out / "yield.md").write_text(text)
     print(text)
     return 0

@@ -10,7 +10,8 @@ import pytest
 
 from model import (BETA, EXCITATIONS, Blocks, ModelError, extract, integrated, output_noise, output_voltages,
                    supply_gain)
-from model import params
+from model import params, trimmed_yield
+from trim import choose_in_phase, choose_quadrature
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -239,6 +240,76 @@ def test_largest_step():
     gains = {code: complex(120e-6 * (code - 8), 3e-5) for code in range(16)}
     gains[4] = complex(-300e-6, 0)
     assert bench.largest_step(gains) == pytest.approx(300)
+
+
+# TRIMMED YIELD
+def yield_parts(blocks, count=4, spread=0.0, tails=0.0):
+    """Parts with an in-phase error, TRIM codes that move the auxiliary loop's supply column in
+    quadrature by tails a code and DCTRIM codes that move it in phase, with a spread between parts.
+    Each part's DC sweep is at the TRIM its tester picks."""
+    rng = np.random.default_rng(7)
+    scale = np.abs(blocks.regulators[:, 1, 2])
+
+    def entry(step):
+        moved = Blocks(blocks.frequency, blocks.regulators.copy(), blocks.network, blocks.inputs)
+        moved.regulators[:, 1, 2] += (4 + step) * scale
+        return moved
+
+    parts = []
+    for _ in range(count):
+        part = part_record(blocks)
+        trim_drift, dc_drift = 1 + spread * rng.normal(size=(2, 2))
+        for place, drift in zip(params.PLACES, trim_drift):
+            part["blocks"][place]["trim"] = {code: entry(tails * 1j * (code - 5) * drift) for code in range(16)}
+        tester = part["blocks"]["tester"]["trim"]
+        held = choose_quadrature({code: supply_gain(blocks)[blocks.at(10e3)] for code, blocks in tester.items()}).code
+        for place, trim, drift in zip(params.PLACES, trim_drift, dc_drift):
+            part["blocks"][place]["dctrim"] = {code: entry(tails * 1j * (held - 5) * trim - 1.23 * (code - 8) * drift)
+                                               for code in range(16)}
+        part["held"] = {"trim": held, "dctrim": 8}
+        parts.append(part)
+    return parts
+
+
+def test_yield_procedure_known_answer(linear):
+    # The tails are alike, so any TRIM is right, and DCTRIM 11 is the DC candidate nearest the
+    # in-phase zero
+    blocks = extract(linear[0])
+    parts = yield_parts(blocks)
+    corner = trimmed_yield.Corner(parts)
+    assert corner.reconstruction_error_db() < 1e-6
+    drawn = corner.draw(5, np.random.default_rng(1))
+    held_trim, held_dc, read_db = trimmed_yield.tester_choice(corner, drawn, None, np.random.default_rng(2))
+    gains = {code: supply_gain(entry)[entry.at(10e3)] for code, entry in parts[0]["blocks"]["tester"]["dctrim"].items()}
+    assert np.all(held_dc == 11)
+    assert choose_in_phase(gains, -60).code == 11
+    whole_db = 20 * np.log10(abs(gains[11]))
+    assert read_db == pytest.approx(np.full(5, whole_db), abs=1e-6)
+    accepted = trimmed_yield.judge(corner, drawn, held_trim, held_dc, read_db, whole_db + 0.1)
+    rejected = trimmed_yield.judge(corner, drawn, held_trim, held_dc, read_db, whole_db - 0.1)
+    assert accepted["rejected"] == 0 and rejected["rejected"] == 1 and rejected["escapes"] == 0
+
+
+def test_yield_draws_follow_the_samples(linear):
+    corner = trimmed_yield.Corner(yield_parts(extract(linear[0]), count=6, spread=0.2, tails=-17))
+    drawn = corner.draw(4000, np.random.default_rng(3))
+    sampled = corner.samples["dctrim"][:, 12, :] - corner.samples["dctrim"][:, 8, :]
+    synthetic = drawn["dctrim"][:, 12, :] - drawn["dctrim"][:, 8, :]
+    index = np.argmax(np.abs(sampled).std(axis=0))
+    assert synthetic[:, index].mean() == pytest.approx(sampled[:, index].mean(), rel=0.05)
+    assert np.all(drawn["dctrim"][:, 8, :] == 0)
+
+
+def test_yield_of_missing_or_garbled_files_fails(tmp_path, linear, capsys):
+    assert trimmed_yield.main([str(tmp_path / "absent.json"), "--netlist", "schematic core",
+                               "--out", str(tmp_path / "out")]) == 1
+    assert "cannot read" in capsys.readouterr().err
+    paths = []
+    for number, part in enumerate(yield_parts(extract(linear[0]), count=2)):
+        paths.append(tmp_path / f"part{number}.json")
+        params.save(paths[-1], part)
+    with pytest.raises(ModelError, match="at least 3"):
+        trimmed_yield.run(paths, 100, 1)
 
 
 # TRANSISTORS

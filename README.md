@@ -68,7 +68,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make test` | the tests: pytest, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
 | `make BENCH CORNER=ss_cold` | one bench at one corner (trim, vout, line, loop, step, quiescent, noise, logic, flow) |
 | `make decoder` | runs the kit's stock OpenROAD flow (sky130hd) on `rtl/decoder.sv` in `build/decoder` (about 50 s) and writes `circuits/decoder.sp` from the routed netlist with `flow/write_spice.py`; `make signoff` does this first |
-| `make yield` | the model bench over 20 mismatch samples at tt, ss_cold and ff_hot, then the trimmed yield of 10,000 synthetic parts a corner; the tables and the command go to `runs/yield/` |
+| `make yield` | the model bench over 20 mismatch samples at tt, ss_cold and ff_hot (`YIELD_SAMPLES`, `YIELD_CORNERS`, and `YIELD_FLAGS` for `signoff sim`, such as `--schematic -j 3`), then the trimmed yield of 10,000 synthetic parts a corner with both trim arrays; the tables and the command go to `runs/yield/` |
 | `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
 | `make layout-png` | renders that GDS into `doc/core_layout.png`, which is committed with its generator `layout/picture.py` |
 | `make crossings` | every bench once at the sixteen crossings of process, temperature, supply and passives, the loop bench also at IBIAS ±20%; the table, failures included, goes to `runs/crossings/` |
