@@ -67,10 +67,10 @@ YIELD_CORNERS ?= tt ss_cold ff_hot
 YIELD_FLAGS ?=
 YIELD_NETLIST = $(if $(findstring --schematic,$(YIELD_FLAGS)),schematic core,extracted core)
 
-yield: layout decoder
+yield: layout decoder $(VENV)/bin/python
 	rm -rf build/yield
 	mkdir -p build/yield runs/yield
-	set -e; for corner in $(YIELD_CORNERS); do \
+	set -e; export PATH=$(abspath $(VENV))/bin:$$PATH; for corner in $(YIELD_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples $(YIELD_SAMPLES) $(YIELD_FLAGS) --out build/yield/$$corner \
 	    > build/yield/$$corner.log 2>&1 || { tail -n 5 build/yield/$$corner.log; exit 1; }; \
 	  tail -n 3 build/yield/$$corner.log; \
@@ -78,7 +78,7 @@ yield: layout decoder
 	echo 'make yield YIELD_SAMPLES=$(YIELD_SAMPLES) YIELD_CORNERS="$(YIELD_CORNERS)" YIELD_FLAGS="$(YIELD_FLAGS)"' \
 	  > runs/yield/command.txt
 	cat build/yield/*.log > runs/yield/model_runs.log
-	python3 -m model.trimmed_yield build/yield/*/spec/model/*_sample_*/model_params.json --parts 10000 --seed 1 \
+	$(RUN) python3 -m model.trimmed_yield build/yield/*/spec/model/*_sample_*/model_params.json --parts 10000 --seed 1 \
 	  --netlist "$(YIELD_NETLIST)" --out runs/yield > /dev/null
 	head -n 40 runs/yield/yield.md
 
