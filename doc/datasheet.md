@@ -1,6 +1,6 @@
 # Lyntrim 1.40 V regulator macro
 
-Lyntrim is a SKY130 hard macro that regulates the chip's 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end of up to 2 mA. It is a dual op amp regulator. A main regulator drives the rail, an auxiliary regulator drives a one-tenth replica of the known load, and a network of matched resistors subtracts the auxiliary loop's supply error from the main loop's. A 4-bit production trim picks the one of sixteen tail transistors in the auxiliary error amplifier that best matches the two loops. After trim the rail's power supply gain (PSG) at 100 kHz is -45 dB or lower at every corner.
+Lyntrim is a SKY130 hard macro that regulates the chip's 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end of up to 2 mA. It is a dual op amp regulator. A main regulator drives the rail, an auxiliary regulator drives a one-tenth replica of the known load, and a network of matched resistors subtracts the auxiliary loop's supply error from the main loop's. Two 4-bit production trims act on the auxiliary error amplifier. TRIM picks one of sixteen tail transistors, which matches the two loops' supply gains in quadrature with the supply, and DCTRIM picks one of sixteen turn cascodes, which trims the in-phase DC error. Both amplifiers also carry a tail that follows the load, which lowers the rail's floor at 100 kHz. After trim the rail's power supply gain (PSG) at 100 kHz is -45 dB or lower at every corner.
 
 The rail's 100 pF output capacitor is inside the macro, and the front end connects to VOUT directly. The stability rows below hold with that capacitor and a resistive load alone.
 
@@ -13,9 +13,10 @@ The rail's 100 pF output capacitor is inside the macro, and the front end connec
 | VOUT | output | 1.40 V, 0 to 2 mA | regulated rail |
 | VREF | input | 0.8 V | reference from the chip's bandgap, drives only gates |
 | IBIAS | input | 10 uA into the pin | bias current, sunk by the macro's mirror tree |
-| TRIM[3:0] | input | 0 or VDD | trim code, static after test |
+| TRIM[3:0] | input | 0 or VDD | supply-gain trim code, static after test |
+| DCTRIM[3:0] | input | 0 or VDD | DC-error trim code, static after test |
 
-TRIM must always be driven. The decoder asserts SEL0 whenever no other select is, so an input state that selects nothing still leaves the auxiliary amplifier a tail, but an undriven input leaves the selected tail undefined. The chip's trim register should deliver code 0 from reset until the trimmed code is loaded.
+TRIM and DCTRIM must always be driven. The decoder asserts SEL0 whenever no other tail select is, and DSEL8 whenever no other DC select is, so an input state that selects nothing still leaves the auxiliary amplifier a tail and the matched cascode, but an undriven input leaves the selection undefined. The chip's trim register should deliver TRIM 0 and DCTRIM 8 from reset until the trimmed codes are loaded.
 
 ## Operating conditions
 
@@ -53,9 +54,12 @@ Worst case over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.70 V, -40 C, res l
 
 ## Trim on the tester
 
-Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds a 100 mV, 10 kHz sine to VDD, which keeps the supply inside 1.70 to 1.90 V. At each of the sixteen codes it records 3000 periods (0.3 s) of VDD and VOUT and demodulates both at 10 kHz. The part's own output noise, about 235 nV/√Hz at 10 kHz, then leaves about 0.43 uVrms in each demodulated quadrature.
+Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds a 100 mV, 10 kHz sine to VDD, which keeps the supply inside 1.70 to 1.90 V, and demodulates VDD and VOUT at 10 kHz. The trim takes two steps, once each:
 
-The code written is the one whose supply gain (the VOUT phasor over the VDD phasor) has the least part in quadrature with the supply, among the codes whose whole ripple is -65 dB or lower. A part with no such code is rejected. The quadrature part is the capacitive mismatch of the two loops, which sets the figure at 100 kHz, while the in-phase part follows the loops' DC supply gain and hardly changes the 100 kHz figure. The procedure is `trim.choose_matched` after `trim.supply_gain`, and the code is then held at every corner.
+1. With DCTRIM at 8, each TRIM code is recorded for 3000 periods (0.3 s). The code written is the one whose supply gain (the VOUT phasor over the VDD phasor) has the least part in quadrature with the supply.
+2. At that TRIM code, each DCTRIM code is recorded for 400 periods (40 ms). The code written is the one with the least part in phase with the supply. A part whose whole ripple at that pair is above the reject limit is rejected.
+
+The quadrature part is the capacitive mismatch of the two loops, and the in-phase part is their DC error. The procedure is `trim.choose_quadrature` and then `trim.choose_in_phase` after `trim.supply_gain`, and both codes are then held at every corner.
 
 ## Area
 

@@ -252,11 +252,9 @@ The extracted core is flat, so its inner nets take names such as `xotaa_t10`, an
 
 ## Open against the plan
 
-- One loop's DC supply gain is -52 to -56 dB over the sampled parts, against the plan's budget of -65 dB (R20). The matched trim rule keeps the choice loss small, but the -65 dB reject limit reads this term and, in the model's yield, rejects 2.6 to 11.7% of parts that would nearly all pass their rows. Raising the OTA's output resistance (longer output cascodes) is the next step, and it changes the drawn core.
-- The model puts 0.4 to 0.7% of accepted parts above the 3 dB trim_choice row, although every sampled part in CI meets it.
-- At ff and zero load the OTA's PMOS output stack runs in triode (F6, R26). VOUT stays in its window.
-- On a 1 us supply ramp with the bias present, VOUT peaks at up to 1.62 V (F5).
-- The core takes 15541 um2 against the plan's budget of 10000 um2. Each OTA's sixteen tails and switches sit in one row with a dummy at each end, which sets the width at 196 um, and the space above the tail rows beside the input pair and mirrors is left empty. Folding the tails into two rows would meet the budget but gives up the single row that keeps every candidate on the same gradient.
-- The noise stretch row is missed at every corner. Flicker noise of the OTAs' 4/2 um NMOS mirror devices and the network resistors dominate.
-- The trim and model benches take about 100 s a run under CI's load, so CI runs 17 min on 8 cores against the plan's 30 min budget, with less room than planned.
-- The pass array, the MIM capacitors, the network and the decoder are not drawn into the macro, so the macro's area is an estimate and the guard rings of R24 exist only around the core.
+Every open item is a row of `signoff/pending`, with its best figure. In short:
+
+- The DC array works but misses its step and range budgets under mismatch, because each candidate's own threshold spread is as large as a step. Larger candidates, or a flatter lever than the turn devices' Vsd, are the next step.
+- The systematic supply-gain match of the two loops at 100 kHz is 5.9% at tt with no mismatch, against the project's 1.5% row. Schematic runs without the sense unit's twin and without the Miller shunts read 5.7%, so neither causes it, and the cause is not isolated.
+- The noise stretch row is missed at ff_hot, the quiescent current misses its budget at ss_cold, and the supply-step, 100 MHz PSG and fast-ramp start-up benches are not written yet.
+- The core takes 16583 um2 against 10000 um2, and the macro is not drawn.
