@@ -23,43 +23,27 @@ VREF ─┤− OTA_M │──────┬────┤ MP_M, 10 units │�
 
 ## Results
 
-Figures from the CI run (`.ci/run`, which runs `signoff run` on each configuration in `signoff/`) of 2026-12-24 on a clean clone, 1027 s on 8 cores. The core is extracted from its layout, and the bias tree, the decoder (written from its routed netlist) and the macro level are simulated as schematics. Trimmed rows use 8 mismatch samples a corner, the model row 5. The worst corner is named. The same figures come from any run of the same commit, since every seed is fixed.
+These figures are from the second generation, on the extracted core. The CI run on a clean clone of 2026-12-24 (`.ci/run`) gave SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the rail row and the planted layout fault) and `signoff/crossings.toml`; the figures of `signoff/lyntrim.toml` below were read from its run folder while that run was still going, so its verdict is not recorded here. The worst corner is named, and every seed is fixed.
 
-| Row | Limit | Worst | Where | Netlist |
+| Row | Limit | Worst | Where | Run |
 |---|---|---|---|---|
-| Whole circuit, 100 kHz ripple, typical corner | -45 dB | -58.0 dB | tt | extracted core |
-| Whole circuit, 100 kHz ripple | -45 dB | -51.8 dB | ff_hot | extracted core |
-| Whole circuit, 100 kHz ripple, core configuration | -45 dB | -51.8 dB | ff_hot | extracted core |
-| Start-up after the supply ramp (bias 50 us late) | 100 us | 52.7 us | ff_hot | extracted core |
-| Trim choice loss at 100 kHz | 3 dB | 0.27 dB | ff_hot, sample 8 | extracted core |
-| PSG at 100 kHz, trimmed, full load | -45 dB | -50.6 dB | ff_hot, sample 7 | extracted core |
-| PSG at DC, trimmed, full load | -60 dB | -64.8 dB | ff_hot, sample 6 | extracted core |
-| Output voltage, any code, zero to full load | 1.358 to 1.442 V | 1.395 to 1.421 V | ff_hot | extracted core |
-| Line, 1.70 V against 1.80 V at 2 mA | 1 % | 0.0004 % | ff_hot | extracted core |
-| Phase margin, main loop, 0.2 to 2 mA | 45 deg | 67.5 deg | ss_cold, 0.2 mA | extracted core |
-| Phase margin, auxiliary loop, 0.2 to 2 mA | 45 deg | 74.4 deg | ss_cold, 0.2 mA | extracted core |
-| Load step 0.2 to 2 mA, 1 us edges | 80 mV | 18.4 mV | ff_hot | extracted core |
-| Quiescent current, zero load | 600 uA | 559 uA | tt | extracted core |
-| Model against transistors, PSG at 100 kHz | 3 dB | 0.055 dB | tt, sample 4 | model and extracted core |
-| Decoder bench, failed checks | 0 | 0 | RTL and routed netlist | logic |
-| Decoder reset test, unknown outputs | 0 | 0 | RTL and routed netlist with power pins | logic |
-| Decoder routing and DRC violations | 0 | 0 | stock OpenROAD flow | layout |
-| Decoder worst slack, slow and fast corner, 5% derate | 0 ns | 1.297 and 3.102 ns | ss_100C_1v60, ff_n40C_1v95 | routed |
-| Phase margin at zero load, main and auxiliary (own rows) | 45 deg | 59.2 and 71.0 deg | ss_cold | extracted core |
-| Ring ratio of a 20 uA step at zero load (own row) | 0.233 | 0.115 | ss_cold | extracted core |
-| Systematic supply-gain match at 100 kHz (own row) | 1.5 % | 0.67 % | ff_hot | model |
-| Phase margin at ss, 125 C, 1.95 V, res and cap low, IBIAS 8 to 12 uA, main and auxiliary (`crossings` rows) | 50 deg | 60.3 and 67.7 deg | IBIAS 8 uA, 0.2 mA | extracted core |
-| The same crossing at zero load, main and auxiliary (`crossings` rows) | 45 deg | 49.4 and 62.5 deg | IBIAS 8 uA | extracted core |
-| The same crossing, ring ratio at zero load (`crossings` row) | 0.233 | 0.197 | IBIAS 10 uA | extracted core |
-| Core DRC, LVS and area | clean | clean, 15541 um2 | | layout |
-| Stretch: PSG at 100 kHz | -60 dB | -50.6 dB (missed) | ff_hot, sample 7 | extracted core |
-| Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 77.3 uVrms (missed) | ff_hot | extracted core, from .noise |
+| Whole circuit, 100 kHz ripple | -45 dB | -48.1 dB (-65.7 at tt, -60.1 at ff_hot) | ss_cold | CI, rail bench |
+| Start-up after the supply ramp (bias 50 us late) | 100 us | 52.5 us | ff_hot | CI, rail bench |
+| PSG at 100 kHz, trimmed, full load | -45 dB | -56.3 dB | ff_hot, sample 4 | CI, 17 of 24 trim runs |
+| PSG at DC, trimmed, full load | -60 dB | -66.3 dB | ff_hot, sample 3 | CI, 17 of 24 trim runs |
+| Trim choice loss at 100 kHz (TRIM at DCTRIM 8) | 3 dB | 1.27 dB | | CI, 17 of 24 trim runs |
+| Phase margin, main and auxiliary, 0.2 to 2 mA | 45 deg | 65.4 and 70.9 deg | ss_cold, 0.2 mA | `signoff sim ... loop`, 3 corners |
+| Phase margin at zero load, main and auxiliary | 45 deg | 58.2 and 67.7 deg | ss_cold | `signoff sim ... loop` |
+| Auxiliary loop gain at 100 kHz, 2 mA | 47 (plan) | 47.4 (65.6 tt, 76.6 ss_cold) | ff_hot | `signoff sim ... loop` |
+| Gain margin at 2 mA | 10 dB (plan) | 11.3 dB | ff_hot, auxiliary | `signoff sim ... loop` |
+| Loop rows at the 48 crossings and IBIAS +-20% | 50 deg, 45 deg at zero load, 10 dB | 51.8 deg, 46.0 deg, 10.9 dB | see runs/crossings | `signoff sim runs/crossings.toml loop` |
+| Quiescent current, zero load | 600 uA | 567 uA | tt | quiescent bench |
+| Load step 0.2 to 2 mA | 80 mV | 14.5 mV | ff_hot | step bench (before the Miller change) |
+| Core DRC, LVS and area | clean | clean, 16583 um2 | | CI, core configuration |
+| Stretch: PSG at 100 kHz | -60 dB | -56.3 dB (missed) | ff_hot, sample 4 | CI |
+| Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 65.2 uVrms (missed) | ff_hot | noise bench (before the Miller change) |
 
-All four planted faults are caught in the same run: the shorted main Miller resistor fails zero_load_ringing, the auxiliary Miller capacitor drawn with six units fails the model's match row, the NOR that misses SEL1 fails the decoder bench, and SEL15 wired on SEL14 in the layout fails LVS. The model's noise estimate stands beside the noise bench's figure in the datasheet, and the trimmed yield of the model is in `runs/yield/` and the datasheet.
-
-The figures of every bench at the sixteen crossings of process, temperature, supply and passives are in `runs/crossings/`, from `make crossings`.
-
-Every open item is listed in `signoff/pending`, which CI prints.
+The planted layout fault (SEL15 wired on SEL14) fails LVS in the CI run. The rail's 100 kHz ripple at ss_cold fell from -69.8 dB before the last compensation change (C_M 4.0 pF with the Miller shunts) to -48.1 dB, and the cause is not isolated. Every open item, with its best figure, is in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
