@@ -30,6 +30,8 @@ TRIM and DCTRIM must always be driven. The decoder asserts SEL0 whenever no othe
 
 ## Electrical characteristics
 
+The table below, the yield and the curves still hold the first generation's figures (single trim array, fixed tails), and have not been re-run on the second generation. Its figures so far are in the README's Results section and the open items in `signoff/pending`.
+
 Worst case over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.70 V, -40 C, res low) and ff_hot (ff, 1.95 V, 125 C, cap high), with 8 mismatch samples a corner where matching matters and the trimmed code held. Full load is 2 mA. Every figure comes from the CI run of 2026-12-24 (`signoff run` on `signoff/lyntrim.toml`), except where a make target is named. "Extracted" is the drawn core with its extracted capacitance inside the schematic macro.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
@@ -65,9 +67,9 @@ The quadrature part is the capacitive mismatch of the two loops, and the in-phas
 
 | Part | Area | Source |
 |---|---|---|
-| Core (both amplifiers, trim arrays and switches) | 15541 um2 (196 x 79 um) | drawn, `make layout`, DRC clean and LVS matched |
+| Core (both amplifiers, both trim arrays and their switches) | 16583 um2 (203.85 x 81.35 um) | drawn, `make layout`, DRC clean and LVS matched in the CI run of 2026-12-24 |
 | Decoder | 4900 um2 (70 x 70 um die) | placed and routed by the stock OpenROAD flow, `make decoder` |
-| MIM capacitors (100, 10, 2 x 3.5 pF) | 57400 um2 of capacitor | device areas, not drawn |
+| MIM capacitors (100, 10, 2 x 4.0 pF) | 57400 um2 of capacitor | device areas, not drawn |
 | Macro | about 0.08 mm2 | estimate from the device areas, not drawn |
 
 ![Core layout](core_layout.png)
