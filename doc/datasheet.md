@@ -69,7 +69,7 @@ The quadrature part is the capacitive mismatch of the two loops, and the in-phas
 |---|---|---|
 | Core (both amplifiers, both trim arrays and their switches) | 16583 um2 (203.85 x 81.35 um) | drawn, `make layout`, DRC clean and LVS matched in the CI run of 2026-12-24 |
 | Decoder | 4900 um2 (70 x 70 um die) | placed and routed by the stock OpenROAD flow, `make decoder` |
-| MIM capacitors (100, 10, 2 x 4.0 pF) | 57400 um2 of capacitor | device areas, not drawn |
+| MIM capacitors (100, 10, 2 x 4.0 pF) | 57900 um2 of capacitor | device areas, not drawn |
 | Macro | about 0.08 mm2 | estimate from the device areas, not drawn |
 
 ![Core layout](core_layout.png)
