@@ -55,16 +55,7 @@ def choose_matched(gains, limit_db):
     figure, so a code picked by the whole ripple often trades one for the other. A part with no
     code under the limit takes its least ripple and is rejected.
     """
-    table = _codes(gains)
-    values = {}
-    for code in CODES:
-        try:
-            value = complex(table[code])
-        except (TypeError, ValueError):
-            raise ValueError(f"code {code}: gain {table[code]!r} is not a number") from None
-        if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value == 0:
-            raise ValueError(f"code {code}: gain {table[code]!r} is not a finite, non-zero number")
-        values[code] = value
+    values = _gains(gains)
     if not math.isfinite(limit_db):
         raise ValueError(f"reject limit {limit_db!r} dB is not finite")
 
