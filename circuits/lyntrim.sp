@@ -57,7 +57,7 @@ xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * margin at ss, 125 C, low capacitance was 45.3 deg after extraction, and a step there rang.
 * An LVT NMOS with its gate on VDD shunts each R_M by the pass device's Vsg. It conducts
 * at full load and at the cold corners, where gm is highest, and hardly at zero load, where
-* the lead is needed. Without it the gain margin at ff, -40 C, res high and 2 mA was 4 dB.
+* phase lead is needed. Without it the gain margin at ff, -40 C, res high and 2 mA was 4 dB.
 * GA always carries full-load density, so its shunt is always on, and the two Miller
 * networks differ only at light main load.
 xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=27
