@@ -56,7 +56,8 @@ decoder:
 # YIELD
 # The model bench at each corner over YIELD_SAMPLES mismatch samples, then the model over
 # 10,000 synthetic parts a corner with the tester's record, noise and reject limit.
-# YIELD_FLAGS goes to signoff sim, for example "--schematic -j 3".
+# YIELD_FLAGS goes to signoff sim, for example "--schematic -j 3". signoff sim exits with 1 for a
+# missed row as well as for a failed run, so a corner stands only if both summaries carry figures.
 YIELD_SAMPLES ?= 20
 YIELD_CORNERS ?= tt ss_cold ff_hot
 YIELD_FLAGS ?=
@@ -66,9 +67,12 @@ yield: layout decoder
 	rm -rf build/yield
 	mkdir -p build/yield runs/yield
 	set -e; for corner in $(YIELD_CORNERS); do \
+	  log=build/yield/$$corner.log; \
 	  signoff sim $(CONFIG) model --corner $$corner --samples $(YIELD_SAMPLES) $(YIELD_FLAGS) --out build/yield/$$corner \
-	    > build/yield/$$corner.log 2>&1 || { tail -n 5 build/yield/$$corner.log; exit 1; }; \
-	  tail -n 3 build/yield/$$corner.log; \
+	    > $$log 2>&1 || test $$? -eq 1 || { tail -n 5 $$log; exit 1; }; \
+	  grep -q "^model $$corner mismatch: psg_error_db=" $$log || { tail -n 5 $$log; exit 1; }; \
+	  grep -q "^model $$corner: psg_error_db=" $$log || { tail -n 5 $$log; exit 1; }; \
+	  tail -n 3 $$log; \
 	done
 	echo 'make yield YIELD_SAMPLES=$(YIELD_SAMPLES) YIELD_CORNERS="$(YIELD_CORNERS)" YIELD_FLAGS="$(YIELD_FLAGS)"' \
 	  > runs/yield/command.txt

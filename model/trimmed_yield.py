@@ -24,10 +24,13 @@ LIMIT_SWEEP = (-74.0, -72.0, -70.0, -68.0, -66.0, -65.0, -64.0, -63.0, -62.0, -6
 PERIOD_SWEEP = (300, 1000, 3000, 10000)
 CHUNK = 250  # parts at a time when every pair is solved
 
-# A part's state is one complex vector: for each place, the regulators' response to u_X, u_F and
-# the supply and the gates' input currents at the three points, then the main and auxiliary
-# loops' offsets (x - vref, fba - x). The regulators' response to the injected currents is the
-# corner's mean, and the network is drawn with the part.
+# A part's state is one complex vector: for each place and each of the three points, the cut
+# regulators' inverse gain K = A^-1 over u_X and u_F and their input-referred supply vector
+# p = K v, then the gates' input currents, then the main and auxiliary loops' offsets (x - vref,
+# fba - x). Draws mix the sampled parts linearly, and the rail's DC gain is a difference of the
+# two entries of p about a thousand times smaller than either, which holds only for this form:
+# drawn in A and v directly, a mean part missed its own DC trim by over 20 dB. The regulators'
+# response to the injected currents is the corner's mean, and the network is drawn with the part.
 PLACE_SIZE = 2 * 3 * 2 * 3
 OFFSETS = slice(2 * PLACE_SIZE, 2 * PLACE_SIZE + 2)
 SIZE = 2 * PLACE_SIZE + 2
@@ -37,20 +40,6 @@ def _place_slices(place):
     start = PLACES.index(place) * PLACE_SIZE
     return slice(start, start + PLACE_SIZE // 2), slice(start + PLACE_SIZE // 2, start + PLACE_SIZE)
 
-
-def _groups():
-    """Indices of the state drawn apart at the part level: each loop's row, the gates, the offsets."""
-    layout = np.arange(PLACE_SIZE // 2).reshape(3, 2, 3)
-    groups = {"main": [], "aux": [], "gates": [], "offsets": list(range(OFFSETS.start, OFFSETS.stop))}
-    for place in PLACES:
-        regulators, inputs = _place_slices(place)
-        groups["main"] += list(regulators.start + layout[:, 0, :].ravel())
-        groups["aux"] += list(regulators.start + layout[:, 1, :].ravel())
-        groups["gates"] += list(range(inputs.start, inputs.stop))
-    return {name: np.array(sorted(indices)) for name, indices in groups.items()}
-
-
-GROUPS = _groups()
 
 
 # SAMPLED PARTS
@@ -62,9 +51,11 @@ def point_arrays(blocks):
 def pack(regulators, inputs, offsets):
     """State vectors from regulators (..., place, 3, 2, 5), inputs (..., place, 3, 2, 3) and offsets (..., 2)."""
     shape = regulators.shape[:-4]
+    inverse = np.linalg.inv(regulators[..., 0:2])
+    referred = np.concatenate([inverse, (inverse @ regulators[..., 2:3])], axis=-1)
     parts = []
     for index in range(len(PLACES)):
-        parts += [regulators[..., index, :, :, :3].reshape(*shape, -1), inputs[..., index, :, :, :].reshape(*shape, -1)]
+        parts += [referred[..., index, :, :, :].reshape(*shape, -1), inputs[..., index, :, :, :].reshape(*shape, -1)]
     return np.concatenate([*parts, np.asarray(offsets, dtype=complex)], axis=-1)
 
 
@@ -72,8 +63,9 @@ def unpack(state, place, currents):
     """Regulators (..., 3, 2, 5) and inputs (..., 3, 2, 3) of one place, with the mean current columns."""
     regulators, inputs = _place_slices(place)
     shape = state.shape[:-1]
-    drive = state[..., regulators].reshape(*shape, 3, 2, 3)
-    full = np.concatenate([drive, np.broadcast_to(currents, (*shape, 3, 2, 2))], axis=-1)
+    referred = state[..., regulators].reshape(*shape, 3, 2, 3)
+    gains = np.linalg.inv(referred[..., 0:2])
+    full = np.concatenate([gains, gains @ referred[..., 2:3], np.broadcast_to(currents, (*shape, 3, 2, 2))], axis=-1)
     return full, state[..., inputs].reshape(*shape, 3, 2, 3)
 
 
@@ -139,9 +131,11 @@ class Corner:
         part_states = trim.mean(axis=1)
         self.mean = part_states.mean(axis=0)
         self.network_mean = networks.mean(axis=0)
-        self.centred = {name: part_states[:, indices] - self.mean[indices] for name, indices in GROUPS.items()}
-        # the gates' currents and the network are one group, both passive
-        self.centred_network = (networks - self.network_mean).reshape(self.count, -1)
+        # One draw for the whole part. The bias tree, the current sense and the network are shared,
+        # so the two loops' deviations are correlated, and drawn apart they put the median PSG at
+        # 100 kHz 4 dB above the worst sampled part.
+        self.centred = np.concatenate([part_states - self.mean, (networks - self.network_mean).reshape(self.count, -1)],
+                                      axis=1)
 
         # TRIM CODES
         self.trim_codes = pooled(trim - part_states[:, None, :], self.count)
@@ -159,14 +153,9 @@ class Corner:
 
     # SYNTHETIC PARTS
     def draw(self, count, rng):
-        part = np.broadcast_to(self.mean, (count, SIZE)).copy()
-        for name, indices in GROUPS.items():
-            if name == "gates":
-                continue
-            part[:, indices] += draw_group(rng, self.centred[name], count)
-        passive = draw_group(rng, np.concatenate([self.centred["gates"], self.centred_network], axis=1), count)
-        part[:, GROUPS["gates"]] += passive[:, :len(GROUPS["gates"])]
-        network = self.network_mean + passive[:, len(GROUPS["gates"]):].reshape(count, *self.network_mean.shape)
+        deviation = draw_group(rng, self.centred, count)
+        part = self.mean + deviation[:, :SIZE]
+        network = self.network_mean + deviation[:, SIZE:].reshape(count, *self.network_mean.shape)
 
         codes = draw_group(rng, self.trim_codes["vectors"], count * CODES, self.trim_codes["scale"])
         codes = codes.reshape(count, CODES, SIZE)
