@@ -284,7 +284,7 @@ def judge(corner, drawn, held_trim, held_dc, read_db, limit_db, grids=None):
         ((corner_figure > held_figure[:, None, None]).sum(axis=(1, 2)) / others)[accepted]))
     result["beats_random_pair_dc"] = float(np.mean(
         ((corner_dc > corner_dc[rows, held_trim, held_dc][:, None, None]).sum(axis=(1, 2)) / others)[accepted]))
-    loss = (tester_figure[rows, held_trim, held_dc] - tester_figure.min(axis=(1, 2)))[accepted]
+    loss = (tester_figure[rows, held_trim, held_dc] - tester_figure[rows, :, held_dc].min(axis=1))[accepted]
     result["choice_loss_p99_db"] = float(np.percentile(loss, 99))
     result["choice_loss_over_limit"] = float(np.mean(loss > CHOICE_LIMIT_DB))
     offsets = (drawn["part"][:, None, None, OFFSETS] + drawn["trim"][:, :, None, OFFSETS]
@@ -409,7 +409,9 @@ def main(argv=None):
         f"DCTRIM {MATCHED}, then DCTRIM from the part in phase at that TRIM, and rejects a part whose ripple there "
         f"is above {REJECT_DB:g} dB. An escape is an accepted part that fails psg_100k ({PSG_100K_LIMIT_DB:g} dB), "
         f"psg_dc ({PSG_DC_LIMIT_DB:g} dB) or the output window ({WINDOW_V[0]:g} to {WINDOW_V[1]:g} V) at the "
-        f"corner. A sampled part's DC steps are taken at its own held TRIM and applied at every TRIM code.",
+        f"corner. The choice loss is the held pair's PSG at 100 kHz at the tester's conditions over that of the "
+        f"best TRIM code at the held DCTRIM. A sampled part's DC steps are taken at its own held TRIM and applied "
+        f"at every TRIM code.",
         "## Product procedure", table(results),
         "## Held pair's supply gain at the corner, accepted parts", spread_table(results),
         "## Reject limit", limit_table(results),
