@@ -12,8 +12,9 @@ MAX_RIPPLE_V = 0.1  # 1.80 V plus or minus this stays inside the 1.70 to 1.95 V 
 RIPPLE_V = 0.1
 FACTOR = 10  # demodulated noise below the smallest ripple difference worth resolving
 
-# A part with no code at or below this whole ripple at 10 kHz is rejected. It reads mostly the
-# loops' DC supply gain, and guards the -60 dB DC row with 5 dB to spare.
+# A part whose whole ripple at 10 kHz at its held pair is above this is rejected. In the model's
+# yield (runs/yield) no limit from -74 to -56 dB accepts a part that fails psg_100k or psg_dc and
+# rejects begin near -68 dB, so -65 dB rejects none and stays 5 dB inside the -60 dB DC row.
 REJECT_DB = -65.0
 
 # Set from the model's trimmed yield. With 3000 periods a code (0.3 s) the 99th percentile of the
