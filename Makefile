@@ -101,7 +101,7 @@ ramp-down: layout $(VENV)/bin/python
 # DATASHEET CURVES
 # Own runs at tt, ss_cold and ff_hot into build/signoff/plots, drawn into doc/*.png. The
 # venv with matplotlib is made here, not in CI; PLOT_VENV may name one that exists.
-PLOT_VENV ?= build/venv
+PLOT_VENV ?= build/plot-venv
 
 plots: layout $(PLOT_VENV)/bin/python
 	mkdir -p build
