@@ -62,7 +62,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make layout-png` | renders that GDS into `doc/core_layout.png`, which is committed with its generator `layout/picture.py` |
 | `make crossings` | every bench once at the sixteen crossings of process, temperature, supply and passives, the loop bench also at IBIAS ±20%; the table, failures included, goes to `runs/crossings/` |
 | `make ramp-down` | the supply falls to 0 V in 100 us to 100 ns, at zero and full load, at tt, ss_cold and ff_hot; VOUT against VDD goes to `runs/ramp_down/` |
-| `make plots` | the datasheet curves (supply gain before and after trim, load step, start-up, phase margin against load, output noise), simulated on the extracted core into `build/signoff/plots` and drawn into `doc/*.png`; matplotlib comes from a venv that the target makes in `build/venv`, or from `PLOT_VENV` |
+| `make plots` | the datasheet curves (supply gain before and after trim, load step, start-up, phase margin against load, output noise), simulated on the extracted core into `build/signoff/plots` and drawn into `doc/*.png`; matplotlib comes from a venv that the target makes in `build/plot-venv`, or from `PLOT_VENV` |
 
 CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest, and klayout for the layout script) and runs `make test`.
 
