@@ -71,9 +71,10 @@ xturn2 sn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.
 * DC ARRAY
 * Sixteen candidates for the turn cascode, one switched in by DSEL. The cascode's Vsg sets
 * the turn devices' Vsd, and with it the output conductance towards VDD that sets the DC
-* supply gain. The widths are graded for steps near 120 uV/V at the rail at 27 C, from
-* -0.96 to +0.84 mV/V about candidate 8, the one the main OTA holds. A cascode moves no
-* DC current, so a code shifts VOUT by a few mV only.
+* supply gain. The widths were graded from schematic operating points for steps near
+* 120 uV/V at the rail at 27 C about candidate 8, the one the main OTA holds. The trim bench
+* reads up to 144 uV/V with no mismatch, and each candidate's own threshold spread is as
+* large as a step. A cascode moves no DC current, so a code shifts VOUT by a few mV only.
 xdccas0 dc0 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=7.87 l=0.5 ad=2.28 as=2.28 pd=16.32 ps=16.32
 xdcswitch0 md DSEL0 dc0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdccas1 dc1 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=8.17 l=0.5 ad=2.37 as=2.37 pd=16.92 ps=16.92

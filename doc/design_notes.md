@@ -220,7 +220,7 @@ The first generation's main figure was a floor of 1.85/T_A² in phase with the s
 
 - **Load-tracking tails.** Each OTA has a ninth 8/2 um tail (xtailload) on NL. A 0.9/0.15 um sense unit on GM feeds NL, and a sink from NB takes out its zero-load current, so the extra tail follows the front end's load and carries nothing at zero load. At 2 mA it adds about 10 uA to the fixed 10 uA. The sense unit runs at a higher Vsd than the pass units and carries 4.4 uA at zero load and 14.5 uA at 2 mA (tt), three times what its width alone gives. A twin on GA keeps the gate loads equal, and its current joins the auxiliary output.
 - **Headroom for twice the current.** At ff_hot and 2 mA the pass gate sits 0.62 V below VDD. The 8/2 um LVT mirrors with an 8/0.5 um cascode were in triode at twice the current and put -64 dB of DC supply gain on the rail with no mismatch. The PMOS loads, mirrors and turn devices are now 16/1 um and the cascodes 16/0.5 um, with the PC diode 1.2 um long. The NMOS mirror is 16/2 um, which also lowers its flicker noise.
-- **DC array.** The turn cascode is now sixteen candidates behind NMOS switches (DSEL), of widths 7.87 to 37.34 um at 0.5 um. The cascode's Vsg sets the turn devices' Vsd, and their output conductance sets the loop's DC supply gain. Schematic operating points at tt gave steps near 120 uV/V at the rail about candidate 8, which the main OTA holds. A cascode moves no current, so the extreme codes shift VOUT by -2.4 and +1.7 mV. The same steps are about 1.2 times larger at ff_hot.
+- **DC array.** The turn cascode is now sixteen candidates behind NMOS switches (DSEL), of widths 7.87 to 37.34 um at 0.5 um. The cascode's Vsg sets the turn devices' Vsd, and their output conductance sets the loop's DC supply gain. Schematic operating points at tt gave steps near 120 uV/V at the rail about candidate 8, which the main OTA holds, and the trim bench then read up to 144 uV/V with no mismatch and 299 to 550 uV/V in sampled parts. A cascode moves no current, so the extreme codes shift VOUT by -2.4 and +1.7 mV. The same steps are about 1.2 times larger at ff_hot.
 
 Raising gm at full load raised the full-load crossover from 3 to 5-7 MHz, towards the gate pole that R_M forms with the pass gates, and the gain margin became the limit. The runs in `runs/floor/README.md` trade T_A at 100 kHz against the gain margin at 2 mA and the zero-load margin at the hot, low-capacitance crossing. The drawn design uses 4.0 pF and 6.5 kohm. On the extracted core (`signoff sim signoff/lyntrim.toml loop`, 2026-12-24, no mismatch) T_A at 100 kHz and 2 mA is 65.6, 76.6 and 47.4 at tt, ss_cold and ff_hot, the least gain margin is 11.3 dB (auxiliary loop, 2 mA, ff_hot), and `signoff run signoff/crossings.toml` gives 47.6 deg at zero load and a ring ratio of 0.223 at the hot crossing.
 
