@@ -59,12 +59,14 @@ xequaldrain GA VA sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * at full load and at the cold corners, where gm is highest, and hardly at zero load, where
 * phase lead is needed. Without it the gain margin at ff, -40 C, res high and 2 mA was 4 dB.
 * GA always carries full-load density, so its shunt is always on, and the two Miller
-* networks differ only at light main load.
+* networks differ only at light main load. At 1 um long the shunt still conducted at zero
+* load at ss_cold, where a 20 uA step rang (ratio 0.253 against 0.233); 2 um gives 0.215 and
+* keeps 10.7 dB of gain margin at ff, -40 C, res high, IBIAS 12 uA and 2 mA.
 xrmillerm GM millerm VSS sky130_fd_pr__res_high_po w=1.41 l=27
-xmillernm GM VDD millerm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmillernm GM VDD millerm VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmillerm millerm VOUT sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=8
 xrmillera GA millera VSS sky130_fd_pr__res_high_po w=1.41 l=27
-xmillerna GA VDD millera VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmillerna GA VDD millera VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmillera millera VA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 m=8
 
 * FEEDBACK NETWORK
