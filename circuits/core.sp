@@ -1,19 +1,22 @@
 * Lyntrim core: both error amplifiers and their gate guards
 .include "ota.sp"
 
-.subckt core VDD VSS VREF X FBA GM GA VA NB NC PC NL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
-+ SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5
-+ DSEL6 DSEL7 DSEL8 DSEL9 DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15
+.subckt core VDD VSS VREF X FBA GM GA VA NB NC PC PB NL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
++ SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5 DSEL6 DSEL7 DSEL8 DSEL9 DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15
++ DSEL16 DSEL17 DSEL18 DSEL19 DSEL20 DSEL21 DSEL22 DSEL23 DSEL24 DSEL25 DSEL26 DSEL27 DSEL28 DSEL29 DSEL30
 
 * MAIN OTA
-* tail held at code 0 and DC array at code 8, the candidates the trimmed amplifier is matched against
-xotam VDD VSS X VREF GM NB NC PC NL VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VDD VSS VSS VSS VSS VSS VSS VSS ota
+* tail held at code 0 and DC array at code 16, the settings the trimmed amplifier is matched against
+xotam VDD VSS X VREF GM NB NC PC PB NL VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS ota
 
 * AUXILIARY OTA
-xotaa VDD VSS FBA X GA NB NC PC NL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10
-+ SEL11 SEL12 SEL13 SEL14 SEL15 DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5 DSEL6 DSEL7 DSEL8 DSEL9
-+ DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15 ota
+xotaa VDD VSS FBA X GA NB NC PC PB NL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10
++ SEL11 SEL12 SEL13 SEL14 SEL15
++ DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5 DSEL6 DSEL7 DSEL8 DSEL9 DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15
++ DSEL16 DSEL17 DSEL18 DSEL19 DSEL20 DSEL21 DSEL22 DSEL23 DSEL24 DSEL25 DSEL26 DSEL27 DSEL28 DSEL29 DSEL30 ota
 
 * BIAS SENSE
 * A 2.5 uA copy of the tail bias beats the long, weak pull-up, so biasok rises only

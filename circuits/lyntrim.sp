@@ -1,15 +1,17 @@
 * Lyntrim regulator macro
 .subckt lyntrim VDD VSS VOUT VREF IBIAS TRIM0 TRIM1 TRIM2 TRIM3 DCTRIM0 DCTRIM1 DCTRIM2
-+ DCTRIM3
++ DCTRIM3 DCTRIM4
 
 * CONTROL
-xcore VDD VSS VREF X FBA GM GA VA NB NC PC NL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
-+ SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5 DSEL6 DSEL7
-+ DSEL8 DSEL9 DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15 core
-xbias VDD VSS IBIAS NB NC PC VOUT VA NL bias
-xdecoder VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 DCTRIM0 DCTRIM1 DCTRIM2 DCTRIM3 SEL0 SEL1 SEL2 SEL3
-+ SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 DSEL0 DSEL1 DSEL2 DSEL3
-+ DSEL4 DSEL5 DSEL6 DSEL7 DSEL8 DSEL9 DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15 decoder
+xcore VDD VSS VREF X FBA GM GA VA NB NC PC PB NL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8
++ SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5 DSEL6 DSEL7 DSEL8 DSEL9 DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15
++ DSEL16 DSEL17 DSEL18 DSEL19 DSEL20 DSEL21 DSEL22 DSEL23 DSEL24 DSEL25 DSEL26 DSEL27 DSEL28 DSEL29 DSEL30 core
+xbias VDD VSS IBIAS NB NC PC PB VOUT VA NLS NL bias
+xdecoder VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 DCTRIM0 DCTRIM1 DCTRIM2 DCTRIM3 DCTRIM4 SEL0 SEL1 SEL2
++ SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5 DSEL6 DSEL7 DSEL8 DSEL9 DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15
++ DSEL16 DSEL17 DSEL18 DSEL19 DSEL20 DSEL21 DSEL22 DSEL23 DSEL24 DSEL25 DSEL26 DSEL27 DSEL28 DSEL29 DSEL30 decoder
 
 * MAIN PASS DEVICE
 * Ten units of 36/0.15 um. 360 um keeps the device saturated, with more than 50 mV to
@@ -26,9 +28,9 @@ xpassm8 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.
 xpassm9 VOUT GM VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=5.2 as=5.2 pd=37.2 ps=37.2
 
 * PASS CURRENT SENSE
-* One fortieth of a unit on GM feeds NL with a current that follows the main pass current.
+* One fortieth of a unit on GM feeds NLS with a current that follows the main pass current.
 * Its twin on GA gives GA the same gate load, and its current joins the auxiliary output.
-xsensem NL GM VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xsensem NLS GM VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
 xsensea VA GA VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
 
 * AUXILIARY PASS DEVICE

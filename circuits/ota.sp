@@ -1,7 +1,8 @@
 * Lyntrim error amplifier
-.subckt ota VDD VSS INP INN OUT NB NC PC NL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
-+ SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5 DSEL6
-+ DSEL7 DSEL8 DSEL9 DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15
+.subckt ota VDD VSS INP INN OUT NB NC PC PB NL SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
++ SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ DSEL0 DSEL1 DSEL2 DSEL3 DSEL4 DSEL5 DSEL6 DSEL7 DSEL8 DSEL9 DSEL10 DSEL11 DSEL12 DSEL13 DSEL14 DSEL15
++ DSEL16 DSEL17 DSEL18 DSEL19 DSEL20 DSEL21 DSEL22 DSEL23 DSEL24 DSEL25 DSEL26 DSEL27 DSEL28 DSEL29 DSEL30
 
 * INPUT PAIR
 * weak inversion at 5 uA each for the highest gm/Id; 20 um2 gives 1.2 mV of threshold spread a device
@@ -19,6 +20,7 @@ xtailload TAIL NL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.
 * Sixteen candidates, each the full 10 uA tail, one switched in by SEL. A tail error
 * moves both branches alike, so a code changes gm and the supply gain but not the offset.
 * 16 um2 each gives about 1% current spread, the candidate spread the trim needs.
+* The candidate lines, like the DC units below, are typed out by arrays.py.
 xtail0 t0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xswitch0 TAIL SEL0 t0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail1 t1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -54,59 +56,128 @@ xswitch15 TAIL SEL15 t15 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 
 * PMOS LOADS
 * LVT so that the diode nodes leave the input pair 0.2 V or more at 1.70 V and -40 C.
-* 16 um2 because their threshold spread dominated the offset at 4/1 um.
-xloadp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xloadn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 24 um wide for a low saturation voltage: the mirrors below keep 50 mV of margin at
+* ss_cold, full load and 1.65 V, where 16 um left them 15 mV.
+xloadp dp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xloadn dn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PMOS OUTPUT BRANCH
 * mirror ratio 2 in two unit devices, so gm of the OTA is twice that of the pair
-xsrc1 sp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsrc2 sp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xsrccas OUT PC sp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsrc1 sp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsrc2 sp dp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* The cascode runs in weak inversion, so its saturation voltage stays near 0.1 V at ff_hot and
+* zero load, where the pass gate leaves the whole stack only 0.39 V. 1 um long for the output
+* resistance that sets one loop's DC supply gain: at 0.5 um the loop read -40 dB.
+xsrccas OUT PC sp VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=1 nf=12 ad=27.84 as=27.84 pd=214 ps=214
 
 * PMOS TO NMOS TURN
-xturn1 sn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xturn2 sn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xturn1 sn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xturn2 sn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* TURN CASCODE
+* wide, so its Vsg stays below that of the PC diode and the turn devices keep their headroom
+xturncas md PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * DC ARRAY
-* Sixteen candidates for the turn cascode, one switched in by DSEL. The cascode's Vsg sets
-* the turn devices' Vsd, and with it the output conductance towards VDD that sets the DC
-* supply gain. The widths were graded from schematic operating points for steps near
-* 120 uV/V at the rail at 27 C about candidate 8, the one the main OTA holds. The trim bench
-* reads up to 144 uV/V with no mismatch, and each candidate's own threshold spread is as
-* large as a step. A cascode moves no DC current, so a code shifts VOUT by a few mV only.
-xdccas0 dc0 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=7.87 l=0.5 ad=2.28 as=2.28 pd=16.32 ps=16.32
-xdcswitch0 md DSEL0 dc0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas1 dc1 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=8.17 l=0.5 ad=2.37 as=2.37 pd=16.92 ps=16.92
-xdcswitch1 md DSEL1 dc1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas2 dc2 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=8.57 l=0.5 ad=2.49 as=2.49 pd=17.72 ps=17.72
-xdcswitch2 md DSEL2 dc2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas3 dc3 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=8.98 l=0.5 ad=2.6 as=2.6 pd=18.54 ps=18.54
-xdcswitch3 md DSEL3 dc3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas4 dc4 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=9.41 l=0.5 ad=2.73 as=2.73 pd=19.4 ps=19.4
-xdcswitch4 md DSEL4 dc4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas5 dc5 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=9.87 l=0.5 ad=2.86 as=2.86 pd=20.32 ps=20.32
-xdcswitch5 md DSEL5 dc5 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas6 dc6 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=10.49 l=0.5 ad=3.04 as=3.04 pd=21.56 ps=21.56
-xdcswitch6 md DSEL6 dc6 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas7 dc7 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=11.22 l=0.5 ad=3.25 as=3.25 pd=23.02 ps=23.02
-xdcswitch7 md DSEL7 dc7 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas8 dc8 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=12.0 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdcswitch8 md DSEL8 dc8 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas9 dc9 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=13.11 l=0.5 ad=3.8 as=3.8 pd=26.8 ps=26.8
-xdcswitch9 md DSEL9 dc9 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas10 dc10 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=14.41 l=0.5 ad=4.18 as=4.18 pd=29.4 ps=29.4
-xdcswitch10 md DSEL10 dc10 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas11 dc11 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=16.11 l=0.5 ad=4.67 as=4.67 pd=32.8 ps=32.8
-xdcswitch11 md DSEL11 dc11 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas12 dc12 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=18.6 l=0.5 ad=5.39 as=5.39 pd=37.78 ps=37.78
-xdcswitch12 md DSEL12 dc12 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas13 dc13 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=21.94 l=0.5 ad=6.36 as=6.36 pd=44.46 ps=44.46
-xdcswitch13 md DSEL13 dc13 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas14 dc14 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=27.45 l=0.5 ad=7.96 as=7.96 pd=55.48 ps=55.48
-xdcswitch14 md DSEL14 dc14 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdccas15 dc15 PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=37.34 l=0.5 ad=10.83 as=10.83 pd=75.26 ps=75.26
-xdcswitch15 md DSEL15 dc15 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each unit is a 100 nA PMOS source from VDD against an equal NMOS sink, switched onto the
+* mirror diode. The two currents cancel at DC, so a unit adds almost no offset, while the
+* source's current follows VDD through its output conductance and through PB. A unit therefore
+* adds a fixed in-phase supply gain, about 50 uV/V at the rail at tt, and the array is monotonic
+* whatever the mismatch. The main OTA holds code 16, the middle of the range.
+* 1.1 um2 a source keeps the step spread near 12%.
+xdcsource0 u0 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink0 u0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch0 md DSEL0 u0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource1 u1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink1 u1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch1 md DSEL1 u1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource2 u2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink2 u2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch2 md DSEL2 u2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource3 u3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink3 u3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch3 md DSEL3 u3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource4 u4 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink4 u4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch4 md DSEL4 u4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource5 u5 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink5 u5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch5 md DSEL5 u5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource6 u6 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink6 u6 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch6 md DSEL6 u6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource7 u7 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink7 u7 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch7 md DSEL7 u7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource8 u8 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink8 u8 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch8 md DSEL8 u8 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource9 u9 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink9 u9 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch9 md DSEL9 u9 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource10 u10 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink10 u10 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch10 md DSEL10 u10 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource11 u11 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink11 u11 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch11 md DSEL11 u11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource12 u12 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink12 u12 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch12 md DSEL12 u12 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource13 u13 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink13 u13 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch13 md DSEL13 u13 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource14 u14 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink14 u14 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch14 md DSEL14 u14 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource15 u15 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink15 u15 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch15 md DSEL15 u15 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource16 u16 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink16 u16 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch16 md DSEL16 u16 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource17 u17 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink17 u17 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch17 md DSEL17 u17 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource18 u18 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink18 u18 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch18 md DSEL18 u18 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource19 u19 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink19 u19 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch19 md DSEL19 u19 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource20 u20 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink20 u20 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch20 md DSEL20 u20 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource21 u21 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink21 u21 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch21 md DSEL21 u21 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource22 u22 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink22 u22 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch22 md DSEL22 u22 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource23 u23 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink23 u23 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch23 md DSEL23 u23 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource24 u24 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink24 u24 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch24 md DSEL24 u24 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource25 u25 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink25 u25 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch25 md DSEL25 u25 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource26 u26 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink26 u26 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch26 md DSEL26 u26 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource27 u27 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink27 u27 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch27 md DSEL27 u27 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource28 u28 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink28 u28 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch28 md DSEL28 u28 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource29 u29 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink29 u29 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch29 md DSEL29 u29 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdcsource30 u30 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsink30 u30 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcswitch30 md DSEL30 u30 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS MIRROR
 * wide-swing diode: the gate is taken above the cascode, so both mirror drains sit alike

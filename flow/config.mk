@@ -7,12 +7,11 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/decoder.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-# SEL0 is the NOR of SEL[15:1] (design review R14), and DSEL8 the NOR of the other DC
-# selects: keep both modules as levels of hierarchy through synthesis, so that ABC cannot
-# rebuild them as decodes of TRIM and DCTRIM
-export SYNTH_KEEP_MODULES = decoder_none decoder_matched
+# SEL0 is the NOR of SEL[15:1] (design review R14): keep the module as a level of hierarchy
+# through synthesis, so that ABC cannot rebuild it as a decode of TRIM
+export SYNTH_KEEP_MODULES = decoder_none
 
-# Two 4 to 16 decoders are a few dozen cells: a small die at low utilisation. The platform's
+# A 4 to 16 decoder and a 5-bit thermometer decoder are a few dozen cells: a small die at low utilisation. The platform's
 # met4 and met5 straps have a pitch near 27 um, so the core is wider than two pitches.
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5.52 5.44 64.4 64.6

@@ -10,8 +10,8 @@ from netlist import NetlistError, read_subckts, read_verilog  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 KIT_SPICE = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
-INPUTS = {"TRIM": 4, "DCTRIM": 4}  # bus -> width
-OUTPUTS = {"SEL": 16, "DSEL": 16}
+INPUTS = {"TRIM": 4, "DCTRIM": 5}  # bus -> width
+OUTPUTS = {"SEL": 16, "DSEL": 31}
 PORTS = [f"{bus}[{bit}]" for buses in (INPUTS, OUTPUTS) for bus, width in buses.items() for bit in range(width)]
 WIDTH = 100
 
@@ -48,7 +48,7 @@ def check_ports(module):
         extra = sorted(set(signals) - set(expected))
         missing = sorted(set(expected) - set(signals))
         wrong = sorted(port for port in set(signals) & set(expected) if signals[port] != expected[port])
-        raise NetlistError(f"ports differ from TRIM[3:0] and DCTRIM[3:0] in, SEL[15:0] and DSEL[15:0] out: "
+        raise NetlistError(f"ports differ from TRIM[3:0] and DCTRIM[4:0] in, SEL[15:0] and DSEL[30:0] out: "
                            f"extra {extra}, missing {missing}, wrong direction {wrong}")
 
 
