@@ -12,7 +12,7 @@ vdd vdd 0 {vdd_nominal}
 
 .include $ROOT/benches/reference.inc
 .include $ROOT/benches/trim_zero.inc
-xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 lyntrim
+xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 dctrim4 lyntrim
 iload vout 0 2m
 
 .control

@@ -19,7 +19,7 @@ cibias vdd ibias 1p
 .include $ROOT/benches/trim_zero.inc
 
 * MACRO
-xdut vddmacro 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 lyntrim
+xdut vddmacro 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 dctrim4 lyntrim
 
 * LOAD STEP
 * 0 to 20 uA at 200 us, after the supply current is read. The 10 ns edge ends well

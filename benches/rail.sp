@@ -29,7 +29,7 @@ rtrim3 trimsource3 trim3 1k
 .include $ROOT/benches/dctrim_matched.inc
 
 * MACRO AND FRONT END
-xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 lyntrim
+xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 dctrim4 lyntrim
 rfrontend vout 0 700
 
 * The tails are probed by their names in the extracted core (xotaa_t10), because signoff

@@ -13,7 +13,7 @@ vsupply vdd 0 pwl(0 {vdd} 20u {vdd} {20u + fall} 0)
 
 * MACRO AND FRONT END
 * {load} is the front end's current at 1.40 V, so 2m is the 700 ohm full load
-xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 lyntrim
+xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 dctrim4 lyntrim
 rfrontend vout 0 {1.4 / max(load, 1e-12)}
 
 * TIME GRID

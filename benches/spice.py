@@ -58,7 +58,7 @@ def stimulus(vdd_line):
         f'.include "{ROOT / "benches" / "trim_zero.inc"}"',
         "",
         "* MACRO",
-        "xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 lyntrim",
+        "xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 dctrim4 lyntrim",
     ]
 
 def print_figures(figures):

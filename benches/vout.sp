@@ -5,7 +5,7 @@ Lyntrim output voltage at zero and full load, every code of both arrays
 vdd vdd 0 {vdd}
 .include $ROOT/benches/reference.inc
 .include $ROOT/benches/trim_zero.inc
-xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 lyntrim
+xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 dctrim4 lyntrim
 rfrontend vout 0 700
 
 .control

@@ -10,7 +10,7 @@ vsupply vdd 0 dc {vdd} ac 1
 .include $ROOT/benches/trim_zero.inc
 
 * MACRO AND FRONT END
-xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 lyntrim
+xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 dctrim4 lyntrim
 rfrontend vout 0 700
 
 .control

@@ -11,7 +11,7 @@ vsupply vdd 0 {vdd}
 
 * MACRO AND LOAD
 * as the step bench: up at 5 us, down at 46 us
-xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 lyntrim
+xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 dctrim4 lyntrim
 iload vout 0 pwl(0 0.2m 5u 0.2m 6u 2m 46u 2m 47u 0.2m)
 
 .control
