@@ -1,10 +1,36 @@
-Lyntrim output voltage at zero and full load, every code of both arrays
+Lyntrim output voltage at zero and full load over the codes of both arrays
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/lyntrim.sp
 
 vdd vdd 0 {vdd}
 .include $ROOT/benches/reference.inc
-.include $ROOT/benches/trim_zero.inc
+
+* CODES
+* TRIM 0 to 15 at DCTRIM 16, a code every 3 us, then DCTRIM 0 and 31 at TRIM 0, through 1 kohm.
+* DCTRIM bit 4 sits on the supply, so it is high at 0 V.
+vtrim0 trimsource0 0 pwl(0 0 3u 0 3.001u {vdd} 6u {vdd} 6.001u 0 9u 0 9.001u {vdd} 12u {vdd} 12.001u 0
++ 15u 0 15.001u {vdd} 18u {vdd} 18.001u 0 21u 0 21.001u {vdd} 24u {vdd} 24.001u 0 27u 0 27.001u {vdd}
++ 30u {vdd} 30.001u 0 33u 0 33.001u {vdd} 36u {vdd} 36.001u 0 39u 0 39.001u {vdd} 42u {vdd} 42.001u 0
++ 45u 0 45.001u {vdd} 48u {vdd} 48.001u 0)
+vtrim1 trimsource1 0 pwl(0 0 6u 0 6.001u {vdd} 12u {vdd} 12.001u 0 18u 0 18.001u {vdd} 24u {vdd} 24.001u 0
++ 30u 0 30.001u {vdd} 36u {vdd} 36.001u 0 42u 0 42.001u {vdd} 48u {vdd} 48.001u 0)
+vtrim2 trimsource2 0 pwl(0 0 12u 0 12.001u {vdd} 24u {vdd} 24.001u 0 36u 0 36.001u {vdd} 48u {vdd} 48.001u 0)
+vtrim3 trimsource3 0 pwl(0 0 24u 0 24.001u {vdd} 48u {vdd} 48.001u 0)
+vdctrim0 dctrimsource0 0 pwl(0 0 51u 0 51.001u {vdd})
+vdctrim1 dctrimsource1 0 pwl(0 0 51u 0 51.001u {vdd})
+vdctrim2 dctrimsource2 0 pwl(0 0 51u 0 51.001u {vdd})
+vdctrim3 dctrimsource3 0 pwl(0 0 51u 0 51.001u {vdd})
+vdctrim4 dctrimsource4 vdd pwl(0 0 48u 0 48.001u {-vdd} 51u {-vdd} 51.001u 0)
+rtrim0 trimsource0 trim0 1k
+rtrim1 trimsource1 trim1 1k
+rtrim2 trimsource2 trim2 1k
+rtrim3 trimsource3 trim3 1k
+rdctrim0 dctrimsource0 dctrim0 1k
+rdctrim1 dctrimsource1 dctrim1 1k
+rdctrim2 dctrimsource2 dctrim2 1k
+rdctrim3 dctrimsource3 dctrim3 1k
+rdctrim4 dctrimsource4 dctrim4 1k
+
 xdut vdd 0 vout vref ibias trim0 trim1 trim2 trim3 dctrim0 dctrim1 dctrim2 dctrim3 dctrim4 lyntrim
 rfrontend vout 0 700
 
@@ -17,64 +43,48 @@ save v(vdd) v(vout) v(xdut.va) v(xdut.gm) v(xdut.ga) v(xdut.xcore.xotam_ms) v(xd
 + @m.xdut.xpassm0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xpassa.msky130_fd_pr__pfet_01v8[vdsat]
 let lowest = 10
 let highest = 0
-let high = @vdd[dc]
+let base = 0
+let trim_low = 0
+let trim_high = 0
+let dc_low = 0
+let dc_high = 0
+let code_vout_v = 0
+let shift = 0
+let step = 0
 
 * CODES AND LOADS
-* Every TRIM code at DCTRIM 8 and every DCTRIM code at TRIM 0. A TRIM code moves both input
-* branches alike and a DC candidate only the turn branch, so their VOUT shifts add. The figures
-* take the worse of the measured extremes and the sum of both arrays' worst shifts.
+* Each code's VOUT is its mean over the last 0.5 us of its 3 us. A TRIM code moves both input
+* branches alike, and a DC unit adds as much current as it takes, so the shifts of the two arrays
+* add. The units differ only by their current mismatch, about 12 nA a unit, so VOUT at any DC code
+* lies within a fraction of a millivolt of the line between the two end codes. The figures take
+* the worse of the measured extremes and the sum of both arrays' worst shifts.
 foreach load 1e12 700
   alter rfrontend = $load
-  let base = 0
+  tran 20n 54u 0 50n
   let trim_low = 0
   let trim_high = 0
   let dc_low = 0
   let dc_high = 0
   let step = 0
-  while step < 32
-    let code = step
-    let dccode = 8
-    if step > 15
-      let code = 0
-      let dccode = step - 16
+  while step < 18
+    let start = 3e-6*step + 2.5e-6
+    let stop = 3e-6*step + 2.99e-6
+    let code_vout_v = -1
+    meas tran code_vout_v avg v(vout) from=$&start to=$&stop
+    if code_vout_v < 0
+      echo "error: no VOUT for code step $&step"
+      quit 1
     end
-    let bit0 = code - 2*floor(code/2)
-    let bit1 = floor(code/2) - 2*floor(code/4)
-    let bit2 = floor(code/4) - 2*floor(code/8)
-    let bit3 = floor(code/8)
-    let level0 = bit0*high
-    let level1 = bit1*high
-    let level2 = bit2*high
-    let level3 = bit3*high
-    alter vtrim0 dc = $&level0
-    alter vtrim1 dc = $&level1
-    alter vtrim2 dc = $&level2
-    alter vtrim3 dc = $&level3
-    let dcbit0 = dccode - 2*floor(dccode/2)
-    let dcbit1 = floor(dccode/2) - 2*floor(dccode/4)
-    let dcbit2 = floor(dccode/4) - 2*floor(dccode/8)
-    let dcbit3 = floor(dccode/8)
-    let dclevel0 = dcbit0*high
-    let dclevel1 = dcbit1*high
-    let dclevel2 = dcbit2*high
-    * bit 3 is driven from the supply, so it is high at 0 V
-    let dclevel3 = (dcbit3 - 1)*high
-    alter vdctrim0 dc = $&dclevel0
-    alter vdctrim1 dc = $&dclevel1
-    alter vdctrim2 dc = $&dclevel2
-    alter vdctrim3 dc = $&dclevel3
-    op
-    let out = v(vout)
-    if out < lowest
-      let lowest = out
+    if code_vout_v < lowest
+      let lowest = code_vout_v
     end
-    if out > highest
-      let highest = out
+    if code_vout_v > highest
+      let highest = code_vout_v
     end
     if step = 0
-      let base = out
+      let base = code_vout_v
     end
-    let shift = out - base
+    let shift = code_vout_v - base
     if step < 16
       if shift < trim_low
         let trim_low = shift
@@ -90,9 +100,9 @@ foreach load 1e12 700
         let dc_high = shift
       end
     end
-    destroy
     let step = step + 1
   end
+  destroy
   let bound_low = base + trim_low + dc_low
   let bound_high = base + trim_high + dc_high
   if bound_low < lowest
@@ -105,15 +115,7 @@ end
 echo "vout_min_v = $&lowest"
 echo "vout_max_v = $&highest"
 
-* HEADROOM AT CODE 0, DCTRIM 8
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vdctrim0 dc = 0
-alter vdctrim1 dc = 0
-alter vdctrim2 dc = 0
-alter vdctrim3 dc = 0
+* HEADROOM AT CODE 0, DCTRIM 16
 alter rfrontend = 700
 op
 let pass_main_margin_v = v(vdd) - v(vout) - abs(@m.xdut.xpassm0.msky130_fd_pr__pfet_01v8[vdsat])
@@ -127,10 +129,20 @@ echo "gm_cascode_vds_v = $&gm_cascode_vds_v"
 echo "ga_cascode_vds_v = $&ga_cascode_vds_v"
 echo "tail_node_v = $&tail_node_v"
 destroy
+
+* ZERO LOAD
+* the output cascode's Vsd, and the rail's supply gain at DC and 100 kHz at zero load
 alter rfrontend = 1e12
 op
 let gm_pmos_cascode_vsd_v = v(xdut.xcore.xotam_sp) - v(xdut.gm)
 echo "gm_zero_load_v = $&v(xdut.gm)"
 echo "gm_pmos_cascode_vsd_v = $&gm_pmos_cascode_vsd_v"
+destroy
+alter vdd acmag = 1
+ac dec 1 1 100k
+let psg_zero_dc_db = db(v(vout)[0])
+let psg_zero_100k_db = db(v(vout)[5])
+echo "psg_zero_dc_db = $&psg_zero_dc_db"
+echo "psg_zero_100k_db = $&psg_zero_100k_db"
 .endc
 .end
