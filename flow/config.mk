@@ -11,8 +11,9 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 # through synthesis, so that ABC cannot rebuild it as a decode of TRIM
 export SYNTH_KEEP_MODULES = decoder_none
 
-# A 4 to 16 decoder and a 5-bit thermometer decoder are a few dozen cells: a small die at low utilisation. The platform's
-# met4 and met5 straps have a pitch near 27 um, so the core is wider than two pitches.
+# A 4 to 16 decoder and a 5 to 31 thermometer decoder are a few dozen cells, so the die is
+# small and sparsely filled. The platform's met4 and met5 straps have a pitch near 27 um, so
+# the core is wider than two pitches.
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5.52 5.44 64.4 64.6
 export PLACE_DENSITY = 0.35

@@ -4,9 +4,36 @@ import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-ARRAYS = {"TRIM": "SEL", "DCTRIM": "DSEL"}  # code -> its selects
-PAIRS = {(f"{code}[{source}]", f"{selects}[{sink}]", kind) for code, selects in ARRAYS.items()
-         for source in range(4) for sink in range(16) for kind in ("max", "min")}
+
+# DECODER FUNCTION
+def tail_selects(code):
+    return [int(code == tail) for tail in range(16)]
+
+
+def dc_selects(code):
+    return [int(code > unit) for unit in range(31)]
+
+
+ARRAYS = [("TRIM", 4, "SEL", tail_selects), ("DCTRIM", 5, "DSEL", dc_selects)]  # code, width, selects
+
+
+def dependent_pairs():
+    """Code bit to select pairs through which the select depends on the bit: two codes that
+    differ in that bit alone give the select different values."""
+    pairs = set()
+    for code, width, selects, function in ARRAYS:
+        for bit in range(width):
+            for value in range(1 << width):
+                if value >> bit & 1:
+                    continue
+                low, high = function(value), function(value | 1 << bit)
+                pairs |= {(f"{code}[{bit}]", f"{selects}[{index}]") for index in range(len(low))
+                          if low[index] != high[index]}
+    return sorted(pairs)
+
+
+PAIRS = dependent_pairs()
+CHECKS = {(source, sink, kind) for source, sink in PAIRS for kind in ("max", "min")}
 
 
 class ReportError(Exception):
@@ -63,12 +90,12 @@ def antennas(sta_text):
 
 
 def slacks(sta_text, corner):
-    """Slack of every TRIM to SEL and DCTRIM to DSEL pair, max (setup) and min (hold), from
+    """Slack of every dependent code bit to select pair, max (setup) and min (hold), from
     flow/sta.tcl.
 
-    Every one of the 2 x 4 x 16 x 2 pairs must be timed with a finite slack: an untimed pair,
-    a missing one, a pair across the two arrays or a second corner's lines fail (design
-    review R19)."""
+    Each pair of PAIRS must be timed with a finite slack at both delay types (design review
+    R19). An untimed or missing pair, a pair outside PAIRS or a second corner's lines fail.
+    A select that does not depend on a bit (DSEL[15] on DCTRIM[0]) need have no path."""
     lines = sta_text.splitlines()
     if f"corner {corner}" not in lines:
         raise ReportError(f"the timing log is not of the {corner} corner")
@@ -94,11 +121,12 @@ def slacks(sta_text, corner):
         if key in found:
             raise ReportError(f"two slacks for {' '.join(key)}")
         found[key] = slack
-    missing = PAIRS - set(found)
-    extra = set(found) - PAIRS
+    missing = CHECKS - set(found)
+    extra = set(found) - CHECKS
     if missing or extra:
-        raise ReportError(f"timed pairs differ from every code to select pair: {len(missing)} missing, "
-                          f"{len(extra)} unexpected")
+        first = min(missing or extra)
+        raise ReportError(f"timed pairs differ from the dependent code to select pairs: {len(missing)} missing, "
+                          f"{len(extra)} unexpected, first '{' '.join(first)}'")
     return found
 
 

@@ -89,9 +89,11 @@ def check_current():
 
 def time_corner(corner, library, folder):
     log = folder / f"sta_{corner}.log"
+    pairs = folder / "sta_pairs.txt"
+    pairs.write_text("".join(f"{source} {sink}\n" for source, sink in PAIRS))
     env = dict(os.environ, STA_LIB=str(library), STA_ODB=str(RESULTS / "6_final.odb"),
                STA_SDC=str(FLOW_DIR / "constraint.sdc"), STA_SPEF=str(RESULTS / "6_final.spef"),
-               STA_CORNER=corner)
+               STA_CORNER=corner, STA_PAIRS=str(pairs))
     command(["openroad", "-exit", "-no_init", "-threads", "1", str(FLOW_DIR / "sta.tcl")], log, cwd=folder, env=env)
     return log.read_text()
 
@@ -105,11 +107,13 @@ def report(folder):
     antenna = None
     for corner, library in corner_libraries().items():
         text = time_corner(corner, library, folder)
-        setup, hold = worst(slacks(text, corner))
+        found = slacks(text, corner)
+        setup, hold = worst(found)
         counts = antennas(text)
         antenna = antenna or counts
+        timed = len({(source, sink) for source, sink, _ in found})
         print(f"{corner} corner ({library.name}): worst setup {setup:.3f} ns, worst hold {hold:.3f} ns, "
-              f"{len(PAIRS) // 2} TRIM to SEL and DCTRIM to DSEL pairs timed")
+              f"{timed} TRIM to SEL and DCTRIM to DSEL pairs timed")
         figures[f"slack_{corner}_ns"] = min(setup, hold)
     nets, pins = antenna
     print(f"route DRC {routed}, antenna nets {nets} and pins {pins}, KLayout DRC {layout}")

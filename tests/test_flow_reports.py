@@ -8,38 +8,55 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "flow"))
 import run  # noqa: E402
-from reports import ReportError, antennas, klayout_drc, read, route_drc, slacks, worst  # noqa: E402
+from reports import (PAIRS, ReportError, antennas, dc_selects, dependent_pairs, klayout_drc, read,  # noqa: E402
+                     route_drc, slacks, worst)
 
-ARRAYS = [("TRIM", "SEL"), ("DCTRIM", "DSEL")]
 
-
-def sta_log(corner="slow", skip=None, extra=(), setup=2.0, hold=5.0, worst=("TRIM", 2, 7)):
+def sta_log(corner="slow", skip=None, extra=(), setup=2.0, hold=5.0, worst=("TRIM[2]", "SEL[7]")):
     lines = ["OpenROAD 26Q2", "[INFO ORD-0030] Using 1 thread(s).", f"corner {corner}"]
-    for code, selects in ARRAYS:
-        for index in range(4):
-            for sink_index in range(16):
-                source, sink = f"{code}[{index}]", f"{selects}[{sink_index}]"
-                for kind, base in (("max", setup), ("min", hold)):
-                    if (source, sink, kind) == skip:
-                        continue
-                    # the worst of each kind sits on one pair, TRIM[2] to SEL[7] unless told
-                    slack = base if (code, index, sink_index) == worst else base + 0.5 + 0.01 * sink_index
-                    lines.append(f"path {source} {sink} {kind} {slack:.4f}")
+    for source, sink in PAIRS:
+        sink_index = int(sink.split("[")[1].rstrip("]"))
+        for kind, base in (("max", setup), ("min", hold)):
+            if (source, sink, kind) == skip:
+                continue
+            # the worst of each kind sits on one pair, TRIM[2] to SEL[7] unless told
+            slack = base if (source, sink) == worst else base + 0.5 + 0.01 * sink_index
+            lines.append(f"path {source} {sink} {kind} {slack:.4f}")
     lines += list(extra)
     lines += ["antenna", "[INFO ANT-0002] Found 1 net violations.", "[INFO ANT-0001] Found 2 pin violations.", "done"]
     return "\n".join(lines) + "\n"
 
 
+# DEPENDENT PAIRS
+def test_dependent_pairs_known_answer():
+    pairs = set(dependent_pairs())
+    # every TRIM bit reaches every one-hot select
+    assert {(f"TRIM[{bit}]", f"SEL[{tail}]") for bit in range(4) for tail in range(16)} <= pairs
+    # DSEL[j] is DCTRIM >= j + 1, which reads the bits from the lowest set bit of j + 1 upwards
+    assert [source for source, sink in pairs if sink == "DSEL[15]"] == ["DCTRIM[4]"]
+    assert sorted(source for source, sink in pairs if sink == "DSEL[7]") == ["DCTRIM[3]", "DCTRIM[4]"]
+    assert sorted(source for source, sink in pairs if sink == "DSEL[0]") == [f"DCTRIM[{bit}]" for bit in range(5)]
+    assert sorted(source for source, sink in pairs if sink == "DSEL[29]") == ["DCTRIM[1]", "DCTRIM[2]", "DCTRIM[3]",
+                                                                              "DCTRIM[4]"]
+    assert len(pairs) == 64 + 129
+
+
+def test_dc_selects_are_the_thermometer():
+    assert dc_selects(0) == [0] * 31
+    assert dc_selects(16) == [1] * 16 + [0] * 15
+    assert dc_selects(31) == [1] * 31
+
+
 # SLACK
 def test_slacks_known_answer():
     found = slacks(sta_log(setup=1.297, hold=6.34), "slow")
-    assert len(found) == 256
+    assert len(found) == 2 * 193
     assert worst(found) == (1.297, 6.34)
-    assert found[("DCTRIM[3]", "DSEL[15]", "max")] == pytest.approx(1.947)
+    assert found[("DCTRIM[4]", "DSEL[15]", "max")] == pytest.approx(1.947)
 
 
 def test_worst_pair_on_the_dc_array_is_read():
-    found = slacks(sta_log(corner="fast", setup=1.5, hold=6.0, worst=("DCTRIM", 0, 8)), "fast")
+    found = slacks(sta_log(corner="fast", setup=1.5, hold=6.0, worst=("DCTRIM[0]", "DSEL[8]")), "fast")
     assert worst(found) == (1.5, 6.0)
     assert found[("DCTRIM[0]", "DSEL[8]", "min")] == 6.0
 
@@ -48,22 +65,32 @@ def test_negative_slack_is_read():
     assert worst(slacks(sta_log(corner="fast", setup=-0.25), "fast"))[0] == -0.25
 
 
-@pytest.mark.parametrize("source, sink", [("TRIM[1]", "SEL[0]"), ("DCTRIM[1]", "DSEL[8]")])
+def test_independent_pair_absent_passes():
+    # DSEL[15] is DCTRIM[4] alone, so the log has no line from DCTRIM[0] to it
+    text = sta_log()
+    assert "DCTRIM[0] DSEL[15]" not in text
+    found = slacks(text, "slow")
+    assert ("DCTRIM[0]", "DSEL[15]", "max") not in found
+
+
+@pytest.mark.parametrize("source, sink", [("TRIM[1]", "SEL[0]"), ("DCTRIM[4]", "DSEL[15]")])
 def test_untimed_pair_fails(source, sink):
     text = sta_log(skip=(source, sink, "min"), extra=[f"untimed {source} {sink} min"])
     with pytest.raises(ReportError, match="no timed path"):
         slacks(text, "slow")
 
 
-@pytest.mark.parametrize("source, sink", [("TRIM[3]", "SEL[15]"), ("DCTRIM[3]", "DSEL[15]")])
-def test_missing_pair_fails(source, sink):
+@pytest.mark.parametrize("source, sink, kind", [("TRIM[3]", "SEL[15]", "max"), ("DCTRIM[4]", "DSEL[15]", "max"),
+                                                ("DCTRIM[0]", "DSEL[30]", "min")])
+def test_dependent_pair_missing_fails(source, sink, kind):
     with pytest.raises(ReportError, match="1 missing"):
-        slacks(sta_log(skip=(source, sink, "max")), "slow")
+        slacks(sta_log(skip=(source, sink, kind)), "slow")
 
 
 @pytest.mark.parametrize("line", ["path TRIM[0] DSEL[3] max 1.0", "path DCTRIM[0] SEL[3] min 5.0",
-                                  "path TRIM[4] SEL[3] max 1.0", "path DCTRIM[0] DSEL[16] max 1.0"])
-def test_pair_outside_the_arrays_fails(line):
+                                  "path TRIM[4] SEL[3] max 1.0", "path DCTRIM[0] DSEL[31] max 1.0",
+                                  "path DCTRIM[0] DSEL[15] max 1.0"])
+def test_pair_outside_the_dependent_set_fails(line):
     with pytest.raises(ReportError, match="1 unexpected"):
         slacks(sta_log(extra=[line]), "slow")
 
