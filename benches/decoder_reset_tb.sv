@@ -1,4 +1,4 @@
-// Reset test of the trim decoder with TRIM at code 0 and DCTRIM at code 8 through power-up.
+// Reset test of the trim decoder with TRIM at code 0 and DCTRIM at code 16 through power-up.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -6,12 +6,12 @@ module decoder_reset_tb;
   localparam int STROBES = 100;
   localparam int SHOWN = 10;
   localparam int TRIM_RESET = 0;
-  localparam int DCTRIM_RESET = 8;
+  localparam int DCTRIM_RESET = 16;  // the matched code
 
   logic [3:0] trim = 4'(TRIM_RESET);
-  logic [3:0] dctrim = 4'(DCTRIM_RESET);
+  logic [4:0] dctrim = 5'(DCTRIM_RESET);
   wire [15:0] sel;
-  wire [15:0] dsel;
+  wire [30:0] dsel;
   logic judging = 1'b0;
   int strobes = 0;
   int unknown = 0;
@@ -45,33 +45,37 @@ module decoder_reset_tb;
     end
   end
 
-  function automatic int unknowns(input logic [15:0] selects);
+  function automatic int unknowns(input logic [30:0] selects);
     int count = 0;
-    for (int candidate = 0; candidate < 16; candidate++) begin
-      if (selects[candidate] !== 1'b0 && selects[candidate] !== 1'b1) count++;
+    for (int index = 0; index < 31; index++) begin
+      if (selects[index] !== 1'b0 && selects[index] !== 1'b1) count++;
     end
     return count;
   endfunction
 
-  task automatic judge(input string name, input logic [15:0] selects, input int code);
-    unknown += unknowns(selects);
-    if ($countones(selects) != 1 || selects[code] !== 1'b1) begin
-      bad++;
-      if (bad <= SHOWN) $display("BAD at %0t: %s = %b with its code at %0d", $time, name, selects, code);
-    end
+  function automatic logic [30:0] thermometer(input int code);
+    logic [30:0] expected;
+    for (int unit = 0; unit < 31; unit++) expected[unit] = (code > unit);
+    return expected;
+  endfunction
+
+  task automatic report(input string name, input logic [30:0] selects);
+    bad++;
+    if (bad <= SHOWN) $display("BAD at %0t: %s = %b", $time, name, selects);
   endtask
 
   // STROBES
-  // Every unknown select, every strobe of an array without exactly its reset select high, and
-  // every change of the selects counts as an unknown output, since the codes and the supply
-  // are static here.
+  // Every unknown select, every strobe with SEL other than one-hot on its reset code or DSEL
+  // other than the thermometer of its reset code, and every change of the selects counts as
+  // an unknown output, since the codes and the supply are static here.
   initial begin
     #(POWER_GOOD_NS + 5.0);
     judging = 1'b1;
     repeat (STROBES) begin
       strobes++;
-      judge("SEL", sel, TRIM_RESET);
-      judge("DSEL", dsel, DCTRIM_RESET);
+      unknown += unknowns(31'(sel)) + unknowns(dsel);
+      if ($countones(sel) != 1 || sel[TRIM_RESET] !== 1'b1) report("SEL", 31'(sel));
+      if (dsel !== thermometer(DCTRIM_RESET)) report("DSEL", dsel);
       #1;
     end
     judging = 1'b0;

@@ -3,13 +3,15 @@
 `default_nettype none
 
 module decoder_tb;
-  localparam int CODES = 16;
+  localparam int TAILS = 16;
+  localparam int UNITS = 31;
+  localparam int DC_CODES = 32;
   localparam int SHOWN = 10;
 
   logic [3:0] trim;
-  logic [3:0] dctrim;
+  logic [4:0] dctrim;
   wire [15:0] sel;
-  wire [15:0] dsel;
+  wire [30:0] dsel;
   int checks = 0;
   int failures = 0;
 
@@ -21,44 +23,45 @@ module decoder_tb;
   decoder dut (.TRIM(trim), .DCTRIM(dctrim), .SEL(sel), .DSEL(dsel));
 `endif
 
-  function automatic logic [15:0] reference(input int code);
+  // REFERENCE
+  function automatic logic [15:0] one_hot(input int code);
     logic [15:0] expected;
-    expected = '0;
-    for (int candidate = 0; candidate < CODES; candidate++) begin
-      expected[candidate] = (candidate == code);
-    end
+    for (int tail = 0; tail < TAILS; tail++) expected[tail] = (tail == code);
     return expected;
   endfunction
 
-  task automatic judge(input string name, input int code, input logic [15:0] found);
-    logic [15:0] expected;
-    expected = reference(code);
-    checks++;
-    if (found !== expected || $countones(found) != 1) begin
-      failures++;
-      if (failures <= SHOWN) begin
-        $display("FAIL %s at code %0d (TRIM %0d, DCTRIM %0d): %b, expected %b", name, code, trim, dctrim,
-                 found, expected);
-      end
+  function automatic logic [30:0] thermometer(input int code);
+    logic [30:0] expected;
+    for (int unit = 0; unit < UNITS; unit++) expected[unit] = (code > unit);
+    return expected;
+  endfunction
+
+  task automatic fail(input string name, input logic [30:0] found, input logic [30:0] expected);
+    failures++;
+    if (failures <= SHOWN) begin
+      $display("FAIL %s at TRIM %0d, DCTRIM %0d: %b, expected %b", name, trim, dctrim, found, expected);
     end
   endtask
 
   task automatic apply(input int tail, input int dc);
     trim = tail[3:0];
-    dctrim = dc[3:0];
+    dctrim = dc[4:0];
     #10;
-    judge("SEL", tail, sel);
-    judge("DSEL", dc, dsel);
+    checks++;
+    if (sel !== one_hot(tail) || $countones(sel) != 1) fail("SEL", 31'(sel), 31'(one_hot(tail)));
+    checks++;
+    if (dsel !== thermometer(dc)) fail("DSEL", dsel, thermometer(dc));
   endtask
 
   // CODE PAIRS
-  // Every pair of codes is applied, and the swapped pair right after it, so each array also
-  // steps between every two of its codes.
+  // Every pair of DC codes is applied, and the swapped pair right after it, with TRIM on the
+  // low four bits of the other code. Each array then steps between every two of its codes,
+  // and every TRIM and DCTRIM combination is applied.
   initial begin
-    for (int first = 0; first < CODES; first++) begin
-      for (int second = 0; second < CODES; second++) begin
-        apply(first, second);
-        apply(second, first);
+    for (int first = 0; first < DC_CODES; first++) begin
+      for (int second = 0; second < DC_CODES; second++) begin
+        apply(first % TAILS, second);
+        apply(second % TAILS, first);
       end
     end
     $display("checks = %0d", checks);

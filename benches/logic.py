@@ -12,7 +12,7 @@ from run import FINAL_VERILOG, POWERED_VERILOG, FlowError, check_current  # noqa
 RTL = ROOT / "rtl" / "decoder.sv"
 BENCH = ROOT / "benches" / "decoder_tb.sv"
 RESET = ROOT / "benches" / "decoder_reset_tb.sv"
-CHECKS = 1024
+CHECKS = 4096
 STROBES = 100
 
 
@@ -88,7 +88,7 @@ def main():
         problems = none_select_problems(read_verilog(FINAL_VERILOG))
         for problem in problems:
             print(f"structure: {problem}")
-        print(f"structure: SEL[0] and DSEL[8] read only the other selects of their arrays in the routed netlist: "
+        print(f"structure: SEL[0] reads only the other tail selects in the routed netlist: "
               f"{'no' if problems else 'yes'}")
         failures += len(problems)
         unknown = 0

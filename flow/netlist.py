@@ -250,10 +250,6 @@ def through_buffers(net, driven):
     return net
 
 
-# NOR selects, as bus and bit
-NOR_SELECTS = [("SEL", 0), ("DSEL", 8)]
-
-
 def nor_select_problems(module, bus, bit):
     """The select bus[bit] must be a function of the other fifteen selects of its bus alone.
 
@@ -299,6 +295,5 @@ def nor_select_problems(module, bus, bit):
 
 
 def none_select_problems(module):
-    """SEL[0] must be the NOR of SEL[15:1] (design review R14), and DSEL[8] the NOR of the
-    other DC selects."""
-    return [problem for bus, bit in NOR_SELECTS for problem in nor_select_problems(module, bus, bit)]
+    """SEL[0] must be the NOR of SEL[15:1] (design review R14)."""
+    return nor_select_problems(module, "SEL", 0)
