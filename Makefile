@@ -3,7 +3,7 @@
 CONFIG ?= signoff/lyntrim.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
-BENCHES := rail trim vout line loop step quiescent noise logic flow
+BENCHES := rail trim vout line loop step write quiescent noise logic flow
 
 # The benches' post scripts and the tests need numpy and scipy, which the machine's own
 # python3 lacks, so every target that runs them puts this venv first on PATH.
