@@ -14,7 +14,7 @@ def dc_selects(code):
     return [int(code > unit) for unit in range(31)]
 
 
-ARRAYS = [("TRIM", 4, "SEL", tail_selects), ("DCTRIM", 5, "DSEL", dc_selects)]  # code, width, selects
+ARRAYS = [("TRIM", 4, "SEL", tail_selects), ("DCTRIM", 5, "DSEL", dc_selects)]  # code, width, selects, decode
 
 
 def dependent_pairs():

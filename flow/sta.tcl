@@ -25,7 +25,7 @@ foreach pair $pairs {
   set input [get_ports $from]
   set output [get_ports $to]
   foreach type {max min} {
-    # A name that matches no port would leave find_timing_paths unrestricted
+    # a name that matches no port counts as untimed
     if { [llength $input] != 1 || [llength $output] != 1 } {
       puts "untimed $from $to $type"
       continue
