@@ -3,14 +3,14 @@
 CONFIG ?= signoff/lyntrim.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
-BENCHES := rail trim vout line loop step write quiescent noise logic flow
+BENCHES := rail trim vout line loop step write quiescent noise model logic flow
 
 # The benches' post scripts and the tests need numpy and scipy, which the machine's own
 # python3 lacks, so every target that runs them puts this venv first on PATH.
 VENV ?= build/venv
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 
-.PHONY: rail test unit signoff pending crossings ramp-down plots yield layout layout-png decoder $(BENCHES)
+.PHONY: rail test unit signoff pending crossings headroom ramp-down plots yield layout layout-png decoder $(BENCHES)
 
 # MAIN JOB
 rail: layout $(VENV)/bin/python
@@ -46,9 +46,22 @@ crossings: layout $(VENV)/bin/python
 	python3 runs/crossings_config.py > runs/crossings.toml
 	mkdir -p runs/crossings
 	echo "signoff run runs/crossings.toml" > runs/crossings/command.txt
-	$(RUN) signoff run runs/crossings.toml > runs/crossings/signoff.log 2>&1 || true
+	$(RUN) signoff run runs/crossings.toml > runs/crossings/signoff.log 2>&1 || test $$? -eq 1
 	tail -n 1 runs/crossings/signoff.log
 	cp build/signoff/crossing_sweep/spec/table.md build/signoff/crossing_sweep/spec/values.csv runs/crossings/
+
+# HEADROOM
+# Saturation margin of every OTA device at the rail bench's trough and at zero load. The margins
+# need the core's own device names, so this runs on the schematic; the table goes to runs/headroom/.
+headroom: layout $(VENV)/bin/python
+	mkdir -p build runs/headroom
+	python3 runs/headroom_config.py > build/headroom.toml
+	echo "signoff sim build/headroom.toml headroom --corner tt,ss_cold,ff_hot --schematic" > runs/headroom/command.txt
+	$(RUN) signoff sim build/headroom.toml headroom --corner tt,ss_cold,ff_hot --schematic > build/headroom.log 2>&1 || test $$? -eq 1
+	tail -n 3 build/headroom.log
+	grep -q "^headroom ff_hot: " build/headroom.log
+	cp build/signoff/headroom/spec/table.md build/signoff/headroom/spec/values.csv runs/headroom/
+	grep -h "^worst" build/signoff/headroom/spec/headroom/*/headroom.log > runs/headroom/worst.txt
 
 # DECODER
 # the stock OpenROAD flow in build/decoder, then the SPICE netlist written from its routed Verilog
@@ -93,7 +106,7 @@ ramp-down: layout $(VENV)/bin/python
 	mkdir -p build runs/ramp_down
 	python3 runs/ramp_down_config.py > build/ramp_down.toml
 	echo "signoff run build/ramp_down.toml -j 2" > runs/ramp_down/command.txt
-	$(RUN) signoff run build/ramp_down.toml -j 2 > build/ramp_down.log 2>&1 || true
+	$(RUN) signoff run build/ramp_down.toml -j 2 > build/ramp_down.log 2>&1 || test $$? -eq 1
 	tail -n 1 build/ramp_down.log
 	cp build/signoff/ramp_down/spec/table.md build/signoff/ramp_down/spec/values.csv runs/ramp_down/
 	python3 runs/ramp_down_table.py runs/ramp_down/values.csv runs/ramp_down/cases.md

@@ -17,6 +17,7 @@ BENCHES = [
     ("loop", 'command = "python3 benches/loop.py"\ncell = ["core"]'),
     ("step", 'deck = "benches/step.sp"'),
     ("quiescent", 'deck = "benches/quiescent.sp"\npost = "python3 benches/quiescent_post.py"'),
+    ("write", 'deck = "benches/write.sp"'),
 ]
 
 # name, figure, bound, unit, nominal bias only, extra keys
@@ -38,6 +39,8 @@ ROWS = [
     ("gm_zero_main", "loop.gm_zero_main_db", "min = 10", "dB", False, 'at = {iload = ["0.2m"]}'),
     ("gm_zero_aux", "loop.gm_zero_aux_db", "min = 10", "dB", False, 'at = {iload = ["0.2m"]}'),
     ("load_step", "step.step_dev_mv", "max = 80", "mV", True, ""),
+    ("write_min", "write.write_vout_min_v", "min = 1.358", "V", True, ""),
+    ("write_max", "write.write_vout_max_v", "max = 1.442", "V", True, ""),
     ("zero_load_ringing", "quiescent.zero_ring_ratio", "max = 0.233", "", True, ""),
 ]
 
