@@ -34,4 +34,4 @@ for name, layer, datatype, colour, pattern, width in STYLE:
     view.insert_layer(view.end_layers(), node)
 view.max_hier()
 view.zoom_fit()
-view.save_image(target, 1400, 580)
+view.save_image(target, 1200, 680)

@@ -146,20 +146,26 @@ The runs share 8 cores, so each takes about twice its time on an idle machine (a
 
 ## Core layout
 
-The core is drawn by `layout/core.py` (`make layout`), and `doc/core_layout.png` shows it. One OTA is drawn once as a subcell and placed twice, mirrored about the core's centre line, with the main OTA on the left. From the bottom, an OTA holds the sixteen tails with their switches and a dummy at each end, the NMOS mirror, the input pair, and the PMOS loads and mirrors in their n-well. The input pair is four 10 um fingers in the order ABBA between dummy poly stripes, and the PMOS row puts the mirror outputs on both sides of the two loads. Each row is strapped to one metal 2 track a net in the band beside it, and metal 3 risers join the bands. The sense, start-up and pull-up devices sit in one row under the OTAs, with the GM and GA parts mirrored. A p-tap ring on VSS encloses the core, and every n-well has an n-tap on VDD.
+The core is drawn by `layout/core.py` (`make layout`), and `doc/core_layout.png` shows it. One OTA is drawn once as a subcell and placed twice, mirrored about the core's centre line, with the main OTA on the left. From the bottom, an OTA holds the sixteen tails in one row with a dummy at each end and their switches in a row just above, then the NMOS mirror, the input pair and the DC array side by side, and the PMOS row in its n-well. The input pair is four 10 um fingers in the order ABBA between dummy poly stripes. The PMOS row puts the mirror outputs on both sides of the two loads, with a turn cascode finger on each side of the loads and six output cascode fingers at each end of the row. Each row is strapped to one metal 2 track a net in the band beside it, and metal 3 risers join the bands. The sense, start-up and pull-up devices sit in one row under the OTAs, with the GM and GA parts mirrored. A p-tap ring on VSS encloses the core, and every n-well has an n-tap on VDD.
 
-We kept GM and GA alike by giving them the same neighbours: NB risers on both sides of the channel between the OTAs, VDD brought down outside the OTAs, and the GM and GA track next to VSS. X and FBA leave the OTAs on the tracks farthest from VDD.
+The loads, the mirror sources and the turn devices are single 24 um fingers, as in the schematic, because the extracted netlist simulates every finger at its own width. The output cascode has the twelve 16 um fingers of its schematic line, and the turn cascode is two 24 um fingers.
+
+The 31 DC units stand in one row of columns at a 1 um pitch, with a dummy column at each end. A column holds the source above the sink, both with their gates across the column, so all sources share one PB poly plate and all sinks one NB plate. The switches pair up on a shared md contact in a row below the sinks. Units are placed from the centre outwards, alternately right and left, so a linear gradient cancels in pairs along the thermometer code and the sixteen units that the main OTA holds are the middle columns. LVS drops a dummy only when its gate, source and drain are on one net, so the dummy sources and sinks have all three on their own gate plate, and the dummy switches have them on md.
+
+The select lines leave each OTA at its bottom edge, SEL on metal 2 and DSEL on metal 3. Below the main OTA they land on VDD and VSS bars that hold its codes (tail 0, DC 16), and below the auxiliary OTA they carry the ports.
+
+We kept GM and GA alike by giving them the same neighbours: NB risers on both sides of the channel between the OTAs, VDD brought down outside the OTAs, and the GM and GA track next to VSS. X and FBA leave the OTAs on the tracks farthest from VDD, and neither has any coupling capacitance to VDD in the extracted core.
 
 | Figure | Value |
 |---|---|
-| Area | 15541 um2 (196 x 79 um) |
-| Wiring capacitance on X | 16.5 fF |
-| Wiring capacitance on FBA | 7.7 fF |
-| Wiring capacitance on GM | 16.3 fF |
-| Wiring capacitance on GA | 16.4 fF |
-| Rail ripple at 100 kHz, extracted core | -58.0 dB (tt), -61.9 dB (ss_cold), -51.8 dB (ff_hot) |
+| Area | 13414 um2 (155.35 x 86.35 um) |
+| Wiring capacitance on X | 19.4 fF |
+| Wiring capacitance on FBA | 8.8 fF |
+| Wiring capacitance on GM | 47.1 fF |
+| Wiring capacitance on GA | 47.2 fF |
+| Rail ripple at 100 kHz, extracted core | -65.3 dB (tt), -66.5 dB (ss_cold), -61.1 dB (ff_hot) |
 
-Each capacitance is the sum of every extracted capacitor with a terminal on the net, coupling included, in the netlist of `signoff extract signoff/core.toml core`. X carries two input gates and the link across the channel, so it has about twice the capacitance of FBA, as the removed wire-load estimates had (10 and 5 fF). The ripple comes from `signoff run signoff/core.toml` in the CI run. On the compensation of the first cut, the extracted core gave -60.3 dB at tt and -54.1 dB at ff_hot against -60.5 and -54.2 dB for the schematic with estimated wire loads, so the drawn core costs 0.2 dB or less. The 3.5 pF Miller capacitors cost about 2.5 dB more.
+The wiring capacitances are the sums of the capacitors on each net in the extracted netlist, and the ripple is the rail row of `signoff run signoff/core.toml -j 2`.
 
 ## Model
 
@@ -257,4 +263,4 @@ Every open item is a row of `signoff/pending`, with its best figure. In short:
 - The DC array works but misses its step and range budgets under mismatch, because each candidate's own threshold spread is as large as a step. Larger candidates, or a flatter lever than the turn devices' Vsd, are the next step.
 - The systematic supply-gain match of the two loops at 100 kHz is 5.9% at tt with no mismatch, against the project's 1.5% row. Schematic runs without the sense unit's twin and without the Miller shunts read 5.7%, so neither causes it, and the cause is not isolated.
 - The noise stretch row is missed at ff_hot, the quiescent current misses its budget at ss_cold, and the supply-step, 100 MHz PSG and fast-ramp start-up benches are not written yet.
-- The core takes 16583 um2 against 10000 um2, and the macro is not drawn.
+- The core takes 13414 um2 against 10000 um2, and the macro is not drawn.
