@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 from scipy.signal import welch
 
-from trim import WaveformError, choose_code, demodulate, supply_gain
-from trim.tester import (DC_PERIODS, DC_STEP_GAIN, PERIODS, demodulated_noise, noise_density, noise_record,
-                         record_periods, repeat_record, ripple_difference)
+from trim import WaveformError, choose_code, choose_in_phase, demodulate, search_in_phase, supply_gain
+from trim.tester import (DC_PERIODS, DC_STEP_GAIN, PERIODS, REJECT_DB, RIPPLE_V, demodulated_noise, noise_density,
+                         noise_record, record_periods, repeat_record, ripple_difference)
 
 FREQUENCY = 10e3
 FLAT = [(1.0, 100e-9), (1e6, 100e-9)]
@@ -137,10 +137,10 @@ def test_record_length_from_decibels():
 
 
 def test_dc_record_length():
-    # the part's 240 nV/sqrt(Hz) and a tenth of a 120 uV/V step at 100 mV of ripple
+    # the part's 240 nV/sqrt(Hz) and a tenth of a 50 uV/V step at 100 mV of ripple
     needed = record_periods(240e-9, 0.1, difference_v=0.1 * DC_STEP_GAIN)
-    assert needed == DC_PERIODS == 400
-    assert demodulated_noise(240e-9, DC_PERIODS) == pytest.approx(1.2e-6, rel=1e-9)
+    assert needed == DC_PERIODS == 2304
+    assert demodulated_noise(240e-9, DC_PERIODS) == pytest.approx(0.5e-6, rel=1e-9)
     assert DC_PERIODS < PERIODS
 
 
@@ -250,3 +250,33 @@ def test_sized_record_finds_the_best_code():
 def test_three_periods_leave_the_choice_to_chance():
     choices = [noisy_choice(seed, 3) for seed in range(8)]
     assert choices.count(6) <= 3
+
+
+# DC SEARCH UNDER NOISE
+# 32 codes 50 uV/V apart about a null drawn anywhere in the range, read with each quadrature's
+# demodulated noise at the record length. Where the null lies near the middle of a step, noise
+# can swap the two codes beside it. With the sized record that costs at most a third of a step
+# against the best code's in-phase part, and with 20 periods more than a whole step.
+def noisy_search(null, periods, rng):
+    sigma = demodulated_noise(240e-9, periods) / RIPPLE_V
+    gains = {code: complex(DC_STEP_GAIN * (null - code), 2e-4) for code in range(32)}
+
+    def record(code):
+        return gains[code] + sigma * complex(*rng.normal(size=2))
+
+    search = search_in_phase(record, REJECT_DB)
+    best = choose_in_phase(gains, REJECT_DB).code
+    return (abs(gains[search.choice.code].real) - abs(gains[best].real)) / DC_STEP_GAIN, len(search.recorded)
+
+
+def test_sized_dc_record_finds_the_null():
+    rng = np.random.default_rng(11)
+    results = [noisy_search(null, DC_PERIODS, rng) for null in rng.uniform(-0.4, 31.4, 400)]
+    assert max(loss for loss, _ in results) < 0.35
+    assert max(count for _, count in results) <= 6
+
+
+def test_short_dc_record_misses():
+    rng = np.random.default_rng(11)
+    losses = [noisy_search(null, 20, rng)[0] for null in rng.uniform(-0.4, 31.4, 400)]
+    assert max(losses) > 1.0

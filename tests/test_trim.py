@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from trim import (WaveformError, choose_code, choose_in_phase, choose_matched, choose_quadrature, demodulate,
-                  read_wrdata, supply_gain)
+                  read_wrdata, search_in_phase, supply_gain)
 from trim.__main__ import main
 
 CASES = Path(__file__).parent / "cases"
@@ -231,9 +231,9 @@ def test_quadrature_choice_ignores_in_phase(best, other):
     assert choice.gain_db == pytest.approx(20 * np.log10(abs(9e-4 - 2e-6j)))
 
 
-@pytest.mark.parametrize("best, other", [(2, 14), (14, 2)])
+@pytest.mark.parametrize("best, other", [(2, 27), (27, 2)])
 def test_in_phase_choice_ignores_quadrature(best, other):
-    gains = {code: 4e-4 + 1e-5j for code in range(16)}
+    gains = {code: 4e-4 + 1e-5j for code in range(32)}
     gains[best] = -3e-6 + 2e-4j
     gains[other] = 1e-5 + 1e-6j  # least whole ripple, more in phase
     choice = choose_in_phase(gains, -60.0)
@@ -242,19 +242,114 @@ def test_in_phase_choice_ignores_quadrature(best, other):
 
 
 def test_in_phase_choice_rejects_on_whole_ripple():
-    gains = {code: 4e-4 + 1e-5j for code in range(16)}
+    gains = {code: 4e-4 + 1e-5j for code in range(32)}
     gains[7] = 1e-6 + 4e-4j  # -68.0 dB whole
     assert not choose_in_phase(gains, -67.0).rejected
     choice = choose_in_phase(gains, -69.0)
     assert choice.rejected and choice.code == 7
 
 
-@pytest.mark.parametrize("gains", [{code: 1e-4 for code in range(15)}, {**{code: 1e-4 for code in range(16)}, 4: "x"},
-                                   {**{code: 1e-4 for code in range(16)}, 4: 0}, {**{code: 1e-4 for code in range(16)}, 4: complex("nan")}])
+def test_in_phase_choice_takes_all_dc_codes():
+    gains = {code: 1e-4 for code in range(32)}
+    gains[31] = 1e-6
+    assert choose_in_phase(gains, -60.0).code == 31
+    with pytest.raises(ValueError, match="missing"):
+        choose_in_phase({code: 1e-4 for code in range(16)}, -60.0)
+
+
+def table(codes, value=1e-4):
+    return {code: value for code in codes}
+
+
+@pytest.mark.parametrize("gains", [table(range(15)), {**table(range(16)), 4: "x"}, {**table(range(16)), 4: "1e-4"},
+                                   {**table(range(16)), 4: 0}, {**table(range(16)), 4: complex("nan")},
+                                   {**table(range(16)), 4: True}])
 def test_bad_two_array_tables(gains):
     with pytest.raises(ValueError):
         choose_quadrature(gains)
+    dc_gains = {**table(range(32)), **{code: gains.get(code, 1e-4) for code in range(16)}}
+    if len(gains) == 16:
+        with pytest.raises(ValueError):
+            choose_in_phase(dc_gains, -60.0)
     with pytest.raises(ValueError):
-        choose_in_phase(gains, -60.0)
-    with pytest.raises(ValueError):
-        choose_in_phase({code: 1e-4 for code in range(16)}, float("nan"))
+        choose_in_phase(table(range(32)), float("nan"))
+
+
+# DC SEARCH
+def falling(null, step=50e-6, quadrature=3e-5):
+    """In-phase gains that fall by one step a code and cross zero at the code `null` (fractional)."""
+    return {code: complex(step * (null - code), quadrature) for code in range(32)}
+
+
+@pytest.mark.parametrize("null", [-3.0, 0.0, 0.2, 0.7, 5.45, 15.6, 16.0, 16.3, 23.9, 30.5, 31.0, 34.0])
+def test_search_finds_the_least_in_phase_code(null):
+    gains = falling(null)
+    search = search_in_phase(gains, -40.0)
+    assert search.choice.code == choose_in_phase(gains, -40.0).code == min(max(round(null), 0), 31)
+    assert search.recorded[0] == 16
+    assert len(search.recorded) <= 6
+
+
+def test_search_records_few_codes():
+    recorded = []
+
+    def record(code):
+        recorded.append(code)
+        return falling(9.2)[code]
+
+    search = search_in_phase(record, -40.0)
+    assert search.choice.code == 9
+    assert recorded == [16, 8, 12, 10, 9] == list(search.recorded)
+    # code 0 is the only neighbour the bits never visit
+    assert search_in_phase(falling(0.3), -40.0).recorded == (16, 8, 4, 2, 1, 0)
+
+
+def test_search_rising_array():
+    gains = {code: -gain.real + 3e-5j for code, gain in falling(12.2).items()}
+    assert search_in_phase(gains, -40.0, falling=False).choice.code == 12
+    # read as falling, the same table sends the search to the wrong end
+    assert search_in_phase(gains, -40.0).choice.code == 31
+
+
+def test_search_judges_the_whole_ripple():
+    gains = falling(20.0, quadrature=4e-4)  # -68.0 dB whole at code 20
+    assert not search_in_phase(gains, -67.0).choice.rejected
+    choice = search_in_phase(gains, -69.0).choice
+    assert choice.rejected and choice.code == 20
+    assert choice.gain_db == pytest.approx(20 * np.log10(4e-4))
+
+
+def test_search_on_a_reversed_step():
+    # Code 16 reads below zero, so the table changes sign on both sides of it as well as at
+    # code 20. The first bit sends the search down, and it ends beside code 16.
+    gains = falling(20.0)
+    gains[16] = complex(-1e-4, 3e-5)
+    search = search_in_phase(gains, -40.0)
+    assert choose_in_phase(gains, -40.0).code == 20
+    assert search.choice.code == 16
+    assert search.recorded == (16, 8, 12, 14, 15)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({16: complex("nan")}, "code 16"),
+    ({8: 0}, "code 8"),
+    ({8: "1e-4"}, "code 8"),
+    ({8: None}, "code 8"),
+])
+def test_search_garbled_record(change, message):
+    with pytest.raises(ValueError, match=message):
+        search_in_phase({**falling(5.2), **change}, -40.0)
+
+
+def test_search_missing_record():
+    gains = falling(5.2)
+    del gains[12]
+    assert search_in_phase(gains, -40.0).choice.code == 5
+    del gains[4]
+    with pytest.raises(ValueError, match="DC code 4 was not recorded"):
+        search_in_phase(gains, -40.0)
+
+
+def test_search_bad_limit():
+    with pytest.raises(ValueError, match="limit"):
+        search_in_phase(falling(5.2), math.nan)

@@ -1,7 +1,6 @@
 from typing import NamedTuple
 
 import numpy as np
-from scipy.integrate import cumulative_trapezoid, trapezoid
 
 from .waveform import WaveformError
 
@@ -52,10 +51,22 @@ def _window(t, v, frequency, periods, settle):
     return window, samples, edges
 
 
+# INTEGRALS
+# numpy's own trapezoid rule, because importing scipy took half a second of every call that the
+# trim bench makes from inside ngspice
+def _areas(t, v):
+    return np.diff(t) * (v[..., 1:] + v[..., :-1]) / 2
+
+
+def _cumulative(t, v):
+    areas = _areas(t, v)
+    return np.concatenate([np.zeros(areas.shape[:-1] + (1,)), np.cumsum(areas, axis=-1)], axis=-1)
+
+
 def _drift(window, samples, edges):
     # Offset and drift from the period means, which no harmonic of the tone reaches
     period = edges[1] - edges[0]
-    area = cumulative_trapezoid(samples, window, initial=0)
+    area = _cumulative(window, samples)
     means = np.diff(area[np.searchsorted(window, edges)]) / period
     centers = edges[:-1] + period / 2
     slope, offset = np.polyfit(centers - centers.mean(), means, 1)
@@ -71,7 +82,7 @@ def _phasor(t, v, frequency, periods, settle):
 
     # Demodulation
     product = ripple * np.exp(-2j * np.pi * frequency * window)
-    return complex(2 * frequency * trapezoid(product, window) / (len(edges) - 1))
+    return complex(2 * frequency * _areas(window, product).sum() / (len(edges) - 1))
 
 
 def demodulate(t, v, frequency, periods=None, settle=0.0):

@@ -23,11 +23,12 @@ REJECT_DB = -65.0
 # ss_cold codes that matter at 100 kHz can lie under 2 uV apart at 10 kHz.
 PERIODS = 3000
 
-# A DCTRIM step moves the in-phase gain at the rail by about 120 uV/V, 12 uV of ripple at 100 mV.
-# record_periods puts the demodulated noise at a tenth of that in 400 periods at 240 nV/sqrt(Hz),
-# the part's noise at 10 kHz, so the DCTRIM codes need far shorter records than the TRIM codes.
-DC_STEP_GAIN = 120e-6
-DC_PERIODS = 400
+# One DC unit moves the in-phase gain at the rail by about 50 uV/V at tt (40 to 60 over the
+# processes), 5 uV of ripple at 100 mV. record_periods puts the demodulated noise at a tenth of
+# that in 2304 periods (0.23 s) at 240 nV/sqrt(Hz), the part's noise at 10 kHz. The search
+# adds four records or five to the matched code's, about 1 s against the TRIM step's 4.8 s.
+DC_STEP_GAIN = 50e-6
+DC_PERIODS = 2304
 
 
 def _positive(name, value):
