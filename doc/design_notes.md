@@ -230,6 +230,37 @@ The first generation's main figure was a floor of 1.85/T_A² in phase with the s
 
 Raising gm at full load raised the full-load crossover from 3 to 5-7 MHz, towards the gate pole that R_M forms with the pass gates, and the gain margin became the limit. The runs in `runs/floor/README.md` trade T_A at 100 kHz against the gain margin at 2 mA and the zero-load margin at the hot, low-capacitance crossing. The drawn design uses 4.0 pF and 6.5 kohm. On the extracted core (`signoff sim signoff/lyntrim.toml loop`, 2026-12-24, no mismatch) T_A at 100 kHz and 2 mA is 65.6, 76.6 and 47.4 at tt, ss_cold and ff_hot, the least gain margin is 11.3 dB (auxiliary loop, 2 mA, ff_hot), and `signoff run signoff/crossings.toml` gives 47.6 deg at zero load and a ring ratio of 0.223 at the hot crossing.
 
+## Third cut of the second generation
+
+A review of the second generation found that its DC array could not be monotonic, took the OTAs' headroom, left the mirror without a path during a write, and that the load-tracking tails carried the main gate's AC into both OTAs. We rebuilt the OTA around four changes.
+
+- **DC array of VDD-proportional units.** Each of 31 identical units is a 0.42/2.6 um PMOS source on PB against a 0.42/10.4 um NMOS sink on NB, both about 100 nA, on a node that an NMOS switch connects to the mirror diode md. The two currents cancel at DC, so a unit adds almost no offset, while the source's current follows VDD through its output conductance and through PB. A unit therefore adds a fixed in-phase supply gain, and code k switches in units 0 to k-1 from a 5-bit thermometer decode. The array is monotonic whatever the mismatch, and a write between neighbouring codes moves one select. The turn cascode is one fixed 48/0.5 um device with no switch in series, so the mirror always has its path. The main OTA holds code 16.
+- **Headroom.** The PMOS loads, mirrors and turn devices are 24/1 um, and the output cascode 192/1 um in weak inversion. PC comes from a replica of the output stack, a 90 kohm res_high_po (the mirror devices' Vsd) in series with a 20/1 um diode (the cascode). The single 0.42/1.2 um diode put PC 0.71 V below VDD at ff_hot, which left the output cascode in triode at zero load.
+- **NL filter.** The sense current lands on NLS, and the tails see it through a pole near 1 kHz, an NMOS of 0.42/10 um held in weak inversion by a 16/0.5 um diode at 50 nA into a 10/10 um MOS capacitor. A large step turns the series device fully on, so the tails still follow a load step.
+- **Decoder.** DCTRIM has five bits and DSEL 31 lines.
+
+Steps of the array with no mismatch, from `.ac` at 10 kHz on the schematic with the units driven directly (design runs, 2026-12-25), in uV/V of in-phase gain at the rail for each unit:
+
+| Condition | tt | ss | ff |
+|---|---|---|---|
+| 27 C, 1.80 V | 47 | 58 | 40 |
+| corner temperature and supply | 47 | 61 (ss_cold) | 42 (ff_hot) |
+
+These were measured with 3.0 um unit sources; the drawn units are 2.6 um long and about 15% stronger. The in-phase part at 10 kHz that the DC trim must null spread over 24 samples a process at 27 C with a sigma of 168 (tt), 197 (ss) and 221 uV/V (ff), so ±3.3 sigma is ±650 uV/V pooled and ±730 uV/V at ff. Sixteen codes cannot cover that range in steps of 125 uV/V or less once the step spread over process and mismatch is counted, which is why the code has a fifth bit.
+
+Headroom on the schematic (`make headroom`, `runs/headroom/`): the least margin of any OTA device at full load and 1.65 V is 58.5 mV at ss_cold, and the main output cascode keeps 3.6 mV at zero load at ff_hot. One loop's supply gain at DC rose to about -50 dB at tt, because the sixteen units that each OTA holds add their in-phase gain to both loops alike (R20, open).
+
+The figures of the whole design on the extracted core are in the README, from the CI run that made them.
+
+### What did not work on the way
+
+- **Graded cascodes with a base device.** A base cascode with units added in parallel is monotonic, but the lever is the turn devices' output conductance, which is strong only near triode. Kept 50 mV inside saturation at ss_cold, 31 graded units could not reach ±650 uV/V: the grading needed units growing to 53 um, and the steps at ss were twice those at ff while the sampled spread was largest at ff.
+- **MOS resistors in the bias replicas.** A 0.42/2.5 um PMOS in triode in place of the poly resistor tracked the corners better, but its resistance follows VDD, so PC moved more than the supply and every cascode coupled it in. The sampled in-phase spread rose from about 200 to 700 to 1500 uV/V. The replica uses poly.
+- **Short output cascode.** At 192/0.5 um one loop's DC supply gain was -40 dB, against -51 dB at 192/1 um, at the same bias.
+- **Replica current that follows the load.** Feeding the PC replica a copy of the load-tracking current kept the mirror margins equal from zero to full load, but doubled the resistor's drop too, and the auxiliary output cascode went 49 to 87 mV into triode at ff_hot and full load. The replica runs at a fixed 2.5 uA.
+- **Cascoded sense unit.** A PMOS cascode on NB under the sense unit was meant to hold its drain near VOUT, so that its current would not follow VDD. The cascode's finite gain still let the drain move 12% of the supply, and NLS moved 10.5 mV/V against 16 mV/V without it, so it was dropped.
+- **Write across the DC range at ff_hot.** A switched-off unit's node floats to the stronger of its two devices, near VDD at ff_hot. Writing DCTRIM from 0 to 31 connects 31 such nodes to md at once, and VOUT dips 20.5 mV to 1.380 V (write bench, schematic). The write row holds with 22 mV to spare, and neighbouring writes move VOUT by under 2 mV.
+
 ## Design failures
 
 **Output voltage spread too wide.** With 4/1 um LVT PMOS loads and a 10/1 um pair, VOUT over 8 samples at tt spread with a sigma of 15.4 mV, so a larger sample would leave the 1.358 to 1.442 V window. The threshold spread of the small PMOS loads (10.9 mV·um for pfet_01v8_lvt) dominated the OTA offset. A second run with the network resistors made very large showed that the 0.35 um network units gave 9.8 mV of the sigma. We moved to 8/2 um loads and mirrors, a 20/1 um pair, and 0.69 um network units, and the sigma fell to 8.9 mV (vout bench, `signoff sim ... vout --corner tt`, 8 samples).
