@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-SPICE_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?(meg|[fpnumk])?", re.I)
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+))([eE][+-]?\d+)?(meg|[fpnumk])?", re.I)
 FAULT = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|singular matrix"
                    r"|no such vector|unable to open|cannot open|too (few|many) parameters", re.I)
 

@@ -205,6 +205,18 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
 
 
 # BENCH PIECES
+def test_spice_numbers_keep_their_sign():
+    # SIGNOFF_TEMP is -40 at ss_cold, and the bench once read it as +40
+    assert bench.spice_number("-40") == -40
+    assert bench.spice_number("125") == 125
+    assert bench.spice_number("-2.5m") == pytest.approx(-2.5e-3)
+    assert bench.spice_number("10meg") == pytest.approx(1e7)
+    assert bench.spice_number("+3e-3") == pytest.approx(3e-3)
+    for garbled in ("", "-", "4O", "1.8 V"):
+        with pytest.raises(bench.BenchError, match="not a SPICE number"):
+            bench.spice_number(garbled)
+
+
 def test_code_sources():
     assert bench.set_trim(5, 1.8) == [f"alter vtrim{bit} dc = {level}" for bit, level in enumerate((1.8, 0, 1.8, 0))]
     # bit 3 of DCTRIM is driven from the supply node, so 0 V is high
