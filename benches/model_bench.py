@@ -15,11 +15,14 @@ from spice import (ROOT, BenchError, cut_core_ports, includes, print_figures, re
                    run_ngspice, spice_number, stimulus, subckt_ports)
 from model import (EXCITATIONS, ModelError, extract, first_order_gain, integrated, network_residual,  # noqa: E402
                    output_noise, output_voltages, supply_gain)
-from model import params  # noqa: E402
-from trim import choose_in_phase, choose_quadrature, tester  # noqa: E402
+from model import dc_array, params  # noqa: E402
+from trim import choose_quadrature, tester  # noqa: E402
 
-CODES = range(16)
+TRIM_CODES = params.TRIM_CODES
+DC_CODES = params.DC_CODES
 MATCHED = params.MATCHED
+PLACES = params.PLACES
+CHECK_CODES = (8, 24)  # DC codes measured at the tester's conditions only to check the interpolation
 REFERENCE_CODE = 0  # TRIM code whose runs at the matched DC code also inject the currents
 SWEEP = "dec 10 1 100k"
 CODE_SWEEP = "dec 1 1 100k"  # 1 Hz, 10 kHz and 100 kHz, all the yield reads
@@ -50,8 +53,23 @@ SENSE_TOLERANCE_V = 1e-6
 VECTORS = ("v(vout) v(xdut.va) v(xdut.x) v(xdut.fba) v(xdut.x_cut) v(xdut.fba_cut) "
            "i(v.xdut.vcutx) i(v.xdut.vcutfba)")
 HELD_FILE = "held.json"
-SCRIPTS = {"trim": "tester_dctrim.cir", "dctrim": "corner.cir"}
+SCRIPTS = {"trim": "tester_dctrim.cir", "dctrim": "tester_checks.cir"}
+CORNER_SCRIPT = "corner.cir"
 PLAIN_PATH = re.compile(r"[\w./+-]+")
+
+# START VALUES
+# From the kit's default start an operating point took about 800 Newton iterations of gmin
+# stepping, most of the run. The start deck finds the point once at each place, and the model
+# deck gives the nets that set the loops as nodesets, switched between the places by a
+# parameter and a reset, which brings a point down to about 50 iterations. Only these nets get
+# one, because ngspice spends about 0.2 ms an iteration on each nodeset while it holds them.
+# The decoder, the tails and the DC units move with the codes and get none.
+START_FILES = {"tester": "start_tester.txt", "corner": "start_corner.txt"}
+NODESET_FILE = "nodesets.inc"
+NODESET_PLACE = "nodeset_place"
+NODESET_NETS = {"vout", *(f"xdut.{net}" for net in ("x", "fba", "va", "gm", "ga", "nb", "nl"))}
+NODESET_OTA = re.compile(r"xdut\.xcore\.xota[am]\.(md|sn|tail)")
+PRINTED = re.compile(r"^(\S+) = (\S+)$")
 
 
 # CUT MACRO
@@ -86,9 +104,9 @@ def set_trim(code, high):
 
 
 def set_dctrim(code, high):
-    # Bit 3's source sits on the supply, so 0 V drives it high and -vdd low
-    lines = [f"alter vdctrim{bit} dc = {high if (code >> bit) & 1 else 0}" for bit in range(3)]
-    return lines + [f"alter vdctrim3 dc = {0 if (code >> 3) & 1 else -high}"]
+    # Bit 4's source sits on the supply, so 0 V drives it high and -vdd low
+    lines = [f"alter vdctrim{bit} dc = {high if (code >> bit) & 1 else 0}" for bit in range(4)]
+    return lines + [f"alter vdctrim4 dc = {0 if (code >> 4) & 1 else -high}"]
 
 
 def excite(name, on):
@@ -142,43 +160,76 @@ def choice_step(step):
     return [f"shell {sys.executable} {bench} --after {step}", f"source {SCRIPTS[step]}"]
 
 
+def start_control(environment):
+    lines = [*set_trim(REFERENCE_CODE, environment["nominal"]), *set_dctrim(MATCHED, environment["nominal"]),
+             "set width = 1000"]
+    for place in PLACES:
+        lines += [*place_settings(environment, place), "op", f"print all > {START_FILES[place]}"]
+    return lines
+
+
+def places(environment):
+    return {"tester": (environment["trim_temp"], environment["nominal"]),
+            "corner": (environment["temp"], environment["vdd"])}
+
+
+def place_settings(environment, place):
+    # Gmin steps of 3 took a third fewer iterations than the default of 10 where a point needs them
+    temperature, supply = places(environment)[place]
+    return ["option gminfactor = 3", f"option temp = {temperature}", f"alter vdd dc = {supply}"]
+
+
+def corner_switch(environment):
+    # A reset drops every alter and option and loads the corner's nodesets. It stays in the deck
+    # itself, because after a reset inside a sourced script ngspice ignored option temp.
+    return [f"alterparam {NODESET_PLACE} = 1", "reset", *place_settings(environment, "corner")]
+
+
 def tester_control(environment):
-    temperature, high = environment["trim_temp"], environment["nominal"]
-    # Every analysis after a reset ran about 1.5 times faster than on the netlist as first loaded,
-    # with the same iterations and results, so the deck starts with one (about 9 s). Every
-    # operating point here needs gmin stepping, and a factor of 3 a step took a third fewer
-    # iterations over the DC codes than the default of 10, to the same point within 1e-10 V.
-    lines = ["reset", "option gminfactor = 3", f"option temp = {temperature}", *set_trim(REFERENCE_CODE, high),
-             *set_dctrim(MATCHED, high), *operating_point("tester_closed"), *set_cuts(OPEN),
-             *operating_point("tester_open")]
-    for code in CODES:
+    high = environment["nominal"]
+    lines = [*place_settings(environment, "tester"), *set_trim(REFERENCE_CODE, high), *set_dctrim(MATCHED, high),
+             *operating_point("tester_closed"), *set_cuts(OPEN), *operating_point("tester_open")]
+    for code in TRIM_CODES:
         grid = SWEEP if code == REFERENCE_CODE else CODE_SWEEP
         lines += [*set_trim(code, high), *code_runs("tester", "trim", code, grid)]
     # The product's own rule picks each code between the sweeps, in a process that the shell
     # starts, so that the whole part is one ngspice run and loads its netlist once.
-    return lines + choice_step("trim") + choice_step("dctrim")
+    return [*lines, *choice_step("trim"), *choice_step("dctrim"), *corner_switch(environment), f"source {CORNER_SCRIPT}"]
 
 
-def tester_dctrim_control(environment, held_trim):
-    high = environment["nominal"]
-    lines = set_trim(held_trim, high)
-    for code in CODES:
-        if code != MATCHED:
-            lines += [*set_dctrim(code, high), *code_runs("tester", "dctrim", code, CODE_SWEEP)]
+def measured_dc_codes(place, held_dctrim):
+    """DC codes measured at the held TRIM: the ends and the held code, and at the tester's
+    conditions the check codes."""
+    codes = {*params.DC_ENDS, held_dctrim, *(CHECK_CODES if place == "tester" else ())}
+    return sorted(codes - {MATCHED})
+
+
+def dc_runs(place, codes, high, held_dctrim=None):
+    lines = []
+    for code in codes:
+        grid = SWEEP if code == held_dctrim else CODE_SWEEP
+        lines += [*set_dctrim(code, high), *code_runs(place, "dctrim", code, grid)]
     return lines
 
 
+def tester_dctrim_control(environment, held_trim):
+    return set_trim(held_trim, environment["nominal"]) + dc_runs("tester", params.DC_ENDS, environment["nominal"])
+
+
+def tester_checks_control(environment, held):
+    extra = [code for code in measured_dc_codes("tester", held["dctrim"]) if code not in params.DC_ENDS]
+    return dc_runs("tester", extra, environment["nominal"])
+
+
 def corner_control(environment, held):
-    temperature, high = environment["temp"], environment["vdd"]
-    lines = [f"alter vdd dc = {high}", f"option temp = {temperature}", *set_dctrim(MATCHED, high)]
-    for code in CODES:
+    high = environment["vdd"]
+    lines = [*set_cuts(OPEN), *set_trim(REFERENCE_CODE, high), *set_dctrim(MATCHED, high),
+             *operating_point("corner_start")]
+    for code in TRIM_CODES:
         full = code == REFERENCE_CODE or (held["dctrim"] == MATCHED and code == held["trim"])
         lines += [*set_trim(code, high), *code_runs("corner", "trim", code, SWEEP if full else CODE_SWEEP)]
-    lines += set_trim(held["trim"], high)
-    for code in CODES:
-        if code != MATCHED:
-            grid = SWEEP if code == held["dctrim"] else CODE_SWEEP
-            lines += [*set_dctrim(code, high), *code_runs("corner", "dctrim", code, grid)]
+    lines += [*set_trim(held["trim"], high), *dc_runs("corner", measured_dc_codes("corner", held["dctrim"]), high,
+                                                             held["dctrim"])]
     lines += [*set_dctrim(held["dctrim"], high), *operating_point("corner_open"), excite("vdd", True),
               *noise_run("v(vout)", "noise_main.txt"), *noise_run("v(xdut.va)", "noise_aux.txt"),
               *set_cuts(CLOSED), *operating_point("corner_closed"), "ac " + SWEEP,
@@ -187,10 +238,11 @@ def corner_control(environment, held):
     return lines
 
 
-def deck(environment, title, supply, control):
+def deck(environment, title, supply, control, nodesets=None):
     return "\n".join([
         title,
         *includes(environment["header"], environment["netlist"], "lyntrim_cut.sp"),
+        *([f'.include "{nodesets}"'] if nodesets else []),
         "",
         *(f".param {name} = {value}" for name, value in CLOSED.items()),
         *stimulus(f"vdd vdd 0 dc {supply} ac 0"),
@@ -245,12 +297,70 @@ def check_settings(points, place):
     return difference
 
 
+def check_temperatures(log, environment):
+    """The tester's analyses at the trim temperature, then the corner's at its own."""
+    temperatures = [float(value) for value in re.findall(r"(?m)^Doing analysis at TEMP = (\S+)", log)]
+    expected = (environment["trim_temp"], environment["temp"])
+    if not temperatures or temperatures[0] != expected[0] or temperatures[-1] != expected[1] \
+            or any(value not in expected for value in temperatures):
+        raise BenchError(f"analyses ran at {sorted(set(temperatures))} C, not {expected[0]:g} C then {expected[1]:g} C")
+    return temperatures
+
+
 def check_sensors(point, sensed):
     """Largest difference between an op's nodes and the sensors' reading of the same state."""
     nodes = {"vout": "vout", "va": "xdut.va", "x": "xdut.x_cut", "fba": "xdut.fba_cut", "vref": "vref"}
     worst = max(abs(point[nodes[name]] - sensed[name]) for name in SENSED)
     if worst > SENSE_TOLERANCE_V:
         raise BenchError(f"the DC sensors differ from the operating point by {worst * 1e6:.2f} uV")
+    return worst
+
+
+def read_start(path):
+    """Node voltages that the start deck printed: {name: volts}, without branches or device nodes."""
+    try:
+        lines = path.read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
+    nodes = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = PRINTED.match(line.strip())
+        if match is None:
+            raise BenchError(f"{path}:{number}: not a printed value: {line.strip()!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {name} is not finite")
+        if "#" not in name:
+            nodes[name] = value
+    for name in OP_NODES:
+        if name not in nodes:
+            raise BenchError(f"{path}: no {name}")
+    return nodes
+
+
+def nodeset_cards(tester, corner):
+    cards = [f".param {NODESET_PLACE} = 0"]
+    for name, value in tester.items():
+        if name in corner and (name in NODESET_NETS or NODESET_OTA.fullmatch(name)):
+            cards.append(f".nodeset v({name}) = {{{value:.7g} + {NODESET_PLACE} * ({corner[name] - value:.7g})}}")
+    return cards
+
+
+def start_moved(points, starts):
+    """Largest difference between the model deck's first point at each place and the start deck's."""
+    worst = 0.0
+    for place, label in (("tester", "tester_closed"), ("corner", "corner_start")):
+        if label not in points:
+            raise BenchError(f"no operating point {label}")
+        worst = max(worst, max(abs(points[label][node] - starts[place][node]) for node in OP_NODES))
+    if worst > OP_TOLERANCE_V:
+        raise BenchError(f"the operating point with nodesets is {worst * 1e6:.1f} uV from the start deck's")
     return worst
 
 
@@ -273,21 +383,17 @@ def extract_trim(folder, place):
     reference_runs = read_runs(folder, f"{place}_trim_{REFERENCE_CODE}", EXCITATIONS)
     reference = extract(reference_runs)
     blocks = {REFERENCE_CODE: reference}
-    for code in CODES:
+    for code in TRIM_CODES:
         if code != REFERENCE_CODE:
             blocks[code] = extract(read_runs(folder, f"{place}_trim_{code}", excitations("trim", code)), reference)
     return blocks, network_residual(reference_runs, reference)
 
 
-def extract_dctrim(folder, place, trim_blocks, held_trim):
-    """Blocks of every DCTRIM code at the held TRIM. The matched code's are the TRIM sweep's."""
+def extract_dctrim(folder, place, trim_blocks, codes):
+    """Blocks of the measured DC codes at the held TRIM."""
     reference = trim_blocks[REFERENCE_CODE]
-    blocks = {MATCHED: trim_blocks[held_trim]}
-    for code in CODES:
-        if code != MATCHED:
-            blocks[code] = extract(read_runs(folder, f"{place}_dctrim_{code}", excitations("dctrim", code)),
-                                   reference)
-    return blocks
+    return {code: extract(read_runs(folder, f"{place}_dctrim_{code}", excitations("dctrim", code)), reference)
+            for code in codes}
 
 
 def gains_at(blocks, hz):
@@ -309,8 +415,13 @@ def degrees(value):
 
 def largest_step(gains):
     """Largest gap in uV/V between neighbouring codes' in-phase parts."""
-    parts = [gains[code].real for code in CODES]
+    parts = [gains[code].real for code in sorted(gains)]
     return 1e6 * max(abs(high - low) for low, high in zip(parts, parts[1:]))
+
+
+def interpolation_errors(measured, array, codes):
+    """In-phase error in uV/V of the interpolated rail's supply gain at 10 kHz, by checked code."""
+    return {code: 1e6 * dc_array.in_phase_error(array[code], measured[code], TRIM_HZ) for code in codes}
 
 
 # CHOICE
@@ -340,16 +451,13 @@ def choose_step(step):
     else:
         if "trim" not in held:
             raise BenchError("the DC sweep ran before TRIM was chosen")
-        dctrim_blocks = extract_dctrim(folder, "tester", trim_blocks, held["trim"])
-        held["dctrim"] = choose_in_phase(gains_at(dctrim_blocks, TRIM_HZ), REJECT_DB).code
-        control = corner_control(environment, held)
+        measured = extract_dctrim(folder, "tester", trim_blocks, params.DC_ENDS)
+        codes = dc_array.array(measured, trim_blocks[held["trim"]])
+        held["dctrim"] = dc_array.choose(gains_at(codes, TRIM_HZ), REJECT_DB).code
+        write_atomic(folder / CORNER_SCRIPT, script(corner_control(environment, held)))
+        control = tester_checks_control(environment, held)
     write_atomic(folder / HELD_FILE, json.dumps(held))
     write_atomic(folder / SCRIPTS[step], script(control))
-
-
-def tester_choice(trim_blocks, dctrim_blocks):
-    trim_choice = choose_quadrature(gains_at(trim_blocks, TRIM_HZ))
-    return trim_choice, choose_in_phase(gains_at(dctrim_blocks, TRIM_HZ), REJECT_DB)
 
 
 # RUN
@@ -371,11 +479,19 @@ def main():
     environment = settings()
     folder = environment["dir"]
     folder.mkdir(parents=True, exist_ok=True)
-    for name in (HELD_FILE, *SCRIPTS.values()):
+    for name in (HELD_FILE, *SCRIPTS.values(), CORNER_SCRIPT, *START_FILES.values(), NODESET_FILE):
         (folder / name).unlink(missing_ok=True)
     (folder / "lyntrim_cut.sp").write_text(cut_macro())
+
+    # START VALUES
+    (folder / "start.sp").write_text(deck(environment, "Lyntrim model: start values at both places",
+                                          environment["nominal"], start_control(environment)))
+    check_temperatures(run_ngspice(folder, "start.sp"), environment)
+    starts = {place: read_start(folder / name) for place, name in START_FILES.items()}
+    (folder / NODESET_FILE).write_text("\n".join(nodeset_cards(starts["tester"], starts["corner"])) + "\n")
+
     (folder / "model.sp").write_text(deck(environment, "Lyntrim model: loop blocks of both trim arrays",
-                                          environment["nominal"], tester_control(environment)))
+                                          environment["nominal"], tester_control(environment), NODESET_FILE))
     log = run_ngspice(folder, "model.sp")
 
     # CHOICE
@@ -383,31 +499,35 @@ def main():
     if set(held) != {"trim", "dctrim"}:
         raise BenchError(f"the deck stopped before both codes were chosen (held {held}); see model.log")
     tester_trim, tester_residual = extract_trim(folder, "tester")
-    tester_dctrim = extract_dctrim(folder, "tester", tester_trim, held["trim"])
-    trim_choice, dctrim_choice = tester_choice(tester_trim, tester_dctrim)
+    tester_measured = extract_dctrim(folder, "tester", tester_trim, measured_dc_codes("tester", held["dctrim"]))
+    tester_dctrim = dc_array.array(tester_measured, tester_trim[held["trim"]])
+    trim_choice = choose_quadrature(gains_at(tester_trim, TRIM_HZ))
+    dctrim_choice = dc_array.choose(gains_at(tester_dctrim, TRIM_HZ), REJECT_DB)
     if (trim_choice.code, dctrim_choice.code) != (held["trim"], held["dctrim"]):
         raise BenchError(f"the deck held TRIM {held['trim']} and DCTRIM {held['dctrim']}, the rule gives "
                          f"{trim_choice.code} and {dctrim_choice.code}")
 
     # OPERATING POINTS
+    check_temperatures(log, environment)
     points = read_operating_points(log)
-    moved = max(check_settings(points, place) for place in params.PLACES)
+    moved = max(check_settings(points, place) for place in PLACES)
+    nodeset_moved = start_moved(points, starts)
     sensed = read_dc_points(log)
-    dc = {}
-    for array in params.ARRAYS:
-        dc[array] = {}
-        for code in CODES:
-            key = ("corner", array, code) if array == "trim" or code != MATCHED else ("corner", "trim", held["trim"])
-            if key not in sensed:
+    dc = {"trim": {}, "dctrim": {}}
+    corner_codes = measured_dc_codes("corner", held["dctrim"])
+    for array, codes in (("trim", TRIM_CODES), ("dctrim", corner_codes)):
+        for code in codes:
+            if ("corner", array, code) not in sensed:
                 raise BenchError(f"no DC point for corner {array} code {code}")
-            dc[array][code] = sensed[key]
-    held_dc = dc["dctrim"][held["dctrim"]]
+            dc[array][code] = sensed[("corner", array, code)]
+    held_dc = dc["trim"][held["trim"]] if held["dctrim"] == MATCHED else dc["dctrim"][held["dctrim"]]
     sense_error = check_sensors(points["corner_open"], held_dc)
 
     # CORNER
     corner_trim, corner_residual = extract_trim(folder, "corner")
-    corner_dctrim = extract_dctrim(folder, "corner", corner_trim, held["trim"])
-    held_blocks = corner_dctrim[held["dctrim"]]
+    corner_measured = extract_dctrim(folder, "corner", corner_trim, corner_codes)
+    corner_dctrim = dc_array.array(corner_measured, corner_trim[held["trim"]])
+    held_blocks = corner_trim[held["trim"]] if held["dctrim"] == MATCHED else corner_measured[held["dctrim"]]
     frequency, (closed_vout, _) = read_ac(folder / "closed.txt", 2)
     if not np.allclose(frequency, held_blocks.frequency, rtol=1e-9):
         raise BenchError("the closed-loop run has other frequencies than the held pair's cut runs")
@@ -426,6 +546,11 @@ def main():
     # DC ARRAY
     tester_dc = gains_at(tester_dctrim, 1.0)
     corner_dc = gains_at(corner_dctrim, 1.0)
+    errors = [interpolation_errors(measured, array, [code for code in measured if code not in params.DC_ENDS])
+              for measured, array in ((tester_measured, tester_dctrim), (corner_measured, corner_dctrim))]
+    worst_error = max(abs(value) for table in errors for value in table.values())
+    tester_10k = gains_at(tester_dctrim, TRIM_HZ)
+    measured_10k = gains_at({code: tester_measured[code] for code in CHECK_CODES}, TRIM_HZ)
 
     # OPERATING POINT
     # the loops hold X and FBA where the operating point puts them, offsets included
@@ -445,15 +570,15 @@ def main():
                        "vdd": environment["vdd"], "trim_temp": environment["trim_temp"],
                        "vdd_nominal": environment["nominal"]},
         "held": held,
-        "blocks": {"tester": {"trim": tester_trim, "dctrim": tester_dctrim},
-                   "corner": {"trim": corner_trim, "dctrim": corner_dctrim}},
+        "blocks": {"tester": {"trim": tester_trim, "dctrim": tester_measured},
+                   "corner": {"trim": corner_trim, "dctrim": corner_measured}},
         "dc": dc,
         "noise": {"frequency": noise_frequency, "main": main_density, "aux": aux_density, "closed": closed_density}})
 
     # Supply-gain match of the two loops at 100 kHz, the figure the trim sets
-    measured = [*corner_trim.values(), *corner_dctrim.values()]
+    every_code = [*corner_trim.values(), *corner_dctrim.values()]
     matches = [100 * abs(blocks.supply_aux[blocks.at(FIGURE_HZ)] - blocks.supply_main[blocks.at(FIGURE_HZ)])
-               / abs(blocks.supply_main[blocks.at(FIGURE_HZ)]) for blocks in measured]
+               / abs(blocks.supply_main[blocks.at(FIGURE_HZ)]) for blocks in every_code]
     held_match = 100 * abs(supplies["aux"][index] - supplies["main"][index]) / abs(supplies["main"][index])
     trim_ripple_db = [decibels(gain) for gain in gains_at(tester_trim, TRIM_HZ).values()]
 
@@ -480,12 +605,16 @@ def main():
         "dc_step_corner_uv": largest_step(corner_dc),
         "dc_span_trim_uv": 1e6 * (max(gain.real for gain in tester_dc.values())
                                   - min(gain.real for gain in tester_dc.values())),
+        **{f"dc_in_phase_10k_code{code}_{kind}_uv": 1e6 * table[code].real
+           for code in CHECK_CODES for kind, table in (("measured", measured_10k), ("interpolated", tester_10k))},
+        "dc_interpolation_error_uv": worst_error,
         "vout_model_error_mv": 1e3 * abs(vout_model - held_dc["vout"]),
         "model_noise_uvrms": 1e6 * integrated(noise_frequency, model_density),
         "model_noise_network_uvrms": 1e6 * integrated(noise_frequency, network_density),
         "model_noise_loops_uvrms": 1e6 * integrated(noise_frequency, loops_density),
         "noise_uvrms": 1e6 * integrated(noise_frequency, closed_density),
         "op_moved_uv": 1e6 * moved,
+        "nodeset_moved_uv": 1e6 * nodeset_moved,
         "sense_error_uv": 1e6 * sense_error,
         "network_residual": max(tester_residual, corner_residual),
     })

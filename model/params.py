@@ -5,10 +5,13 @@ import numpy as np
 
 from .lyntrim_model import Blocks, ModelError
 
-VERSION = 2
-CODES = range(16)
-MATCHED = 8  # DC code of the main OTA
+VERSION = 3
+TRIM_CODES = range(16)
+DC_CODES = range(32)
+MATCHED = 16  # DC code of the main OTA
+DC_ENDS = (0, 31)  # DC codes always measured, with the matched code taken from the TRIM sweep
 ARRAYS = ("trim", "dctrim")  # TRIM codes at the matched DC code, DCTRIM codes at the held TRIM
+CODES = {"trim": TRIM_CODES, "dctrim": DC_CODES}
 PLACES = ("tester", "corner")
 DC_NODES = ("vout", "va", "x", "fba", "vref")
 
@@ -52,9 +55,9 @@ def blocks_from_dict(entry, name):
 
 
 def save(path, part):
-    """Write one part's parameters: blocks of every TRIM code at the matched DC code and of every
-    DCTRIM code at the held TRIM, at the tester's conditions and at the corner, the corner's DC
-    points of both sweeps, noise densities and conditions."""
+    """Write one part's parameters: blocks of every TRIM code at the matched DC code and of the
+    measured DCTRIM codes at the held TRIM, at the tester's conditions and at the corner, the
+    corner's DC points of both sweeps, noise densities and conditions."""
     record = {
         "version": VERSION,
         "conditions": part["conditions"],
@@ -85,8 +88,9 @@ def load(path):
     if not isinstance(held, dict) or set(held) != set(ARRAYS):
         raise ModelError(f"{path}: held must name a trim and a dctrim code")
     for array in ARRAYS:
-        if isinstance(held[array], bool) or not isinstance(held[array], int) or held[array] not in CODES:
-            raise ModelError(f"{path}: held {array} code {held[array]!r} is not 0 to 15")
+        codes = CODES[array]
+        if isinstance(held[array], bool) or not isinstance(held[array], int) or held[array] not in codes:
+            raise ModelError(f"{path}: held {array} code {held[array]!r} is not 0 to {codes[-1]}")
     part["held"] = dict(held)
 
     blocks = record.get("blocks")
@@ -99,22 +103,18 @@ def load(path):
             raise ModelError(f"{path}: {place} blocks must hold the trim and dctrim sweeps")
         part["blocks"][place] = {}
         for array in ARRAYS:
-            codes = arrays[array]
-            if not isinstance(codes, dict) or sorted(codes) != sorted(str(code) for code in CODES):
-                raise ModelError(f"{path}: {place} {array} blocks must hold codes 0 to 15")
+            codes = _codes(arrays[array], array, f"{path}: {place} {array} blocks")
             part["blocks"][place][array] = {
-                code: blocks_from_dict(codes[str(code)], f"{path} {place} {array} code {code}") for code in CODES}
+                code: blocks_from_dict(entry, f"{path} {place} {array} code {code}") for code, entry in codes.items()}
 
     dc = record.get("dc")
     if not isinstance(dc, dict) or set(dc) != set(ARRAYS):
         raise ModelError(f"{path}: DC points must hold the trim and dctrim sweeps")
     part["dc"] = {}
     for array in ARRAYS:
-        points = dc[array]
-        if not isinstance(points, dict) or sorted(points) != sorted(str(code) for code in CODES):
-            raise ModelError(f"{path}: {array} DC points must hold codes 0 to 15")
-        part["dc"][array] = {code: _point(points[str(code)], f"{path}: {array} DC point of code {code}")
-                             for code in CODES}
+        points = _codes(dc[array], array, f"{path}: {array} DC points")
+        part["dc"][array] = {code: _point(point, f"{path}: {array} DC point of code {code}")
+                             for code, point in points.items()}
 
     noise = record.get("noise")
     if not isinstance(noise, dict) or set(noise) != {"frequency", "main", "aux", "closed"}:
@@ -129,6 +129,26 @@ def load(path):
         raise ModelError(f"{path}: noise holds a negative, NaN or infinite value")
     part["noise"] = arrays
     return part
+
+
+def _codes(table, array, name):
+    """Entries by code: every TRIM code, or the measured DCTRIM codes with both ends and without
+    the matched code, which the TRIM sweep gives."""
+    if not isinstance(table, dict):
+        raise ModelError(f"{name}: not a table")
+    try:
+        codes = {int(key): value for key, value in table.items() if str(int(key)) == key}
+    except ValueError:
+        codes = {}
+    if len(codes) != len(table):
+        raise ModelError(f"{name}: a key is not a code")
+    if array == "trim":
+        if sorted(codes) != list(TRIM_CODES):
+            raise ModelError(f"{name} must hold codes 0 to 15")
+    elif not set(DC_ENDS) <= set(codes) or MATCHED in codes or not set(codes) <= set(DC_CODES):
+        raise ModelError(f"{name} must hold codes {DC_ENDS[0]} and {DC_ENDS[1]}, others of 0 to 31, and not "
+                         f"the matched code {MATCHED}")
+    return dict(sorted(codes.items()))
 
 
 def _point(point, name):

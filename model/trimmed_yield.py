@@ -5,13 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
-from trim import choose_in_phase, choose_quadrature, tester
+from trim import choose_quadrature, tester
 
-from . import params
+from . import dc_array, params
 from .lyntrim_model import ModelError, closed_supply_gain, output_voltages
 
-CODES = 16
+CODES = len(params.TRIM_CODES)
+DC_CODES = len(params.DC_CODES)
 MATCHED = params.MATCHED
+LOW, HIGH = params.DC_ENDS
 PLACES = params.PLACES
 POINTS = {"dc": 1.0, "trim": 10e3, "figure": 100e3}
 WINDOW_V = (1.358, 1.442)
@@ -22,7 +24,7 @@ REJECT_DB = tester.REJECT_DB
 TRIM_HZ = tester.FREQUENCY_HZ
 LIMIT_SWEEP = (-74.0, -72.0, -70.0, -68.0, -66.0, -65.0, -64.0, -63.0, -62.0, -61.0, -60.0, -58.0, -56.0)
 PERIOD_SWEEP = (300, 1000, 3000, 10000)
-CHUNK = 250  # parts at a time when every pair is solved
+CHUNK = 100  # parts at a time when every pair is solved
 
 # A part's state is one complex vector: for each place and each of the three points, the cut
 # regulators' inverse gain K = A^-1 over u_X and u_F and their input-referred supply vector
@@ -31,6 +33,8 @@ CHUNK = 250  # parts at a time when every pair is solved
 # two entries of p about a thousand times smaller than either, which holds only for this form:
 # drawn in A and v directly, a mean part missed its own DC trim by over 20 dB. The regulators'
 # response to the injected currents is the corner's mean, and the network is drawn with the part.
+# The DC array is interpolated in the same form, so a part's DC codes are its state at the matched
+# code plus a whole number of unit steps, one step below the matched code and one above.
 PLACE_SIZE = 2 * 3 * 2 * 3
 OFFSETS = slice(2 * PLACE_SIZE, 2 * PLACE_SIZE + 2)
 SIZE = 2 * PLACE_SIZE + 2
@@ -70,18 +74,26 @@ def unpack(state, place, currents):
 
 
 def part_arrays(part, array):
-    """State vectors of the sixteen codes of one sweep (16, SIZE) and the part's network (place, 3, 2, 4)."""
+    """State vectors of the codes of one sweep (codes, SIZE) and the part's network (place, 3, 2, 4).
+
+    The DC sweep is the interpolated array of all 32 codes at the held TRIM."""
     regulators, networks, inputs = [], [], []
     for place in PLACES:
-        rows = [point_arrays(part["blocks"][place][array][code]) for code in range(CODES)]
+        if array == "trim":
+            codes = part["blocks"][place]["trim"]
+        else:
+            codes = dc_array.array(part["blocks"][place]["dctrim"], part["blocks"][place]["trim"][part["held"]["trim"]])
+        rows = [point_arrays(codes[code]) for code in sorted(codes)]
         regulators.append([row[0] for row in rows])
         networks.append(rows[0][1])
         inputs.append([row[2] for row in rows])
     regulators = np.moveaxis(np.array(regulators), 0, 1)
     inputs = np.moveaxis(np.array(inputs), 0, 1)
-    points = part["dc"][array]
+    points = part["dc"]["trim"]
+    if array == "dctrim":
+        points = dc_array.points(part["dc"]["dctrim"], points[part["held"]["trim"]])
     offsets = np.array([[points[code]["x"] - points[code]["vref"], points[code]["fba"] - points[code]["x"]]
-                        for code in range(CODES)])
+                        for code in sorted(points)])
     return pack(regulators, inputs, offsets), np.array(networks), regulators[..., 3:]
 
 
@@ -100,6 +112,14 @@ def draw_group(rng, centred, count, scale=None):
         scale = 1 / math.sqrt(len(centred) - 1)
     weights = rng.normal(size=(count, len(centred)))
     return weights @ centred * scale
+
+
+def unit_counts():
+    """Units below and above the matched code that each DC code adds, (32, 2), signed."""
+    counts = np.zeros((DC_CODES, 2))
+    for code in range(DC_CODES):
+        counts[code, 0 if code < MATCHED else 1] = code - MATCHED
+    return counts
 
 
 class Corner:
@@ -140,12 +160,13 @@ class Corner:
         # TRIM CODES
         self.trim_codes = pooled(trim - part_states[:, None, :], self.count)
 
-        # DC CODES
-        # A part's DC steps are taken at its own held TRIM and applied at every TRIM code
-        steps = dctrim - trim[np.arange(self.count), held][:, None, :]
-        self.dc_mean = steps.mean(axis=0)
-        residual = steps - self.dc_mean
-        self.dc_codes = pooled(residual - residual.mean(axis=1, keepdims=True), self.count)
+        # DC UNITS
+        # A part's unit steps are taken at its own held TRIM and applied at every TRIM code. They
+        # are drawn with the part, because the bias tree sets both the part and its units.
+        units = np.stack([(dctrim[:, MATCHED] - dctrim[:, LOW]) / (MATCHED - LOW),
+                          (dctrim[:, HIGH] - dctrim[:, MATCHED]) / (HIGH - MATCHED)], axis=1)
+        self.units_mean = units.mean(axis=0)
+        self.centred = np.concatenate([self.centred, (units - self.units_mean).reshape(self.count, -1)], axis=1)
 
         self.noise_10k = float(np.mean([np.interp(np.log10(TRIM_HZ), np.log10(part["noise"]["frequency"]),
                                                   part["noise"]["closed"]) for part in parts]))
@@ -155,14 +176,14 @@ class Corner:
     def draw(self, count, rng):
         deviation = draw_group(rng, self.centred, count)
         part = self.mean + deviation[:, :SIZE]
-        network = self.network_mean + deviation[:, SIZE:].reshape(count, *self.network_mean.shape)
+        network_end = SIZE + self.network_mean.size
+        network = self.network_mean + deviation[:, SIZE:network_end].reshape(count, *self.network_mean.shape)
+        units = self.units_mean + deviation[:, network_end:].reshape(count, 2, SIZE)
 
         codes = draw_group(rng, self.trim_codes["vectors"], count * CODES, self.trim_codes["scale"])
         codes = codes.reshape(count, CODES, SIZE)
         codes -= codes.mean(axis=1, keepdims=True)
-        candidates = draw_group(rng, self.dc_codes["vectors"], count * CODES, self.dc_codes["scale"])
-        candidates = candidates.reshape(count, CODES, SIZE)
-        steps = self.dc_mean + candidates - candidates[:, MATCHED:MATCHED + 1]
+        steps = np.einsum("ku,pun->pkn", unit_counts(), units)
         return {"part": part, "trim": codes, "dctrim": steps, "network": network}
 
     def gains(self, states, network, place, point=None):
@@ -191,10 +212,25 @@ class Corner:
                 network = self.samples["networks"][index]
                 for place in PLACES:
                     rebuilt = self.gains(self.samples[array][index], network, place)
-                    actual = np.array([closed_supply_gain(*point_arrays(part["blocks"][place][array][code]))
-                                       for code in range(CODES)])
+                    codes = part["blocks"][place]["trim"]
+                    if array == "dctrim":
+                        codes = dc_array.array(part["blocks"][place]["dctrim"], codes[part["held"]["trim"]])
+                    actual = np.array([closed_supply_gain(*point_arrays(codes[code])) for code in sorted(codes)])
                     error = np.abs(rebuilt - actual) / np.abs(actual)
                     worst = max(worst, float(np.max(20 * np.log10(1 + error))))
+        return worst
+
+    def interpolation_error_uv(self):
+        """Largest in-phase error at 10 kHz of the interpolated DC array against the codes that the
+        sampled parts measured besides the ends, in uV/V."""
+        worst = 0.0
+        for part in self.parts:
+            for place in PLACES:
+                measured = part["blocks"][place]["dctrim"]
+                codes = dc_array.array(measured, part["blocks"][place]["trim"][part["held"]["trim"]])
+                for code in measured:
+                    if code not in params.DC_ENDS:
+                        worst = max(worst, 1e6 * abs(dc_array.in_phase_error(codes[code], measured[code], TRIM_HZ)))
         return worst
 
 
@@ -225,7 +261,7 @@ def tester_choice(corner, drawn, periods, rng, ripple_v=tester.RIPPLE_V):
     dc_states = drawn["part"][:, None, :] + drawn["trim"][rows, held_trim][:, None, :] + drawn["dctrim"]
     dc_gains = corner.gains(dc_states, drawn["network"][:, None], "tester", "trim")
     measured = noisy(dc_gains, sigma, rng)
-    choices = [choose_in_phase(dict(enumerate(gains)), REJECT_DB) for gains in measured]
+    choices = [dc_array.choose(dict(enumerate(gains)), REJECT_DB) for gains in measured]
     held_dc = np.array([choice.code for choice in choices])
     read_db = np.array([choice.gain_db for choice in choices])
     return held_trim, held_dc, read_db
@@ -236,8 +272,8 @@ def pair_states(drawn, trim, dctrim):
 
 
 def every_pair(corner, drawn, place, point):
-    """Supply gain of every part at every pair at one point: (parts, 16, 16)."""
-    result = np.empty((len(drawn["part"]), CODES, CODES), dtype=complex)
+    """Supply gain of every part at every pair at one point: (parts, 16, 32)."""
+    result = np.empty((len(drawn["part"]), CODES, DC_CODES), dtype=complex)
     for start in range(0, len(drawn["part"]), CHUNK):
         part = slice(start, start + CHUNK)
         states = (drawn["part"][part, None, None, :] + drawn["trim"][part, :, None, :]
@@ -279,7 +315,7 @@ def judge(corner, drawn, held_trim, held_dc, read_db, limit_db, grids=None):
     corner_dc = decibels(grids["corner_dc"])
     tester_figure = decibels(grids["tester_figure"])
     held_figure = corner_figure[rows, held_trim, held_dc]
-    others = CODES * CODES - 1
+    others = CODES * DC_CODES - 1
     result["beats_random_pair_100k"] = float(np.mean(
         ((corner_figure > held_figure[:, None, None]).sum(axis=(1, 2)) / others)[accepted]))
     result["beats_random_pair_dc"] = float(np.mean(
@@ -316,6 +352,7 @@ def run(paths, count, seed, periods=tester.PERIODS):
         noiseless = tester_choice(corner, drawn, None, np.random.default_rng([seed, 0]))
         result = {"samples": corner.count, "noise_10k_nv": corner.noise_10k * 1e9,
                   "reconstruction_db": corner.reconstruction_error_db(),
+                  "dc_interpolation_uv": corner.interpolation_error_uv(),
                   **judge(corner, drawn, *choice, REJECT_DB, grids),
                   "same_as_noiseless": float(np.mean((choice[0] == noiseless[0]) & (choice[1] == noiseless[1])))}
         result["limits"] = {limit: judge(corner, drawn, *choice, limit) for limit in LIMIT_SWEEP}
@@ -330,7 +367,7 @@ def run(paths, count, seed, periods=tester.PERIODS):
     return results
 
 
-SUMMARY = ("samples", "noise_10k_nv", "reconstruction_db", "parts", "trimmed_yield", "rejected", "escapes",
+SUMMARY = ("samples", "noise_10k_nv", "reconstruction_db", "dc_interpolation_uv", "parts", "trimmed_yield", "rejected", "escapes",
            "escapes_psg_100k", "escapes_psg_dc", "escapes_window", "rejected_passing", "beats_random_pair_100k",
            "beats_random_pair_dc", "choice_loss_p99_db", "choice_loss_over_limit", "same_as_noiseless",
            "vout_held_low_v", "vout_held_high_v", "vout_any_pair_low_v", "vout_any_pair_high_v")
@@ -410,8 +447,10 @@ def main(argv=None):
         f"is above {REJECT_DB:g} dB. An escape is an accepted part that fails psg_100k ({PSG_100K_LIMIT_DB:g} dB), "
         f"psg_dc ({PSG_DC_LIMIT_DB:g} dB) or the output window ({WINDOW_V[0]:g} to {WINDOW_V[1]:g} V) at the "
         f"corner. The choice loss is the held pair's PSG at 100 kHz at the tester's conditions over that of the "
-        f"best TRIM code at the held DCTRIM. A sampled part's DC steps are taken at its own held TRIM and applied "
-        f"at every TRIM code.",
+        f"best TRIM code at the held DCTRIM. A sampled part's DC array is measured at its own held TRIM at codes "
+        f"{LOW}, {MATCHED} and {HIGH}, interpolated unit by unit between them and applied at every TRIM code, so "
+        f"the spread of one unit against another within a part is not drawn. dc_interpolation_uv is the largest "
+        f"in-phase error at 10 kHz of that interpolation against the other codes that the sampled parts measured.",
         "## Product procedure", table(results),
         "## Held pair's supply gain at the corner, accepted parts", spread_table(results),
         "## Reject limit", limit_table(results),
