@@ -61,7 +61,7 @@ PLAIN_PATH = re.compile(r"[\w./+-]+")
 # From the kit's default start an operating point took about 800 Newton iterations of gmin
 # stepping, most of the run. The start deck finds the point once at each place, and the model
 # deck gives the nets that set the loops as nodesets, switched between the places by a
-# parameter and a reset, which brings a point down to about 50 iterations. Only these nets get
+# parameter and a reset, which brings a point down to about 40 iterations. Only these nets get
 # one, because ngspice spends about 0.2 ms an iteration on each nodeset while it holds them.
 # The decoder, the tails and the DC units move with the codes and get none.
 START_FILES = {"tester": "start_tester.txt", "corner": "start_corner.txt"}
@@ -70,6 +70,7 @@ NODESET_PLACE = "nodeset_place"
 NODESET_NETS = {"vout", *(f"xdut.{net}" for net in ("x", "fba", "va", "gm", "ga", "nb", "nl"))}
 NODESET_OTA = re.compile(r"xdut\.xcore\.xota[am]\.(md|sn|tail)")
 PRINTED = re.compile(r"^(\S+) = (\S+)$")
+START_TOLERANCE_V = 1e-3  # another solution of the circuit would sit tens of millivolts away
 
 
 # CUT MACRO
@@ -359,7 +360,7 @@ def start_moved(points, starts):
         if label not in points:
             raise BenchError(f"no operating point {label}")
         worst = max(worst, max(abs(points[label][node] - starts[place][node]) for node in OP_NODES))
-    if worst > OP_TOLERANCE_V:
+    if worst > START_TOLERANCE_V:
         raise BenchError(f"the operating point with nodesets is {worst * 1e6:.1f} uV from the start deck's")
     return worst
 

@@ -5,7 +5,7 @@ from trim import Choice, choose_in_phase
 from .lyntrim_model import Blocks, ModelError, supply_gain
 from .params import DC_CODES, DC_ENDS, MATCHED
 
-HALF = 16
+HALF = 16  # codes that trim.choose_in_phase takes
 
 
 # REFERRED FORM

@@ -73,16 +73,19 @@ def unpack(state, place, currents):
     return full, state[..., inputs].reshape(*shape, 3, 2, 3)
 
 
+def dc_blocks(part, place):
+    """The part's 32 DC codes at one place, interpolated from its measured ones."""
+    blocks = part["blocks"][place]
+    return dc_array.array(blocks["dctrim"], blocks["trim"][part["held"]["trim"]])
+
+
 def part_arrays(part, array):
     """State vectors of the codes of one sweep (codes, SIZE) and the part's network (place, 3, 2, 4).
 
     The DC sweep is the interpolated array of all 32 codes at the held TRIM."""
     regulators, networks, inputs = [], [], []
     for place in PLACES:
-        if array == "trim":
-            codes = part["blocks"][place]["trim"]
-        else:
-            codes = dc_array.array(part["blocks"][place]["dctrim"], part["blocks"][place]["trim"][part["held"]["trim"]])
+        codes = part["blocks"][place]["trim"] if array == "trim" else dc_blocks(part, place)
         rows = [point_arrays(codes[code]) for code in sorted(codes)]
         regulators.append([row[0] for row in rows])
         networks.append(rows[0][1])
@@ -212,9 +215,7 @@ class Corner:
                 network = self.samples["networks"][index]
                 for place in PLACES:
                     rebuilt = self.gains(self.samples[array][index], network, place)
-                    codes = part["blocks"][place]["trim"]
-                    if array == "dctrim":
-                        codes = dc_array.array(part["blocks"][place]["dctrim"], codes[part["held"]["trim"]])
+                    codes = part["blocks"][place]["trim"] if array == "trim" else dc_blocks(part, place)
                     actual = np.array([closed_supply_gain(*point_arrays(codes[code])) for code in sorted(codes)])
                     error = np.abs(rebuilt - actual) / np.abs(actual)
                     worst = max(worst, float(np.max(20 * np.log10(1 + error))))
@@ -227,7 +228,7 @@ class Corner:
         for part in self.parts:
             for place in PLACES:
                 measured = part["blocks"][place]["dctrim"]
-                codes = dc_array.array(measured, part["blocks"][place]["trim"][part["held"]["trim"]])
+                codes = dc_blocks(part, place)
                 for code in measured:
                     if code not in params.DC_ENDS:
                         worst = max(worst, 1e6 * abs(dc_array.in_phase_error(codes[code], measured[code], TRIM_HZ)))

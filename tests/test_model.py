@@ -293,7 +293,7 @@ def test_start_moved_takes_the_worst_place():
                   "corner_start": {**start, "xdut.ga": 0.8 - corner_shift}}
         assert bench.start_moved(points, {"tester": start, "corner": start}) == pytest.approx(3e-6)
     with pytest.raises(bench.BenchError, match="from the start deck"):
-        bench.start_moved({"tester_closed": start, "corner_start": {**start, "vout": 0.8 + 2e-5}},
+        bench.start_moved({"tester_closed": start, "corner_start": {**start, "vout": 0.8 + 2e-3}},
                           {"tester": start, "corner": start})
     with pytest.raises(bench.BenchError, match="no operating point corner_start"):
         bench.start_moved({"tester_closed": start}, {"tester": start, "corner": start})
