@@ -165,7 +165,29 @@ Each capacitance is the sum of every extracted capacitor with a terminal on the 
 
 The model (`model/lyntrim_model.py`) writes the dual loop as six linear equations at each frequency. Each regulator is a block whose outputs, VOUT and VA, depend on the voltages at the core's two inputs (u_X and u_F), on the supply, and on any current drawn from the network nodes. The network is a block that gives X and FBA from VOUT, VA and the currents drawn from it, so its resistors' own capacitance is in it. The core's input admittance gives the current that the gates draw from X and FBA, supply coupling through Cgd included. Closing both loops sets u_X = X, u_F = FBA and the drawn currents to the admittance currents. The plan's dual-loop formula is what these equations reduce to with an ideal network and no gate current, and the bench prints it beside the full solution as `psg_first_order_100k_db`.
 
-The model bench (`benches/model_bench.py`) takes the blocks from the whole macro in the same ngspice run and netlist as the whole-circuit figure. It cuts the core's X and FBA ports from the network with a 1 nH inductor and a 1e-18 F capacitor to a drive source. alterparam turns these into 1 GH and 1 F, which keeps the DC path, so the operating point cannot move, and the bench stops if any of nine nodes moves by more than 10 uV between the two settings. Five AC runs (drive at u_X, at u_F, on the supply, and 1 uA into X and into FBA) give every block at code 0. The network and the response to the two currents do not depend on the code, so each other code needs three runs. This is done at the tester's conditions, where the tester's rule picks the held code from the model's gains at 10 kHz, and again at the corner, where the closed-loop transistor figure at the held code is taken in the same run. The two .noise runs with the loops cut give each regulator's own output noise (OTA, pass device, bias and VREF source), the network's thermal noise follows from its impedance as 4kT Re(Z), and the model passes both through its closed-loop solution.
+The model bench (`benches/model_bench.py`) takes the blocks from the whole macro in the same ngspice run and netlist as the whole-circuit figure. It cuts the core's X and FBA ports from the network with a 1 nH inductor and a 1e-18 F capacitor to a drive source. alterparam turns these into 1 GH and 1 F, which keeps the DC path, so the operating point cannot move, and the bench stops if any of nine nodes moves by more than 10 uV between the two settings. Five AC runs (drive at u_X, at u_F, on the supply, and 1 uA into X and into FBA) give every block at TRIM code 0. The network and the response to the two currents do not depend on the code, so each other code needs three runs. This is done at the tester's conditions, where the tester's rules pick the held pair from the model's gains at 10 kHz, and again at the corner, where the closed-loop transistor figure at the held pair is taken in the same run. The two .noise runs with the loops cut give each regulator's own output noise (OTA, pass device, bias and VREF source), the network's thermal noise follows from its impedance as 4kT Re(Z), and the model passes both through its closed-loop solution.
+
+The 31 DC units are identical, so the bench measures the DC array at the held TRIM only at codes 0 and 31 and takes code 16 from the TRIM sweep. Every other code lies on the straight line between its two measured neighbours, drawn in each loop's inverse gain and input-referred supply vector, the form in which the yield draws parts. The DC code is then picked by `trim.choose_in_phase`, applied to the two halves of the 32 codes and then to their two choices. As a check the bench also measures codes 8 and 24 and the held code at the tester's conditions, and the held code at the corner, and prints the largest in-phase error of the interpolation at 10 kHz (`dc_interpolation_error_uv`). The interpolation carries no spread of one unit against another within a part.
+
+Every AC and .noise run solves its own operating point. From the kit's default start this took about 800 Newton iterations of gmin stepping, and all 32 DC codes measured that way would have cost about 190 AC runs of 1.5 to 2 s each. A start deck now finds the operating point once at each place, and the model deck holds 14 nets (VOUT, VA, X, FBA, GM, GA, NB, NL and each OTA's md, sn and tail) as nodesets, switched between the places by a parameter and one reset. A point then takes about 40 iterations, about 0.35 s. Each nodeset costs ngspice about 0.2 ms an iteration while it holds it, which is why the decoder, the tails, the DC units and the network's inner nodes get none. The bench stops if its first point at either place lies more than 1 mV from the start deck's, or if an analysis ran at another temperature than its place's. The reset must stay in the deck itself, because after a reset inside a sourced script ngspice ignored `option temp`.
+
+Note that `SIGNOFF_TEMP` of -40 was read as +40 by the benches' number parser until the sign was kept (`benches/spice.py`). Every ss_cold figure of the model and trim benches' corner part from before that fix was taken at +40 C.
+
+With five DCTRIM bits and the filtered NL, the model bench reads, with no mismatch on the schematic core (`signoff sim signoff/lyntrim.toml model --corner C --samples 0 --schematic`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Supply-gain match at 100 kHz, held pair (model_match, at most 1.5%) | 0.28% | 0.095% | 0.16% |
+| Model against transistors, PSG at 100 kHz (model_agreement, at most 3 dB) | 0.026 dB | 0.074 dB | 0.076 dB |
+| PSG at 100 kHz, transistors | -66.5 dB | -67.8 dB | -62.0 dB |
+| Floor 1.85/T_A² | -66.6 dB | -68.6 dB | -61.8 dB |
+| T_A and T_M at 100 kHz | 63.0 and 31.7 | 70.5 and 35.7 | 47.8 and 24.0 |
+| DC unit step at the rail, tester's conditions | 55.3 uV/V | 60.9 uV/V | 51.5 uV/V |
+| Interpolation against codes 8 and 24, largest in-phase error at 10 kHz | 1.2 uV/V | 1.2 uV/V | 0.75 uV/V |
+| Model noise against transistor .noise, 10 Hz to 100 kHz | 56.6 and 55.4 uVrms | 52.4 and 51.5 uVrms | 92.1 and 63.6 uVrms |
+| CPU time of the run | 65 s | 64 s | 59 s |
+
+The NL filter removed the path of F19: the match was 5.9% at tt without it. At ff_hot the model's noise is 3.3 dB above the transistors'. The model takes the two regulators' own noises as uncorrelated, while the NL filter and the bias tree feed both OTAs from the same devices, so part of their noise probably cancels in the rail where the model adds it. This has not been checked by a run. In the four mismatch samples at tt of a `make yield` smoke run the interpolation missed the measured codes by 2.3 to 4.8 uV/V, under a tenth of a unit step. The CPU times were taken with one to three other simulations on the machine.
 
 Results of the model bench in `make yield` (20 mismatch samples and the nominal part at each corner, extracted core, runs/yield/model_runs.log):
 
