@@ -24,6 +24,7 @@ REJECT_DB = tester.REJECT_DB
 TRIM_HZ = tester.FREQUENCY_HZ
 LIMIT_SWEEP = (-74.0, -72.0, -70.0, -68.0, -66.0, -65.0, -64.0, -63.0, -62.0, -61.0, -60.0, -58.0, -56.0)
 PERIOD_SWEEP = (300, 1000, 3000, 10000)
+DC_PERIODS = tester.DC_PERIODS
 CHUNK = 100  # parts at a time when every pair is solved
 
 # A part's state is one complex vector: for each place and each of the three points, the cut
@@ -247,11 +248,12 @@ def noisy(gains, sigma, rng):
 def tester_choice(corner, drawn, periods, rng, ripple_v=tester.RIPPLE_V):
     """The held pair of each part by the product's procedure on its demodulated 10 kHz gains.
 
-    TRIM is picked at the matched DC code and DCTRIM at that TRIM, each sweep a record of its own.
-    Returns the pair and the whole ripple the tester read at it (dB). A periods of None is a
-    noiseless tester.
+    TRIM is picked at the matched DC code from records of periods, and DCTRIM at that TRIM from
+    the product's shorter DC records. Returns the pair and the whole ripple the tester read at it
+    (dB). A periods of None is a noiseless tester.
     """
-    sigma = 0.0 if periods is None else tester.demodulated_noise(corner.noise_10k, periods, TRIM_HZ) / ripple_v
+    sigma, dc_sigma = (0.0, 0.0) if periods is None else (
+        tester.demodulated_noise(corner.noise_10k, length, TRIM_HZ) / ripple_v for length in (periods, DC_PERIODS))
     rows = np.arange(len(drawn["part"]))
 
     trim_states = drawn["part"][:, None, :] + drawn["trim"]
@@ -261,7 +263,7 @@ def tester_choice(corner, drawn, periods, rng, ripple_v=tester.RIPPLE_V):
 
     dc_states = drawn["part"][:, None, :] + drawn["trim"][rows, held_trim][:, None, :] + drawn["dctrim"]
     dc_gains = corner.gains(dc_states, drawn["network"][:, None], "tester", "trim")
-    measured = noisy(dc_gains, sigma, rng)
+    measured = noisy(dc_gains, dc_sigma, rng)
     choices = [dc_array.choose(dict(enumerate(gains)), REJECT_DB) for gains in measured]
     held_dc = np.array([choice.code for choice in choices])
     read_db = np.array([choice.gain_db for choice in choices])
@@ -425,7 +427,7 @@ def main(argv=None):
     parser.add_argument("params", nargs="+", help="model_params.json files of the model bench")
     parser.add_argument("--parts", type=int, default=10000)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--periods", type=int, default=tester.PERIODS, help="tester record a code, in periods")
+    parser.add_argument("--periods", type=int, default=tester.PERIODS, help="tester record a TRIM code, in periods")
     parser.add_argument("--netlist", required=True, help="the netlist of the model bench's runs, for the report")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
@@ -443,7 +445,7 @@ def main(argv=None):
         "# Trimmed yield",
         f"Sampled parts from the model bench on the {args.netlist} ({samples}). {args.parts} synthetic parts a "
         f"corner ({corners}), seed {args.seed}. The tester records {args.periods} periods of "
-        f"{tester.RIPPLE_V * 1e3:g} mV at {TRIM_HZ / 1e3:g} kHz a code, picks TRIM from the part in quadrature at "
+        f"{tester.RIPPLE_V * 1e3:g} mV at {TRIM_HZ / 1e3:g} kHz a TRIM code and {DC_PERIODS} a DC code, picks TRIM from the part in quadrature at "
         f"DCTRIM {MATCHED}, then DCTRIM from the part in phase at that TRIM, and rejects a part whose ripple there "
         f"is above {REJECT_DB:g} dB. An escape is an accepted part that fails psg_100k ({PSG_100K_LIMIT_DB:g} dB), "
         f"psg_dc ({PSG_DC_LIMIT_DB:g} dB) or the output window ({WINDOW_V[0]:g} to {WINDOW_V[1]:g} V) at the "

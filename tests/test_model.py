@@ -446,6 +446,19 @@ def test_yield_procedure_known_answer(linear):
     assert accepted["rejected"] == 0 and rejected["rejected"] == 1 and rejected["escapes"] == 0
 
 
+def test_yield_tester_records(linear, monkeypatch):
+    # TRIM codes take records of the given length, DC codes the product's 400 periods
+    corner = trimmed_yield.Corner(yield_parts(extract(linear[0])))
+    drawn = corner.draw(5, np.random.default_rng(1))
+    sigmas = []
+    monkeypatch.setattr(trimmed_yield, "noisy", lambda gains, sigma, rng: sigmas.append(sigma) or gains)
+    trimmed_yield.tester_choice(corner, drawn, 3000, np.random.default_rng(2))
+    trimmed_yield.tester_choice(corner, drawn, None, np.random.default_rng(2))
+    assert sigmas[1] / sigmas[0] == pytest.approx(np.sqrt(3000 / 400))
+    assert sigmas[0] == pytest.approx(corner.noise_10k * np.sqrt(10e3 / 3000) / 0.1)
+    assert sigmas[2:] == [0, 0]
+
+
 def test_yield_reads_the_check_codes(linear):
     # A check code measured 30 uV/V off the line between its neighbours shows as that error
     blocks = extract(linear[0])
