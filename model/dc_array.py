@@ -5,7 +5,6 @@ from trim import Choice, choose_in_phase
 from .lyntrim_model import Blocks, ModelError, supply_gain
 from .params import DC_CODES, DC_ENDS, MATCHED
 
-HALF = 16  # codes that trim.choose_in_phase takes
 
 
 # REFERRED FORM
@@ -77,21 +76,11 @@ def points(measured, matched):
 
 # CHOICE
 def choose(gains, limit_db):
-    """The product's in-phase rule over the 32 DC codes.
-
-    trim.choose_in_phase takes sixteen codes, so each half goes through it and then the two
-    choices meet in a table of their own, the upper one repeated. The least in-phase part wins
-    and a tie goes to the lower code, as one pass over all 32 codes would give.
-    """
+    """The product's in-phase rule over the 32 DC codes."""
     table = dict(gains)
     if set(table) != set(DC_CODES) or any(isinstance(code, bool) for code in table):
         raise ValueError(f"gains must hold exactly DC codes 0 to {DC_CODES[-1]}")
-    lower = choose_in_phase({code: table[code] for code in range(HALF)}, limit_db)
-    upper = choose_in_phase({code: table[code + HALF] for code in range(HALF)}, limit_db)
-    final = choose_in_phase({0: table[lower.code], **{code: table[upper.code + HALF] for code in range(1, HALF)}},
-                            limit_db)
-    code = lower.code if final.code == 0 else upper.code + HALF
-    return Choice(code, final.gain_db, final.rejected)
+    return choose_in_phase(table, limit_db)
 
 
 def in_phase_error(interpolated, measured, hz):

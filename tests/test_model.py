@@ -447,14 +447,14 @@ def test_yield_procedure_known_answer(linear):
 
 
 def test_yield_tester_records(linear, monkeypatch):
-    # TRIM codes take records of the given length, DC codes the product's 400 periods
+    # TRIM codes take records of the given length, DC codes the product's own
     corner = trimmed_yield.Corner(yield_parts(extract(linear[0])))
     drawn = corner.draw(5, np.random.default_rng(1))
     sigmas = []
     monkeypatch.setattr(trimmed_yield, "noisy", lambda gains, sigma, rng: sigmas.append(sigma) or gains)
     trimmed_yield.tester_choice(corner, drawn, 3000, np.random.default_rng(2))
     trimmed_yield.tester_choice(corner, drawn, None, np.random.default_rng(2))
-    assert sigmas[1] / sigmas[0] == pytest.approx(np.sqrt(3000 / 400))
+    assert sigmas[1] / sigmas[0] == pytest.approx(np.sqrt(3000 / trimmed_yield.DC_PERIODS))
     assert sigmas[0] == pytest.approx(corner.noise_10k * np.sqrt(10e3 / 3000) / 0.1)
     assert sigmas[2:] == [0, 0]
 
@@ -509,7 +509,7 @@ TAIL = 5
 
 
 def kit_header(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
              ".param process_mc_factor=1", ".param mismatch_factor=1",
              *(f".include {kit / 'continuous' / name}.spice" for name in KIT_MODELS),
@@ -529,7 +529,7 @@ def transistor_part(folder, tail_width):
     assert original in ota
     (folder / "ota.sp").write_text(ota.replace(original, original.replace("w=8 ", f"w={tail_width} ")))
     shutil.copy(ROOT / "circuits" / "core.sp", folder)
-    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    cells = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     (folder / "cells.spice").write_text("\n".join([f'.include "{folder / "core.sp"}"',
                                                   f'.include "{ROOT / "circuits" / "bias.sp"}"',
                                                   f'.include "{ROOT / "circuits" / "decoder.sp"}"',
