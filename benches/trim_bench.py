@@ -56,6 +56,7 @@ UNIT_OFF_V = 0.02
 STATE_NAMES = [*(f"t{code}" for code in TRIM_CODES), *(f"u{unit}" for unit in UNITS)]
 
 # OPERATING POINT
+COLD_C = 0  # below this the corner's operating points skip their first Newton attempt
 # Start values from 27 C and 1.80 V, on nodes that no code moves. Without them every operating
 # point falls back to gmin stepping, about 800 iterations, and with them those at 27 C take 35 to
 # 50. Start values on the selects, tails or units made ngspice step gmin at every code but the
@@ -308,6 +309,10 @@ def control_block(environment):
     # the DCTRIM codes at the held TRIM and the TRIM codes at the held DCTRIM, same mismatch sample.
     # Where the corner's conditions are the tester's, its DCTRIM sweep is the tester's own.
     lines += [f"option temp = {environment['temp']}", f"alter vdd dc = {vdd}"]
+    # At -40 C the start values from 27 C never converge, so every operating point fell back to
+    # gmin stepping after a failed first attempt. Skipping that attempt halves each point's time.
+    if environment["temp"] < COLD_C:
+        lines.append("option noopiter")
     if not tester_conditions(environment):
         lines += [f"load {held_raw}", *load_trim_code(), "destroy all", *dc_sweep("corner", vdd, vdd)]
     lines += [f"load {held_raw}", *load_dc_code(), "destroy all"]
