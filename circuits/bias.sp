@@ -49,7 +49,7 @@ xloaddiode NLS NLS VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14
 * a small imbalance of each OTA into a supply-gain mismatch of the two loops (5.9% at 100 kHz).
 * The tails therefore see NLS through a pole near 1 kHz, well below the tester's 10 kHz. The
 * series device is held in weak inversion by a diode of 760 times its W/L at 50 nA, so it
-* acts as about 150 Mohm that tracks the diode's temperature. A large step turns it fully on,
+* acts as more than 100 Mohm that tracks the diode's temperature. A large step turns it fully on,
 * so the tails still follow a load step within a few microseconds.
 xfiltsrc nlg PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfiltdiode nlg nlg NLS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58

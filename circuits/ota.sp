@@ -79,104 +79,105 @@ xturn2 sn dn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.
 xturncas md PC sn VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * DC ARRAY
-* Each unit is a 100 nA PMOS source from VDD against an equal NMOS sink, switched onto the
+* Each unit is a 110 nA PMOS source from VDD against an equal NMOS sink, switched onto the
 * mirror diode. The two currents cancel at DC, so a unit adds almost no offset, while the
 * source's current follows VDD through its output conductance and through PB. A unit therefore
-* adds a fixed in-phase supply gain, about 50 uV/V at the rail at tt, and the array is monotonic
+* adds a fixed in-phase supply gain, about 60 uV/V at the rail at tt, and the array is monotonic
 * whatever the mismatch. The main OTA holds code 16, the middle of the range.
-* 1.1 um2 a source keeps the step spread near 12%.
-xdcsource0 u0 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink0 u0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1.2 um2 a source keeps the step spread near 12%. At 0.42 um wide the range about code 16
+* reached only +642 uV/V in one ff_hot sample, against the 650 uV/V it must cover.
+xdcsource0 u0 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink0 u0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch0 md DSEL0 u0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource1 u1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink1 u1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource1 u1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink1 u1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch1 md DSEL1 u1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource2 u2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink2 u2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource2 u2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink2 u2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch2 md DSEL2 u2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource3 u3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink3 u3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource3 u3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink3 u3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch3 md DSEL3 u3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource4 u4 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink4 u4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource4 u4 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink4 u4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch4 md DSEL4 u4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource5 u5 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink5 u5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource5 u5 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink5 u5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch5 md DSEL5 u5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource6 u6 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink6 u6 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource6 u6 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink6 u6 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch6 md DSEL6 u6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource7 u7 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink7 u7 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource7 u7 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink7 u7 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch7 md DSEL7 u7 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource8 u8 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink8 u8 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource8 u8 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink8 u8 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch8 md DSEL8 u8 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource9 u9 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink9 u9 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource9 u9 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink9 u9 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch9 md DSEL9 u9 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource10 u10 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink10 u10 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource10 u10 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink10 u10 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch10 md DSEL10 u10 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource11 u11 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink11 u11 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource11 u11 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink11 u11 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch11 md DSEL11 u11 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource12 u12 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink12 u12 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource12 u12 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink12 u12 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch12 md DSEL12 u12 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource13 u13 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink13 u13 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource13 u13 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink13 u13 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch13 md DSEL13 u13 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource14 u14 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink14 u14 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource14 u14 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink14 u14 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch14 md DSEL14 u14 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource15 u15 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink15 u15 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource15 u15 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink15 u15 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch15 md DSEL15 u15 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource16 u16 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink16 u16 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource16 u16 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink16 u16 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch16 md DSEL16 u16 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource17 u17 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink17 u17 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource17 u17 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink17 u17 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch17 md DSEL17 u17 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource18 u18 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink18 u18 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource18 u18 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink18 u18 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch18 md DSEL18 u18 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource19 u19 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink19 u19 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource19 u19 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink19 u19 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch19 md DSEL19 u19 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource20 u20 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink20 u20 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource20 u20 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink20 u20 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch20 md DSEL20 u20 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource21 u21 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink21 u21 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource21 u21 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink21 u21 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch21 md DSEL21 u21 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource22 u22 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink22 u22 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource22 u22 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink22 u22 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch22 md DSEL22 u22 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource23 u23 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink23 u23 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource23 u23 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink23 u23 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch23 md DSEL23 u23 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource24 u24 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink24 u24 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource24 u24 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink24 u24 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch24 md DSEL24 u24 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource25 u25 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink25 u25 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource25 u25 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink25 u25 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch25 md DSEL25 u25 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource26 u26 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink26 u26 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource26 u26 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink26 u26 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch26 md DSEL26 u26 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource27 u27 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink27 u27 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource27 u27 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink27 u27 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch27 md DSEL27 u27 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource28 u28 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink28 u28 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource28 u28 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink28 u28 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch28 md DSEL28 u28 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource29 u29 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink29 u29 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource29 u29 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink29 u29 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch29 md DSEL29 u29 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdcsource30 u30 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdcsink30 u30 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10.4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdcsource30 u30 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.47 l=2.6 ad=0.14 as=0.14 pd=1.52 ps=1.52
+xdcsink30 u30 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.47 l=10.4 ad=0.14 as=0.14 pd=1.52 ps=1.52
 xdcswitch30 md DSEL30 u30 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * NMOS MIRROR

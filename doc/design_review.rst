@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they could show, and the plan was then fixed with no requirement eased.
-F1 to F7 come from a later review of the first cut, which read its netlists and waveforms and ran single benches at crossings of the specification's ranges that the three locked corners leave out. F8 to F17 come from a review of the complete first generation, and F8 and F9 set the second generation.
+F1 to F7 come from a later review of the first cut, which read its netlists and waveforms and ran single benches at crossings of the specification's ranges that the three locked corners leave out. F8 to F17 come from a review of the complete first generation, and F8 and F9 set the second generation. F18 to F24 come from a review of the second generation, and F19 to F23 set its third cut.
 
 .. list-table::
    :header-rows: 1
@@ -246,9 +246,9 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
    * - F9
      - The in-phase DC error of the supply-gain match (sigma 258 to 300 uV/V) is untrimmed, adds linearly to the floor, and the -65 dB reject limit rejects 7 to 12% of parts that would pass.
      - serious
-     - A second array of sixteen turn cascodes of graded width in both OTAs, the main OTA held at code 8 and the auxiliary one on DCTRIM. The tester picks TRIM from the quadrature part at DCTRIM 8, then DCTRIM from the in-phase part, in one pass, with records of 3000 and 400 periods.
-     - Trim bench (dc_step_max_uvv, dc_range, psg_dc_inphase_uvv at every corner with 8 samples), vout bench over both arrays, the model's yield.
-     - built: the DC error is trimmed (psg_dc -72 dB or lower in the schematic sample runs at ff_hot); the step and range budgets are missed under mismatch, see the pending list
+     - A second array in both OTAs, the main OTA held at its middle code and the auxiliary one on DCTRIM. The tester picks TRIM from the quadrature part at the matched DC code, then DCTRIM from the in-phase part. The third cut replaced the graded cascodes by 31 identical units on a 5-bit thermometer code (F21).
+     - Trim bench (rows dc_step, dc_step_corner, dc_range_low, dc_range_high, dc_reversed at every corner), vout bench over both arrays.
+     - built: see F21 for the array's figures
    * - F10
      - Output noise is dominated by the NMOS mirror's flicker noise.
      - serious
@@ -297,3 +297,45 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - The redrawn core takes 16583 um2 with the DC array. Compacting it is the next step.
      - core.area_um2.
      - open
+   * - F18
+     - In 7 of 24 trim runs the trim bench stopped on its own transient-against-.ac check, so trim_choice, psg_100k and psg_dc went unmeasured.
+     - serious
+     - The bench prints the gap as its own figure (tran_ac_gap_steps, in units of one DC step measured in the same run) and always prints the rows. The OTAs' headroom at the tester's 1.70 V trough is restored (F20).
+     - Trim bench in every CI run; the three rows leave the pending list.
+     - met: the gap reads 0.002 to 0.02 steps in the design runs, and every trim run of the CI run reads every row
+   * - F19
+     - Both load-tracking tails took NLS, which carries the main gate's AC, so the two loops' supply gains matched to only 5.9% at 100 kHz.
+     - serious
+     - The tails see the sense current through a pole near 1 kHz, an NMOS held in weak inversion by a diode at 50 nA into a MOS capacitor. A large step turns the series device fully on, so the tails still follow a load step.
+     - model_match at tt, ss_cold and ff_hot, its planted fault (auxiliary Miller capacitor one unit short), load_step at ss_cold.
+     - met: 0.28, 0.16 and 0.16% (model bench, schematic at tt and ff_hot, extracted at ss_cold); the fault reads 12.1% at tt
+   * - F20
+     - The graded DC cascodes took the turn devices' headroom, and at the 1.65 V trough at ss_cold the rail read -48.1 dB.
+     - serious
+     - One fixed 48/0.5 um turn cascode, 24/1 um PMOS mirrors, a 192/1 um output cascode, and PC from a replica of the output stack.
+     - make headroom (every OTA device at full load and 1.65 V), rail at ss_cold.
+     - met: 58.5 mV least margin at ss_cold on the schematic (runs/headroom); rail -66.5 dB at ss_cold on the extracted core
+   * - F21
+     - A one-hot choice among graded cascodes cannot be monotonic, and sixteen codes cannot give the range in steps of 125 uV/V.
+     - serious
+     - 31 identical units, each a PMOS source against an equal NMOS sink, switched onto the mirror diode. Each adds a fixed in-phase supply gain, so the array is monotonic by construction. The range covers 3.3 sigma of the sampled in-phase error at 10 kHz (650 uV/V pooled over the processes) with a fifth DCTRIM bit.
+     - Rows dc_step, dc_step_corner, dc_range_low, dc_range_high and dc_reversed of the trim bench, with 8 samples where given.
+     - met in the design runs: largest step 61 uV/V at 27 C and 69 uV/V at the corner, range -772 to +825 uV/V at ff and wider elsewhere, no reversed step
+   * - F22
+     - A DCTRIM write left the mirror without a path between one select falling and the next rising, and a 50 ns gap moved VOUT by +98.6 mV.
+     - serious
+     - The turn cascode is no longer switched, and a DC unit carries no DC current into the mirror, so a write only adds or removes in-phase gain.
+     - The write bench (rows write_min and write_max at tt, ss_cold and ff_hot), and a planted fault in the DC array's thermometer decode caught by the logic bench.
+     - met: the worst write dips VOUT to 1.380 V at ff_hot (DCTRIM 0 to 31 at once); neighbouring writes move it by under 2 mV
+   * - F23
+     - At ff_hot and zero load the main OTA's output cascode was in triode, and the rail's DC supply gain there was -49.4 dB.
+     - serious
+     - PC from a replica of the output stack (a res_high_po for the mirrors' Vsd and a diode for the cascode), and a 192/1 um output cascode in weak inversion.
+     - make headroom (cascode margin at zero load at ff_hot); the vout bench prints the cascode's Vsd and the rail's supply gain at DC and 100 kHz at zero load at every corner.
+     - met: 3.6 mV of margin on the schematic, so extraction may take it; zero-load PSG -57.3 dB at DC and -60.5 dB at 100 kHz at ff_hot (schematic)
+   * - F24
+     - With the bias late, VOUT overshoots to 1.48 V at tt and 1.54 V at ss_cold, because the start-up detector chatters.
+     - serious
+     - Not addressed in this cut; it goes with the start-up work of the plan's remaining budgets.
+     - Rail bench's peak_vout_v at every corner.
+     - open: 1.557 V at ss_cold on the extracted core

@@ -13,8 +13,8 @@ SIZES = {
     "turncas": (24, 0.5),  # xturncas, one finger of two
     "ncas": (4, 0.5),  # xdiodecas, xsinkcas
     "nmirror": (16, 2),  # xdiode, xsink
-    "dcsource": (0.42, 2.6),  # xdcsource0..30
-    "dcsink": (0.42, 10.4),  # xdcsink0..30
+    "dcsource": (0.47, 2.6),  # xdcsource0..30
+    "dcsink": (0.47, 10.4),  # xdcsink0..30
     "dcswitch": (1, 0.15),  # xdcswitch0..30
     "sense": (2, 2),
     "senseload": (0.42, 20),

@@ -1,8 +1,8 @@
 # Lyntrim
 
-Lyntrim is a SKY130 hard macro that regulates a 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end. It is a dual op amp regulator: a main regulator drives the rail, an auxiliary regulator drives a one-tenth replica load, and a network of matched res_high_po resistors subtracts the auxiliary loop's supply error from the main loop's. Two 4-bit production trims act on the auxiliary error amplifier. TRIM picks one of sixteen tail transistors, which moves the part of the rail's supply gain in quadrature with the supply. DCTRIM picks one of sixteen turn cascodes of graded width, which moves the part in phase with it, the DC error. The main figure is a power supply gain of -45 dB or lower at 100 kHz after trim.
+Lyntrim is a SKY130 hard macro that regulates a 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end. It is a dual op amp regulator: a main regulator drives the rail, an auxiliary regulator drives a one-tenth replica load, and a network of matched res_high_po resistors subtracts the auxiliary loop's supply error from the main loop's. Two production trims act on the auxiliary error amplifier. TRIM (4 bits) picks one of sixteen tail transistors, which moves the part of the rail's supply gain in quadrature with the supply. DCTRIM (5 bits, a thermometer decode) switches in 0 to 31 identical units of a current that follows the supply, which moves the part in phase with it. The main figure is a power supply gain of -45 dB or lower at 100 kHz after trim.
 
-Both error amplifiers carry a second tail that follows the load. A sense unit on the main pass device's gate feeds it, net of the minimum-load sink, so gm nearly doubles at full load while the zero-load crossover stays where it was. This raises the auxiliary loop gain at 100 kHz, which sets the rail's floor of 1.85/T_A² in phase with the supply.
+Both error amplifiers carry a second tail that follows the load. A sense unit on the main pass device's gate feeds it, net of the minimum-load sink and through a 1 kHz filter, so gm nearly doubles at full load while the zero-load crossover stays where it was and the gate's own AC stays out of the tails. This raises the auxiliary loop gain at 100 kHz, which sets the rail's floor of 1.85/T_A² in phase with the supply.
 
 ```
  VDD ─────┬──────────────────────────┬────────────────────────────┐
@@ -10,15 +10,15 @@ Both error amplifiers carry a second tail that follows the load. A sense unit on
       ┌───┴────┐ GM        ┌─────────┴──────┐                     │
 VREF ─┤− OTA_M │──────┬────┤ MP_M, 10 units │── VOUT ──┬── C_OUT 100p ── front end
    X ─┤+ tail 0│   R_M+C_M to VOUT, sense   │          3Ru
-      │  DC 8  │                                       X ──── 2Ru ── VSS
+      │  DC 16 │                                       X ──── 2Ru ── VSS
       └────────┘                                       3Ru
       ┌────────┐ GA                                    │
    X ─┤− OTA_A │──────┬────┤ MP_A, 1 unit   │── VA ────┼── C_A 10p ── R_A 7k
  FBA ─┤+ tail T│   R_M+C_M to VA, gate equaliser       └── 3Ru ── FBA ── 4Ru ── VSS
       │  DC D  │
       └────────┘
- TRIM[3:0], DCTRIM[3:0] ── decoder ── SEL[15:0], DSEL[15:0] ── OTA_A
- IBIAS ── bias tree ── NB, NC, PC, sinks         sense ── NL ── load-tracking tails
+ TRIM[3:0], DCTRIM[4:0] ── decoder ── SEL[15:0], DSEL[30:0] ── OTA_A
+ IBIAS ── bias tree ── NB, NC, PC, PB, sinks     sense ── NLS ── filter ── NL ── load-tracking tails
 ```
 
 ## Results
@@ -55,11 +55,12 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | `make rail` | the main job: the whole circuit at the typical corner (start-up, code write through the decoder, 100 kHz ripple) |
 | `make test` | the tests: pytest, then `signoff run` whole on each configuration in `signoff/`, then the pending list |
-| `make BENCH CORNER=ss_cold` | one bench at one corner (trim, vout, line, loop, step, quiescent, noise, logic, flow) |
+| `make BENCH CORNER=ss_cold` | one bench at one corner (trim, vout, line, loop, step, write, quiescent, noise, model, logic, flow) |
 | `make decoder` | runs the kit's stock OpenROAD flow (sky130hd) on `rtl/decoder.sv` in `build/decoder` (about 50 s) and writes `circuits/decoder.sp` from the routed netlist with `flow/write_spice.py`; `make signoff` does this first |
 | `make yield` | the model bench over 20 mismatch samples at tt, ss_cold and ff_hot (`YIELD_SAMPLES`, `YIELD_CORNERS`, and `YIELD_FLAGS` for `signoff sim`, such as `--schematic -j 3`), then the trimmed yield of 10,000 synthetic parts a corner with both trim arrays; the tables and the command go to `runs/yield/` |
 | `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
 | `make layout-png` | renders that GDS into `doc/core_layout.png`, which is committed with its generator `layout/picture.py` |
+| `make headroom` | the saturation margin of every OTA device at full load 50 mV below the lowest supply, and of the main output cascode at zero load, on the schematic core at tt, ss_cold and ff_hot; the table goes to `runs/headroom/` |
 | `make crossings` | every bench once at the sixteen crossings of process, temperature, supply and passives, the loop bench also at IBIAS ±20%; the table, failures included, goes to `runs/crossings/` |
 | `make ramp-down` | the supply falls to 0 V in 100 us to 100 ns, at zero and full load, at tt, ss_cold and ff_hot; VOUT against VDD goes to `runs/ramp_down/` |
 | `make plots` | the datasheet curves (supply gain before and after trim, load step, start-up, phase margin against load, output noise), simulated on the extracted core into `build/signoff/plots` and drawn into `doc/*.png`; matplotlib comes from a venv that the target makes in `build/plot-venv`, or from `PLOT_VENV` |
@@ -86,9 +87,9 @@ CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest, and
 
 Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds 100 mV of 10 kHz ripple to VDD, which keeps the supply inside 1.70 to 1.95 V, and demodulates VDD and VOUT with `trim.supply_gain`. The trim takes two steps in this order, in one pass with no iteration:
 
-1. With DCTRIM at the matched code 8, the tester records each TRIM code for 3000 periods (0.3 s). `trim.choose_quadrature` writes the code whose supply gain has the least part in quadrature with the supply.
-2. At that TRIM code, the tester records each DCTRIM code for 400 periods (40 ms). `trim.choose_in_phase` writes the code with the least part in phase with the supply, and rejects the part if the whole ripple at that pair is above `trim.tester.REJECT_DB`.
+1. With DCTRIM at the matched code 16, the tester records each TRIM code for 3000 periods (0.3 s). `trim.choose_quadrature` writes the code whose supply gain has the least part in quadrature with the supply.
+2. At that TRIM code, `trim.search_in_phase` finds the DCTRIM code whose supply gain has the least part in phase with the supply. The DC array is monotonic by construction, so the search halves the code range on the sign of the in-phase part and then takes the better of the two codes beside the sign change. Its first trial, code 16, reuses the record of step 1, and each further code is recorded for 2304 periods (0.23 s). The part is rejected if the whole ripple at the written pair is above `trim.tester.REJECT_DB`.
 
-`trim.tester.record_periods` sizes a record from the noise density, the ripple amplitude and the smallest ripple difference worth resolving. The TRIM record comes from the model's yield (`runs/yield`), in which 3000 periods lose at most 0.2 dB more at the 99th percentile than a noiseless tester. A DCTRIM step moves the in-phase gain at the rail by about 120 uV/V, which is 12 uV of ripple, and 400 periods at 240 nV/√Hz put the demodulated noise at a tenth of that.
+A part takes 20 records, 21 at most (5.7 to 6.0 s of ripple). `trim.tester.record_periods` sizes a record from the noise density, the ripple amplitude and the smallest ripple difference worth resolving. The TRIM record comes from the model's yield (`runs/yield`), in which 3000 periods lose at most 0.2 dB more at the 99th percentile than a noiseless tester. A DCTRIM step moves the in-phase gain at the rail by about 50 uV/V, which is 5 uV of ripple, and 2304 periods at 240 nV/√Hz put the demodulated noise at a tenth of that.
 
-In simulation the trim bench runs the procedure in one ngspice run. Between the steps ngspice calls the bench's own Python, which makes the choice from the records so far, and loads it back, so both steps and the corner see one mismatch sample. The bench repeats each code's settled periods to the tester's length and adds seeded noise with the part's own .noise spectrum before demodulating. TRIM and DCTRIM must always be driven, because an undriven input leaves the selected tail or cascode undefined.
+In simulation the trim bench runs the procedure in one ngspice run. Between the records ngspice calls the bench's own Python, which makes the choice from the records so far, and loads it back, so both steps and the corner see one mismatch sample. The bench repeats each code's settled periods to the tester's length and adds seeded noise with the part's own .noise spectrum before demodulating. It prints the gap between each transient's in-phase gain and .ac in units of one DC step (tran_ac_gap_steps) beside the rows, and never withholds a row for it. TRIM and DCTRIM must always be driven, because an undriven input leaves the selected tail undefined.

@@ -1,6 +1,6 @@
 # Lyntrim 1.40 V regulator macro
 
-Lyntrim is a SKY130 hard macro that regulates the chip's 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end of up to 2 mA. It is a dual op amp regulator. A main regulator drives the rail, an auxiliary regulator drives a one-tenth replica of the known load, and a network of matched resistors subtracts the auxiliary loop's supply error from the main loop's. Two 4-bit production trims act on the auxiliary error amplifier. TRIM picks one of sixteen tail transistors, which matches the two loops' supply gains in quadrature with the supply, and DCTRIM picks one of sixteen turn cascodes, which trims the in-phase DC error. Both amplifiers also carry a tail that follows the load, which lowers the rail's floor at 100 kHz. After trim the rail's power supply gain (PSG) at 100 kHz is -45 dB or lower at every corner.
+Lyntrim is a SKY130 hard macro that regulates the chip's 1.70 to 1.95 V supply down to a 1.40 V rail for an on-chip analog front end of up to 2 mA. It is a dual op amp regulator. A main regulator drives the rail, an auxiliary regulator drives a one-tenth replica of the known load, and a network of matched resistors subtracts the auxiliary loop's supply error from the main loop's. Two production trims act on the auxiliary error amplifier. TRIM (4 bits) picks one of sixteen tail transistors, which matches the two loops' supply gains in quadrature with the supply, and DCTRIM (5 bits) switches in 0 to 31 identical units of a current that follows the supply, which trims the in-phase error. Both amplifiers also carry a tail that follows the load, which lowers the rail's floor at 100 kHz. After trim the rail's power supply gain (PSG) at 100 kHz is -45 dB or lower at every corner.
 
 The rail's 100 pF output capacitor is inside the macro, and the front end connects to VOUT directly. The stability rows below hold with that capacitor and a resistive load alone.
 
@@ -14,9 +14,9 @@ The rail's 100 pF output capacitor is inside the macro, and the front end connec
 | VREF | input | 0.8 V | reference from the chip's bandgap, drives only gates |
 | IBIAS | input | 10 uA into the pin | bias current, sunk by the macro's mirror tree |
 | TRIM[3:0] | input | 0 or VDD | supply-gain trim code, static after test |
-| DCTRIM[3:0] | input | 0 or VDD | DC-error trim code, static after test |
+| DCTRIM[4:0] | input | 0 or VDD | in-phase trim code, static after test |
 
-TRIM and DCTRIM must always be driven. The decoder asserts SEL0 whenever no other tail select is, and DSEL8 whenever no other DC select is, so an input state that selects nothing still leaves the auxiliary amplifier a tail and the matched cascode, but an undriven input leaves the selection undefined. The chip's trim register should deliver TRIM 0 and DCTRIM 8 from reset until the trimmed codes are loaded.
+TRIM and DCTRIM must always be driven. The decoder asserts SEL0 whenever no other tail select is, so an input state that selects nothing still leaves the auxiliary amplifier a tail, but an undriven input leaves the selection undefined. DCTRIM code k switches in DC units 0 to k-1, and the main amplifier holds code 16. The chip's trim register should deliver TRIM 0 and DCTRIM 16 from reset until the trimmed codes are loaded. Writing DCTRIM from 0 to 31 at once dips VOUT by up to 21 mV for a few microseconds at ff_hot; a write to a neighbouring code moves it by under 2 mV.
 
 ## Operating conditions
 
@@ -58,16 +58,16 @@ Worst case over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.70 V, -40 C, res l
 
 Each part is trimmed once, at 27 C and 1.80 V with full load. The tester adds a 100 mV, 10 kHz sine to VDD, which keeps the supply inside 1.70 to 1.90 V, and demodulates VDD and VOUT at 10 kHz. The trim takes two steps, once each:
 
-1. With DCTRIM at 8, each TRIM code is recorded for 3000 periods (0.3 s). The code written is the one whose supply gain (the VOUT phasor over the VDD phasor) has the least part in quadrature with the supply.
-2. At that TRIM code, each DCTRIM code is recorded for 400 periods (40 ms). The code written is the one with the least part in phase with the supply. A part whose whole ripple at that pair is above the reject limit is rejected.
+1. With DCTRIM at 16, each TRIM code is recorded for 3000 periods (0.3 s). The code written is the one whose supply gain (the VOUT phasor over the VDD phasor) has the least part in quadrature with the supply.
+2. At that TRIM code, a search on the sign of the in-phase part finds the DCTRIM code with the least part in phase with the supply, in four or five records of 2304 periods (0.23 s). A part whose whole ripple at that pair is above the reject limit is rejected.
 
-The quadrature part is the capacitive mismatch of the two loops, and the in-phase part is their DC error. The procedure is `trim.choose_quadrature` and then `trim.choose_in_phase` after `trim.supply_gain`, and both codes are then held at every corner.
+The quadrature part is the capacitive mismatch of the two loops, and the in-phase part is their DC error as the tester sees it at 10 kHz. The procedure is `trim.choose_quadrature` and then `trim.search_in_phase` after `trim.supply_gain`, and both codes are then held at every corner.
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
-| Core (both amplifiers, both trim arrays and their switches) | 16583 um2 (203.85 x 81.35 um) | drawn, `make layout`, DRC clean and LVS matched in the CI run of 2026-12-24 |
+| Core (both amplifiers, both trim arrays and their switches) | 13414 um2 (155.35 x 86.35 um) | drawn, `make layout`, DRC clean and LVS matched (`signoff run signoff/core.toml`, 2026-12-25) |
 | Decoder | 4900 um2 (70 x 70 um die) | placed and routed by the stock OpenROAD flow, `make decoder` |
 | MIM capacitors (100, 10, 2 x 4.0 pF) | 57900 um2 of capacitor | device areas, not drawn |
 | Macro | about 0.08 mm2 | estimate from the device areas, not drawn |

@@ -248,7 +248,7 @@ The first generation's main figure was a floor of 1.85/T_A² in phase with the s
 
 - **Load-tracking tails.** Each OTA has a ninth 8/2 um tail (xtailload) on NL. A 0.9/0.15 um sense unit on GM feeds NL, and a sink from NB takes out its zero-load current, so the extra tail follows the front end's load and carries nothing at zero load. At 2 mA it adds about 10 uA to the fixed 10 uA. The sense unit runs at a higher Vsd than the pass units and carries 4.4 uA at zero load and 14.5 uA at 2 mA (tt), three times what its width alone gives. A twin on GA keeps the gate loads equal, and its current joins the auxiliary output.
 - **Headroom for twice the current.** At ff_hot and 2 mA the pass gate sits 0.62 V below VDD. The 8/2 um LVT mirrors with an 8/0.5 um cascode were in triode at twice the current and put -64 dB of DC supply gain on the rail with no mismatch. The PMOS loads, mirrors and turn devices are now 16/1 um and the cascodes 16/0.5 um, with the PC diode 1.2 um long. The NMOS mirror is 16/2 um, which also lowers its flicker noise.
-- **DC array.** The turn cascode is now sixteen candidates behind NMOS switches (DSEL), of widths 7.87 to 37.34 um at 0.5 um. The cascode's Vsg sets the turn devices' Vsd, and their output conductance sets the loop's DC supply gain. Schematic operating points at tt gave steps near 120 uV/V at the rail about candidate 8, which the main OTA holds, and the trim bench then read up to 144 uV/V with no mismatch and 299 to 550 uV/V in sampled parts. A cascode moves no current, so the extreme codes shift VOUT by -2.4 and +1.7 mV. The same steps are about 1.2 times larger at ff_hot.
+- **DC array (replaced in the third cut, below).** The turn cascode was sixteen candidates behind NMOS switches (DSEL), of widths 7.87 to 37.34 um at 0.5 um. The cascode's Vsg sets the turn devices' Vsd, and their output conductance sets the loop's DC supply gain. Schematic operating points at tt gave steps near 120 uV/V at the rail about candidate 8, which the main OTA holds, and the trim bench then read up to 144 uV/V with no mismatch and 299 to 550 uV/V in sampled parts. A cascode moves no current, so the extreme codes shift VOUT by -2.4 and +1.7 mV. The same steps are about 1.2 times larger at ff_hot.
 
 Raising gm at full load raised the full-load crossover from 3 to 5-7 MHz, towards the gate pole that R_M forms with the pass gates, and the gain margin became the limit. The runs in `runs/floor/README.md` trade T_A at 100 kHz against the gain margin at 2 mA and the zero-load margin at the hot, low-capacitance crossing. The drawn design uses 4.0 pF and 6.5 kohm. On the extracted core (`signoff sim signoff/lyntrim.toml loop`, 2026-12-24, no mismatch) T_A at 100 kHz and 2 mA is 65.6, 76.6 and 47.4 at tt, ss_cold and ff_hot, the least gain margin is 11.3 dB (auxiliary loop, 2 mA, ff_hot), and `signoff run signoff/crossings.toml` gives 47.6 deg at zero load and a ring ratio of 0.223 at the hot crossing.
 
@@ -313,7 +313,8 @@ The extracted core is flat, so its inner nets take names such as `xotaa_t10`, an
 
 Every open item is a row of `signoff/pending`, with its best figure. In short:
 
-- The DC array works but misses its step and range budgets under mismatch, because each candidate's own threshold spread is as large as a step. Larger candidates, or a flatter lever than the turn devices' Vsd, are the next step.
-- The systematic supply-gain match of the two loops at 100 kHz is 5.9% at tt with no mismatch, against the project's 1.5% row. Schematic runs without the sense unit's twin and without the Miller shunts read 5.7%, so neither causes it, and the cause is not isolated.
-- The noise stretch row is missed at ff_hot, the quiescent current misses its budget at ss_cold, and the supply-step, 100 MHz PSG and fast-ramp start-up benches are not written yet.
+- One loop's DC supply gain is about -51 dB against -65 dB, because the sixteen DC units that each OTA holds add their in-phase gain to both loops. The DC trim removes only the difference, so the rail does not see it, but the reject limit and the yield should be read again with the model.
+- The auxiliary loop keeps 9.6 dB of gain margin at one crossing (ff, 125 C, 1.95 V, passives high, IBIAS 12 uA, 2 mA) against the plan's 10 dB.
+- The quiescent current misses its budget, the start-up peak with the bias late is 1.56 V, and the supply-step, 100 MHz PSG and fast-ramp start-up benches are not written yet.
 - The core takes 13414 um2 against 10000 um2, and the macro is not drawn.
+- The model's trimmed yield has not been run on this circuit.
