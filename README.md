@@ -23,27 +23,33 @@ VREF ─┤− OTA_M │──────┬────┤ MP_M, 10 units │�
 
 ## Results
 
-These figures are from the second generation, on the extracted core. The CI run on a clean clone of 2026-12-24 (`.ci/run`) gave SIGNOFF PASS for `signoff/core.toml` (DRC, LVS, the rail row and the planted layout fault) and `signoff/crossings.toml`; the figures of `signoff/lyntrim.toml` below were read from its run folder while that run was still going, so its verdict is not recorded here. The worst corner is named, and every seed is fixed.
+These figures are from the third cut of the second generation, on the extracted core, from the CI run on a clean clone of 2026-12-25 (`.ci/run` on commit 24e9bbd), which ended VERDICT_HERE. The worst corner is named, and every seed is fixed.
 
-| Row | Limit | Worst | Where | Run |
-|---|---|---|---|---|
-| Whole circuit, 100 kHz ripple | -45 dB | -48.1 dB (-65.7 at tt, -60.1 at ff_hot) | ss_cold | CI, rail bench |
-| Start-up after the supply ramp (bias 50 us late) | 100 us | 52.5 us | ff_hot | CI, rail bench |
-| PSG at 100 kHz, trimmed, full load | -45 dB | -56.3 dB | ff_hot, sample 4 | CI, 17 of 24 trim runs |
-| PSG at DC, trimmed, full load | -60 dB | -66.3 dB | ff_hot, sample 3 | CI, 17 of 24 trim runs |
-| Trim choice loss at 100 kHz (TRIM at DCTRIM 8) | 3 dB | 1.27 dB | | CI, 17 of 24 trim runs |
-| Phase margin, main and auxiliary, 0.2 to 2 mA | 45 deg | 65.4 and 70.9 deg | ss_cold, 0.2 mA | `signoff sim ... loop`, 3 corners |
-| Phase margin at zero load, main and auxiliary | 45 deg | 58.2 and 67.7 deg | ss_cold | `signoff sim ... loop` |
-| Auxiliary loop gain at 100 kHz, 2 mA | 47 (plan) | 47.4 (65.6 tt, 76.6 ss_cold) | ff_hot | `signoff sim ... loop` |
-| Gain margin at 2 mA | 10 dB (plan) | 11.3 dB | ff_hot, auxiliary | `signoff sim ... loop` |
-| Loop rows at the 48 crossings and IBIAS +-20% | 50 deg, 45 deg at zero load, 10 dB | 51.8 deg, 46.0 deg, 10.9 dB | see runs/crossings | `signoff sim runs/crossings.toml loop` |
-| Quiescent current, zero load | 600 uA | 567 uA | tt | quiescent bench |
-| Load step 0.2 to 2 mA | 80 mV | 14.5 mV | ff_hot | step bench (before the Miller change) |
-| Core DRC, LVS and area | clean | clean, 16583 um2 | | CI, core configuration |
-| Stretch: PSG at 100 kHz | -60 dB | -56.3 dB (missed) | ff_hot, sample 4 | CI |
-| Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 65.2 uVrms (missed) | ff_hot | noise bench (before the Miller change) |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Whole circuit, 100 kHz ripple | -45 dB | -61.1 dB (-65.3 at tt, -66.5 at ss_cold) | ff_hot |
+| Start-up after the supply ramp (bias 50 us late) | 100 us | 52.8 us | ff_hot |
+| PSG at 100 kHz, trimmed, full load | -45 dB | -58.5 dB | ff_hot, sample 7 |
+| PSG at DC, trimmed, full load | -60 dB | -69.9 dB | ff_hot, sample 4 |
+| Trim choice loss at 100 kHz (TRIM at DCTRIM 16) | 3 dB | 0.65 dB | ff_hot, sample 5 |
+| Output voltage, zero to full load, any code | 1.358 to 1.442 V | 1.385 to 1.414 V | ss_cold and ff_hot, samples 5 and 7 |
+| Line, 1.70 V against 1.80 V | 1% | 0.0001% | ss_cold |
+| Phase margin, main and auxiliary, 0.2 to 2 mA | 45 deg | 60.6 and 65.5 deg | ss_cold, 0.2 mA |
+| Phase margin at zero load, main and auxiliary | 45 deg | 54.3 and 62.6 deg | ss_cold |
+| Gain margin at 2 mA (project row at the crossings) | 10 dB | 11.1 dB | ff_hot, auxiliary |
+| Auxiliary loop gain at 100 kHz, 2 mA | 47 (plan) | 47.5 | ff_hot |
+| Load step 0.2 to 2 mA | 80 mV | 15.5 mV | ff_hot |
+| Quiescent current, zero load | 600 uA | 573 uA | tt |
+| Model against transistors, PSG at 100 kHz, 5 samples | 3 dB | 0.27 dB | ss_cold, sample 1 |
+| Supply-gain match of the two loops at 100 kHz, no mismatch (project row) | 1.5% | MATCH_HERE | |
+| Largest DCTRIM step, 27 C and at the corner (project rows) | 125 uV/V | 83 and 103 uV/V | ff_hot, sample 1 |
+| DCTRIM range about code 16 (project rows) | -650 and +650 uV/V | -652 and +728 uV/V | ff_hot, sample 4 |
+| Code writes through the decoder at full load (project rows) | 1.358 to 1.442 V | 1.373 to 1.406 V | ff_hot |
+| Core DRC, LVS and area | clean | clean, 13414 um2 | |
+| Stretch: PSG at 100 kHz | -60 dB | -58.5 dB (missed) | ff_hot, sample 7 |
+| Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 63.5 uVrms (missed) | ff_hot |
 
-The planted layout fault (SEL15 wired on SEL14) fails LVS in the CI run. The rail's 100 kHz ripple at ss_cold fell from -69.8 dB before the last compensation change (C_M 4.0 pF with the Miller shunts) to -48.1 dB, and the cause is not isolated. Every open item, with its best figure, is in `signoff/pending`, which CI prints.
+The planted faults are caught in the same run: the auxiliary Miller capacitor one unit short (model_match), the main Miller resistor drawn short (zero-load ringing), two decoder slips (the tail NOR and the DC thermometer, logic bench) and SEL15 wired on SEL14 in the layout (LVS). Every open item, with its best figure, is in `signoff/pending`, which CI prints.
 
 ## Sign-off
 

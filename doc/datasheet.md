@@ -30,29 +30,29 @@ TRIM and DCTRIM must always be driven. The decoder asserts SEL0 whenever no othe
 
 ## Electrical characteristics
 
-The table below, the yield and the curves still hold the first generation's figures (single trim array, fixed tails), and have not been re-run on the second generation. Its figures so far are in the README's Results section and the open items in `signoff/pending`.
-
-Worst case over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.70 V, -40 C, res low) and ff_hot (ff, 1.95 V, 125 C, cap high), with 8 mismatch samples a corner where matching matters and the trimmed code held. Full load is 2 mA. Every figure comes from the CI run of 2026-12-24 (`signoff run` on `signoff/lyntrim.toml`), except where a make target is named. "Extracted" is the drawn core with its extracted capacitance inside the schematic macro.
+Worst case over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.70 V, -40 C, res low) and ff_hot (ff, 1.95 V, 125 C, cap high), with 8 mismatch samples a corner where matching matters and the trimmed codes held. Full load is 2 mA. Every figure comes from the CI run of 2026-12-25 on a clean clone (`signoff run` on `signoff/lyntrim.toml`, commit 24e9bbd). "Extracted" is the drawn core with its extracted capacitance inside the schematic macro. The yield and the curves further down still hold the first generation's figures and have not been re-run.
 
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
-| PSG at 100 kHz | trimmed, full load | -45 dB max | -50.6 dB | ff_hot, sample 7 | extracted |
-| PSG at 100 kHz, whole circuit | code written through the decoder after start-up | -45 dB max | -51.8 dB | ff_hot | extracted |
-| PSG at DC | trimmed, full load | -60 dB max | -64.8 dB | ff_hot, sample 6 | extracted |
-| Trim choice loss at 100 kHz | 27 C, 1.80 V | 3 dB max | 0.27 dB | ff_hot, sample 8 | extracted |
-| Output voltage | 0 to 2 mA, any code, before trim | 1.358 to 1.442 V | 1.395 to 1.421 V | ff_hot | extracted |
-| Line regulation | 2 mA, 1.70 V against 1.80 V | 1% max | 0.0004% | ff_hot | extracted |
-| Load step | 0.2 to 2 mA and back, 1 us edges | 80 mV max | 18.4 mV | ff_hot | extracted |
-| Phase margin, main loop | 0.2 to 2 mA | 45 deg min | 67.5 deg | ss_cold, 0.2 mA | extracted |
-| Phase margin, auxiliary loop | 0.2 to 2 mA | 45 deg min | 74.4 deg | ss_cold, 0.2 mA | extracted |
-| Phase margin at zero load, main and auxiliary | | 45 deg min | 59.2 and 71.0 deg | ss_cold | extracted |
-| Quiescent current | zero load, tt | 600 uA max | 559 uA | tt | extracted |
-| Start-up time | 10 us supply ramp, VREF and IBIAS 50 us late | 100 us max | 52.7 us | ff_hot | extracted |
-| Output noise, 10 Hz to 100 kHz | full load, estimated from .noise | 60 uVrms (stretch) | 77.3 uVrms | ff_hot | extracted |
-| Output noise, 10 Hz to 100 kHz | the same, no mismatch | | 77.6 uVrms | ff_hot | model, model bench |
-| PSG at 100 kHz | no mismatch, held code | | -51.8 dB (transistors -51.8 dB) | ff_hot | model, model bench |
-| Model against transistors, PSG at 100 kHz | 5 samples | 3 dB max | 0.055 dB | tt, sample 4 | model |
-| Stretch: PSG at 100 kHz | trimmed, full load | -60 dB | -50.6 dB, missed | ff_hot, sample 7 | extracted |
+| PSG at 100 kHz | trimmed, full load | -45 dB max | -58.5 dB | ff_hot, sample 7 | extracted |
+| PSG at 100 kHz, whole circuit | codes written through the decoder after start-up | -45 dB max | -61.1 dB | ff_hot | extracted |
+| PSG at DC | trimmed, full load | -60 dB max | -69.9 dB | ff_hot, sample 4 | extracted |
+| PSG at zero load | DC and 100 kHz, held codes 0 and 16 | | -56.2 and -53.8 dB | ff_hot and ss_cold | extracted |
+| Trim choice loss at 100 kHz | 27 C, 1.80 V | 3 dB max | 0.65 dB | ff_hot, sample 5 | extracted |
+| Output voltage | 0 to 2 mA, any code, before trim | 1.358 to 1.442 V | 1.385 to 1.414 V | ss_cold and ff_hot | extracted |
+| Output during code writes | full load, through the decoder | 1.358 to 1.442 V | 1.373 to 1.406 V | ff_hot | extracted |
+| Line regulation | 2 mA, 1.70 V against 1.80 V | 1% max | 0.0001% | ss_cold | extracted |
+| Load step | 0.2 to 2 mA and back, 1 us edges | 80 mV max | 15.5 mV | ff_hot | extracted |
+| Phase margin, main loop | 0.2 to 2 mA | 45 deg min | 60.6 deg | ss_cold, 0.2 mA | extracted |
+| Phase margin, auxiliary loop | 0.2 to 2 mA | 45 deg min | 65.5 deg | ss_cold, 0.2 mA | extracted |
+| Phase margin at zero load, main and auxiliary | | 45 deg min | 54.3 and 62.6 deg | ss_cold | extracted |
+| Quiescent current | zero load, tt | 600 uA max | 573 uA | tt | extracted |
+| Start-up time | 10 us supply ramp, VREF and IBIAS 50 us late | 100 us max | 52.8 us | ff_hot | extracted |
+| DCTRIM step | neighbouring codes, 27 C and at the corner | | 83 and 103 uV/V | ff_hot, sample 1 | extracted |
+| DCTRIM range about code 16 | 27 C | | -652 to +728 uV/V at least | ff_hot, sample 4 | extracted |
+| Output noise, 10 Hz to 100 kHz | full load, estimated from .noise | 60 uVrms (stretch) | 63.5 uVrms | ff_hot | extracted |
+| Model against transistors, PSG at 100 kHz | 5 samples | 3 dB max | 0.27 dB | ss_cold, sample 1 | model |
+| Stretch: PSG at 100 kHz | trimmed, full load | -60 dB | -58.5 dB, missed | ff_hot, sample 7 | extracted |
 
 ## Trim on the tester
 
@@ -107,7 +107,7 @@ PSG against frequency before (code 0) and after trim (code 8, which the tester's
 
 ## Special conditions
 
-- Start-up with VREF and IBIAS 50 us after the supply takes 51 to 53 us from VDD reaching 1.70 V, and VOUT then peaks at up to 1.51 V for about 0.3 us. On a 1 us supply ramp with the bias already present, VOUT can peak at 1.62 V.
+- Start-up with VREF and IBIAS 50 us after the supply takes 52 to 53 us from VDD reaching 1.70 V, and VOUT then peaks at up to 1.56 V (ss_cold) for under a microsecond (CI run of 2026-12-25). On a 1 us supply ramp with the bias already present, VOUT peaked at 1.62 V on the first generation; that case has not been run since.
 - With IBIAS absent, weak pull-ups hold both pass devices off, so the rail stays near 0 V (36 mV at ff_hot), and a late IBIAS or VREF acts as a soft start.
 - When the supply falls in 1 us or more, VOUT follows it within 35 mV. A 100 ns fall leaves VOUT 0.70 to 0.83 V above VDD at zero load, with up to 2.2 mA flowing back into the supply (runs/ramp_down).
-- The output noise from 10 Hz to 100 kHz is 60 to 77 uVrms, estimated from .noise, and flicker noise dominates below 1 kHz.
+- The output noise from 10 Hz to 100 kHz is 51 to 64 uVrms (CI run of 2026-12-25), estimated from .noise, and flicker noise dominates below 1 kHz.

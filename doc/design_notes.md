@@ -261,14 +261,9 @@ A review of the second generation found that its DC array could not be monotonic
 - **NL filter.** The sense current lands on NLS, and the tails see it through a pole near 1 kHz, an NMOS of 0.42/10 um held in weak inversion by a 16/0.5 um diode at 50 nA into a 10/10 um MOS capacitor. A large step turns the series device fully on, so the tails still follow a load step.
 - **Decoder.** DCTRIM has five bits and DSEL 31 lines.
 
-Steps of the array with no mismatch, from `.ac` at 10 kHz on the schematic with the units driven directly (design runs, 2026-12-25), in uV/V of in-phase gain at the rail for each unit:
+The sampled in-phase part at 10 kHz that the DC trim must null spread over 24 samples a process at 27 C with a sigma of 168 (tt), 197 (ss) and 221 uV/V (ff), from `.ac` runs on the schematic with the units driven directly (design runs, 2026-12-25). So ±3.3 sigma is ±650 uV/V pooled and ±730 uV/V at ff. Sixteen codes cannot cover that range in steps of 125 uV/V or less once the step spread over process and mismatch is counted, which is why the code has a fifth bit.
 
-| Condition | tt | ss | ff |
-|---|---|---|---|
-| 27 C, 1.80 V | 47 | 58 | 40 |
-| corner temperature and supply | 47 | 61 (ss_cold) | 42 (ff_hot) |
-
-These were measured with 3.0 um unit sources; the drawn units are 2.6 um long and about 15% stronger. The in-phase part at 10 kHz that the DC trim must null spread over 24 samples a process at 27 C with a sigma of 168 (tt), 197 (ss) and 221 uV/V (ff), so ±3.3 sigma is ±650 uV/V pooled and ±730 uV/V at ff. Sixteen codes cannot cover that range in steps of 125 uV/V or less once the step spread over process and mismatch is counted, which is why the code has a fifth bit.
+In the CI run of 2026-12-25 (trim bench, extracted core, 8 samples a corner) the largest step between neighbouring codes is 83 uV/V at 27 C and 103 uV/V at the corner (both ff_hot, sample 1), no step is reversed, and the range about code 16 is at least -652 and +728 uV/V (ff_hot, sample 4). The units were first 0.42 um wide, and the CI run on that width read a range of only +642 uV/V in the same sample. They are now 0.47 um wide, about 12% stronger.
 
 Headroom on the schematic (`make headroom`, `runs/headroom/`): the least margin of any OTA device at full load and 1.65 V is 58.5 mV at ss_cold, and the main output cascode keeps 3.6 mV at zero load at ff_hot. One loop's supply gain at DC rose to about -50 dB at tt, because the sixteen units that each OTA holds add their in-phase gain to both loops alike (R20, open).
 
