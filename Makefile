@@ -56,12 +56,12 @@ crossings: layout $(VENV)/bin/python
 headroom: layout $(VENV)/bin/python
 	mkdir -p build runs/headroom
 	python3 runs/headroom_config.py > build/headroom.toml
-	echo "signoff sim build/headroom.toml headroom --corner tt,ss_cold,ff_hot --schematic" > runs/headroom/command.txt
-	$(RUN) signoff sim build/headroom.toml headroom --corner tt,ss_cold,ff_hot --schematic > build/headroom.log 2>&1 || test $$? -eq 1
+	echo "signoff sim build/headroom.toml headroom --corner tt,ss_cold,ff_hot --schematic --out build/signoff/headroom" > runs/headroom/command.txt
+	$(RUN) signoff sim build/headroom.toml headroom --corner tt,ss_cold,ff_hot --schematic --out build/signoff/headroom > build/headroom.log 2>&1 || test $$? -eq 1
 	tail -n 3 build/headroom.log
 	grep -q "^headroom ff_hot: " build/headroom.log
 	cp build/signoff/headroom/spec/table.md build/signoff/headroom/spec/values.csv runs/headroom/
-	grep -h "^worst" build/signoff/headroom/spec/headroom/*/headroom.log > runs/headroom/worst.txt
+	grep -H "^worst" build/signoff/headroom/spec/headroom/*/command.log > runs/headroom/worst.txt
 
 # DECODER
 # the stock OpenROAD flow in build/decoder, then the SPICE netlist written from its routed Verilog

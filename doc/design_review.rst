@@ -302,13 +302,13 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - serious
      - The bench prints the gap as its own figure (tran_ac_gap_steps, in units of one DC step measured in the same run) and always prints the rows. The OTAs' headroom at the tester's 1.70 V trough is restored (F20).
      - Trim bench in every CI run; the three rows leave the pending list.
-     - met: the gap reads 0.002 to 0.02 steps in the design runs, and every trim run of the CI run reads every row
+     - met: every trim run of the CI run of 2026-12-25 reads every row, and the gap is 0.05 steps at most
    * - F19
      - Both load-tracking tails took NLS, which carries the main gate's AC, so the two loops' supply gains matched to only 5.9% at 100 kHz.
      - serious
      - The tails see the sense current through a pole near 1 kHz, an NMOS held in weak inversion by a diode at 50 nA into a MOS capacitor. A large step turns the series device fully on, so the tails still follow a load step.
      - model_match at tt, ss_cold and ff_hot, its planted fault (auxiliary Miller capacitor one unit short), load_step at ss_cold.
-     - met: 0.28, 0.16 and 0.16% (model bench, schematic at tt and ff_hot, extracted at ss_cold); the fault reads 12.1% at tt
+     - met: 0.36, 0.13 and 0.13% at tt, ss_cold and ff_hot (CI run of 2026-12-25, extracted core); the fault reads 12.1% at tt on the schematic
    * - F20
      - The graded DC cascodes took the turn devices' headroom, and at the 1.65 V trough at ss_cold the rail read -48.1 dB.
      - serious
@@ -320,19 +320,19 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - serious
      - 31 identical units, each a PMOS source against an equal NMOS sink, switched onto the mirror diode. Each adds a fixed in-phase supply gain, so the array is monotonic by construction. The range covers 3.3 sigma of the sampled in-phase error at 10 kHz (650 uV/V pooled over the processes) with a fifth DCTRIM bit.
      - Rows dc_step, dc_step_corner, dc_range_low, dc_range_high and dc_reversed of the trim bench, with 8 samples where given.
-     - met in the design runs: largest step 61 uV/V at 27 C and 69 uV/V at the corner, range -772 to +825 uV/V at ff and wider elsewhere, no reversed step
+     - met in the CI run of 2026-12-25: largest step 83 uV/V at 27 C and 103 uV/V at the corner, range at least -652 and +728 uV/V (ff_hot, sample 4), no reversed step
    * - F22
      - A DCTRIM write left the mirror without a path between one select falling and the next rising, and a 50 ns gap moved VOUT by +98.6 mV.
      - serious
      - The turn cascode is no longer switched, and a DC unit carries no DC current into the mirror, so a write only adds or removes in-phase gain.
      - The write bench (rows write_min and write_max at tt, ss_cold and ff_hot), and a planted fault in the DC array's thermometer decode caught by the logic bench.
-     - met: the worst write dips VOUT to 1.380 V at ff_hot (DCTRIM 0 to 31 at once); neighbouring writes move it by under 2 mV
+     - met: the worst write dips VOUT to 1.373 V at ff_hot (DCTRIM 0 to 31 at once, CI run of 2026-12-25); neighbouring writes move it by under 2 mV in the design runs
    * - F23
      - At ff_hot and zero load the main OTA's output cascode was in triode, and the rail's DC supply gain there was -49.4 dB.
      - serious
      - PC from a replica of the output stack (a res_high_po for the mirrors' Vsd and a diode for the cascode), and a 192/1 um output cascode in weak inversion.
      - make headroom (cascode margin at zero load at ff_hot); the vout bench prints the cascode's Vsd and the rail's supply gain at DC and 100 kHz at zero load at every corner.
-     - met: 3.6 mV of margin on the schematic, so extraction may take it; zero-load PSG -57.3 dB at DC and -60.5 dB at 100 kHz at ff_hot (schematic)
+     - met on the schematic with 3.7 mV of margin (runs/headroom), which extraction may take; zero-load PSG -56.2 dB at DC (ff_hot) and -53.8 dB at 100 kHz (ss_cold) at worst in the CI run of 2026-12-25
    * - F24
      - With the bias late, VOUT overshoots to 1.48 V at tt and 1.54 V at ss_cold, because the start-up detector chatters.
      - serious

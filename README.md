@@ -41,7 +41,7 @@ These figures are from the third cut of the second generation, on the extracted 
 | Load step 0.2 to 2 mA | 80 mV | 15.5 mV | ff_hot |
 | Quiescent current, zero load | 600 uA | 573 uA | tt |
 | Model against transistors, PSG at 100 kHz, 5 samples | 3 dB | 0.27 dB | ss_cold, sample 1 |
-| Supply-gain match of the two loops at 100 kHz, no mismatch (project row) | 1.5% | MATCH_HERE | |
+| Supply-gain match of the two loops at 100 kHz, no mismatch (project row) | 1.5% | 0.36% (0.13% at ss_cold and ff_hot) | tt |
 | Largest DCTRIM step, 27 C and at the corner (project rows) | 125 uV/V | 83 and 103 uV/V | ff_hot, sample 1 |
 | DCTRIM range about code 16 (project rows) | -650 and +650 uV/V | -652 and +728 uV/V | ff_hot, sample 4 |
 | Code writes through the decoder at full load (project rows) | 1.358 to 1.442 V | 1.373 to 1.406 V | ff_hot |

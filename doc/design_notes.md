@@ -265,7 +265,7 @@ The sampled in-phase part at 10 kHz that the DC trim must null spread over 24 sa
 
 In the CI run of 2026-12-25 (trim bench, extracted core, 8 samples a corner) the largest step between neighbouring codes is 83 uV/V at 27 C and 103 uV/V at the corner (both ff_hot, sample 1), no step is reversed, and the range about code 16 is at least -652 and +728 uV/V (ff_hot, sample 4). The units were first 0.42 um wide, and the CI run on that width read a range of only +642 uV/V in the same sample. They are now 0.47 um wide, about 12% stronger.
 
-Headroom on the schematic (`make headroom`, `runs/headroom/`): the least margin of any OTA device at full load and 1.65 V is 58.5 mV at ss_cold, and the main output cascode keeps 3.6 mV at zero load at ff_hot. One loop's supply gain at DC rose to about -50 dB at tt, because the sixteen units that each OTA holds add their in-phase gain to both loops alike (R20, open).
+Headroom on the schematic (`make headroom`, `runs/headroom/`): the least margin of any OTA device at full load and 1.65 V is 58.5 mV at ss_cold, and the main output cascode keeps 3.7 mV at zero load at ff_hot. One loop's supply gain at DC rose to about -50 dB at tt, because the sixteen units that each OTA holds add their in-phase gain to both loops alike (R20, open).
 
 The figures of the whole design on the extracted core are in the README, from the CI run that made them.
 
