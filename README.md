@@ -49,7 +49,7 @@ These figures are from the third cut of the second generation, on the extracted 
 | Stretch: PSG at 100 kHz | -60 dB | -58.5 dB (missed) | ff_hot, sample 7 |
 | Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 63.5 uVrms (missed) | ff_hot |
 
-The planted faults are caught in the same run: the auxiliary Miller capacitor one unit short (model_match), the main Miller resistor drawn short (zero-load ringing), two decoder slips (the tail NOR and the DC thermometer, logic bench) and SEL15 wired on SEL14 in the layout (LVS). Every open item, with its best figure, is in `signoff/pending`, which CI prints.
+The planted faults are caught in the same run: the auxiliary Miller capacitor one unit short (model_match), the main Miller resistor drawn short (zero-load ringing), a slip in the tail NOR (logic bench), a slip in the DC thermometer (refused by the flow's check of the decode's paths) and SEL15 wired on SEL14 in the layout (LVS). Every open item, with its best figure, is in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
