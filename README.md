@@ -23,7 +23,7 @@ VREF ─┤− OTA_M │──────┬────┤ MP_M, 10 units │�
 
 ## Results
 
-These figures are from the third cut of the second generation, on the extracted core, from the CI run on a clean clone of 2026-12-25 (`.ci/run` on commit 24e9bbd), which ended VERDICT_HERE. The worst corner is named, and every seed is fixed.
+These figures are from the third cut of the second generation, on the extracted core, from the CI run on a clean clone of 2026-12-25 (`.ci/run` on commit 24e9bbd), in which every one of the 31 rows of `signoff/lyntrim.toml` was met, `signoff/core.toml` and `signoff/crossings.toml` ended SIGNOFF PASS, and `signoff/lyntrim.toml` ended SIGNOFF FAIL on its planted faults alone: the DC-thermometer fault's build failed in the flow instead of reaching the logic bench. That fault is now judged by the flow's own refusal (`command` and `says`); in a later run of the faults alone its patched copy was refused by the flow as required and the clean copy passed, and the whole of CI has not been run again since. The worst corner is named, and every seed is fixed.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
