@@ -102,7 +102,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
    * - R15
      - With IBIAS late or absent, the tails, sinks and cascodes are off and GM and GA float, so the rail is undefined. With VREF below about 0.6 V the input pair of OTA_M is off.
      - serious
-     - Identical weak pull-ups on GM and GA hold both pass units off until NB is up, so a late bias or reference acts as a soft start.
+     - Identical weak pull-ups on GM and GA hold both pass units off until NB is up, so a late bias or reference acts as a soft start while the front end draws its load.
      - Rail bench with late VREF and IBIAS.
      - bench in place: rail
    * - R16
@@ -326,7 +326,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - serious
      - The turn cascode is no longer switched, and a DC unit carries no DC current into the mirror, so a write only adds or removes in-phase gain.
      - The write bench (rows write_min and write_max at tt, ss_cold and ff_hot), and a planted fault in the DC array's thermometer decode caught by the logic bench.
-     - met: the worst write dips VOUT to 1.373 V at ff_hot (DCTRIM 0 to 31 at once, CI run of 2026-12-25); neighbouring writes move it by under 2 mV in the design runs
+     - met: the worst write dips VOUT to 1.373 V at ff_hot (DCTRIM 0 to 31 at once, CI run of 2026-12-25)
    * - F23
      - At ff_hot and zero load the main OTA's output cascode was in triode, and the rail's DC supply gain there was -49.4 dB.
      - serious
@@ -339,3 +339,9 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
      - Not addressed in this cut; it goes with the start-up work of the plan's remaining budgets.
      - Rail bench's peak_vout_v at every corner.
      - open: 1.557 V at ss_cold on the extracted core
+   * - F25
+     - Four datasheet and README statements held under fewer conditions than stated: the unbiased rail, code-write figures, line regulation and whole-circuit PSG.
+     - minor
+     - Narrowed to their runs' conditions, or withdrawn.
+     - None, documents only.
+     - fixed

@@ -27,13 +27,13 @@ These figures are from the third cut of the second generation, on the extracted 
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Whole circuit, 100 kHz ripple | -45 dB | -61.1 dB (-65.3 at tt, -66.5 at ss_cold) | ff_hot |
+| Whole circuit, 100 kHz ripple, no mismatch, TRIM 10, DCTRIM 16 | -45 dB | -61.1 dB (-65.3 at tt, -66.5 at ss_cold) | ff_hot |
 | Start-up after the supply ramp (bias 50 us late) | 100 us | 52.8 us | ff_hot |
 | PSG at 100 kHz, trimmed, full load | -45 dB | -58.5 dB | ff_hot, sample 7 |
 | PSG at DC, trimmed, full load | -60 dB | -69.9 dB | ff_hot, sample 4 |
 | Trim choice loss at 100 kHz (TRIM at DCTRIM 16) | 3 dB | 0.65 dB | ff_hot, sample 5 |
 | Output voltage, zero to full load, any code | 1.358 to 1.442 V | 1.385 to 1.414 V | ss_cold and ff_hot, samples 5 and 7 |
-| Line, 1.70 V against 1.80 V | 1% | 0.0001% | ss_cold |
+| Line, 1.70 V against 1.80 V, no mismatch | 1% | 0.0001% | ss_cold |
 | Phase margin, main and auxiliary, 0.2 to 2 mA | 45 deg | 60.6 and 65.5 deg | ss_cold, 0.2 mA |
 | Phase margin at zero load, main and auxiliary | 45 deg | 54.3 and 62.6 deg | ss_cold |
 | Gain margin at 2 mA (project row at the crossings) | 10 dB | 11.1 dB | ff_hot, auxiliary |

@@ -16,7 +16,7 @@ The rail's 100 pF output capacitor is inside the macro, and the front end connec
 | TRIM[3:0] | input | 0 or VDD | supply-gain trim code, static after test |
 | DCTRIM[4:0] | input | 0 or VDD | in-phase trim code, static after test |
 
-TRIM and DCTRIM must always be driven. The decoder asserts SEL0 whenever no other tail select is, so an input state that selects nothing still leaves the auxiliary amplifier a tail, but an undriven input leaves the selection undefined. DCTRIM code k switches in DC units 0 to k-1, and the main amplifier holds code 16. The chip's trim register should deliver TRIM 0 and DCTRIM 16 from reset until the trimmed codes are loaded. Writing DCTRIM from 0 to 31 at once dips VOUT by up to 21 mV for a few microseconds at ff_hot; a write to a neighbouring code moves it by under 2 mV.
+TRIM and DCTRIM must always be driven. The decoder asserts SEL0 whenever no other tail select is, so an input state that selects nothing still leaves the auxiliary amplifier a tail, but an undriven input leaves the selection undefined. DCTRIM code k switches in DC units 0 to k-1, and the main amplifier holds code 16. The chip's trim register should deliver TRIM 0 and DCTRIM 16 from reset until the trimmed codes are loaded.
 
 ## Operating conditions
 
@@ -35,13 +35,13 @@ Worst case over the corners tt (1.80 V, 27 C), ss_cold (ss, 1.70 V, -40 C, res l
 | Parameter | Conditions | Limit | Worst | Where | Source |
 |---|---|---|---|---|---|
 | PSG at 100 kHz | trimmed, full load | -45 dB max | -58.5 dB | ff_hot, sample 7 | extracted |
-| PSG at 100 kHz, whole circuit | codes written through the decoder after start-up | -45 dB max | -61.1 dB | ff_hot | extracted |
+| PSG at 100 kHz, whole circuit | no mismatch, DCTRIM 16 from the ramp, TRIM 10 written through the decoder after start-up | -45 dB max | -61.1 dB | ff_hot | extracted |
 | PSG at DC | trimmed, full load | -60 dB max | -69.9 dB | ff_hot, sample 4 | extracted |
 | PSG at zero load | DC and 100 kHz, held codes 0 and 16 | | -56.2 and -53.8 dB | ff_hot and ss_cold | extracted |
 | Trim choice loss at 100 kHz | 27 C, 1.80 V | 3 dB max | 0.65 dB | ff_hot, sample 5 | extracted |
 | Output voltage | 0 to 2 mA, any code, before trim | 1.358 to 1.442 V | 1.385 to 1.414 V | ss_cold and ff_hot | extracted |
 | Output during code writes | full load, through the decoder | 1.358 to 1.442 V | 1.373 to 1.406 V | ff_hot | extracted |
-| Line regulation | 2 mA, 1.70 V against 1.80 V | 1% max | 0.0001% | ss_cold | extracted |
+| Line regulation | 2 mA, 1.70 V against 1.80 V, no mismatch | 1% max | 0.0001% | ss_cold | extracted |
 | Load step | 0.2 to 2 mA and back, 1 us edges | 80 mV max | 15.5 mV | ff_hot | extracted |
 | Phase margin, main loop | 0.2 to 2 mA | 45 deg min | 60.6 deg | ss_cold, 0.2 mA | extracted |
 | Phase margin, auxiliary loop | 0.2 to 2 mA | 45 deg min | 65.5 deg | ss_cold, 0.2 mA | extracted |
@@ -108,6 +108,6 @@ PSG against frequency before (code 0) and after trim (code 8, which the tester's
 ## Special conditions
 
 - Start-up with VREF and IBIAS 50 us after the supply takes 52 to 53 us from VDD reaching 1.70 V, and VOUT then peaks at up to 1.56 V (ss_cold) for under a microsecond (CI run of 2026-12-25). On a 1 us supply ramp with the bias already present, VOUT peaked at 1.62 V on the first generation; that case has not been run since.
-- With IBIAS absent, weak pull-ups hold both pass devices off, so the rail stays near 0 V (36 mV at ff_hot), and a late IBIAS or VREF acts as a soft start.
+- With IBIAS absent, weak pull-ups hold both pass devices' gates at VDD. While the front end draws its load, the rail then stays near 0 V, and a late IBIAS or VREF acts as a soft start. With no load at high temperature, the pass devices' leakage charges the rail most of the way to its regulated value, because the feedback network is then its only discharge. The rail must therefore not be taken as off while IBIAS is absent.
 - When the supply falls in 1 us or more, VOUT follows it within 35 mV. A 100 ns fall leaves VOUT 0.70 to 0.83 V above VDD at zero load, with up to 2.2 mA flowing back into the supply (runs/ramp_down).
 - The output noise from 10 Hz to 100 kHz is 51 to 64 uVrms (CI run of 2026-12-25), estimated from .noise, and flicker noise dominates below 1 kHz.

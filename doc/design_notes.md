@@ -163,7 +163,7 @@ We kept GM and GA alike by giving them the same neighbours: NB risers on both si
 | Wiring capacitance on FBA | 8.8 fF |
 | Wiring capacitance on GM | 47.1 fF |
 | Wiring capacitance on GA | 47.2 fF |
-| Rail ripple at 100 kHz, extracted core | -65.3 dB (tt), -66.5 dB (ss_cold), -61.1 dB (ff_hot) |
+| Rail ripple at 100 kHz, extracted core, no mismatch, TRIM 10, DCTRIM 16 | -65.3 dB (tt), -66.5 dB (ss_cold), -61.1 dB (ff_hot) |
 
 The wiring capacitances are the sums of the capacitors on each net in the extracted netlist, and the ripple is the rail row of `signoff run signoff/core.toml -j 2`.
 
@@ -276,7 +276,7 @@ The figures of the whole design on the extracted core are in the README, from th
 - **Short output cascode.** At 192/0.5 um one loop's DC supply gain was -40 dB, against -51 dB at 192/1 um, at the same bias.
 - **Replica current that follows the load.** Feeding the PC replica a copy of the load-tracking current kept the mirror margins equal from zero to full load, but doubled the resistor's drop too, and the auxiliary output cascode went 49 to 87 mV into triode at ff_hot and full load. The replica runs at a fixed 2.5 uA.
 - **Cascoded sense unit.** A PMOS cascode on NB under the sense unit was meant to hold its drain near VOUT, so that its current would not follow VDD. The cascode's finite gain still let the drain move 12% of the supply, and NLS moved 10.5 mV/V against 16 mV/V without it, so it was dropped.
-- **Write across the DC range at ff_hot.** A switched-off unit's node floats to the stronger of its two devices, near VDD at ff_hot. Writing DCTRIM from 0 to 31 connects 31 such nodes to md at once, and VOUT dips 20.5 mV to 1.380 V (write bench, schematic). The write row holds with 22 mV to spare, and neighbouring writes move VOUT by under 2 mV.
+- **Write across the DC range at ff_hot.** A switched-off unit's node floats to the stronger of its two devices, near VDD at ff_hot. Writing DCTRIM from 0 to 31 connects 31 such nodes to md at once, and VOUT dips 20.5 mV to 1.380 V (write bench, schematic). The write row holds with 22 mV to spare.
 
 ## Design failures
 
