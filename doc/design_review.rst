@@ -102,7 +102,7 @@ F1 to F7 come from a later review of the first cut, which read its netlists and 
    * - R15
      - With IBIAS late or absent, the tails, sinks and cascodes are off and GM and GA float, so the rail is undefined. With VREF below about 0.6 V the input pair of OTA_M is off.
      - serious
-     - Identical weak pull-ups on GM and GA hold both pass units off until NB is up, so a late bias or reference acts as a soft start while the front end draws its load.
+     - Identical weak pull-ups on GM and GA hold both pass units off until NB is up.
      - Rail bench with late VREF and IBIAS.
      - bench in place: rail
    * - R16

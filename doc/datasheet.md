@@ -108,6 +108,6 @@ PSG against frequency before (code 0) and after trim (code 8, which the tester's
 ## Special conditions
 
 - Start-up with VREF and IBIAS 50 us after the supply takes 52 to 53 us from VDD reaching 1.70 V, and VOUT then peaks at up to 1.56 V (ss_cold) for under a microsecond (CI run of 2026-12-25). On a 1 us supply ramp with the bias already present, VOUT peaked at 1.62 V on the first generation; that case has not been run since.
-- With IBIAS absent, weak pull-ups hold both pass devices' gates at VDD. While the front end draws its load, the rail then stays near 0 V, and a late IBIAS or VREF acts as a soft start. With no load at high temperature, the pass devices' leakage charges the rail most of the way to its regulated value, because the feedback network is then its only discharge. The rail must therefore not be taken as off while IBIAS is absent.
+- With IBIAS absent, weak pull-ups hold both pass devices' gates near VDD. While the front end draws its load, the rail then stays near 0 V (at most 51 mV at ff_hot with 700 ohm before the bias arrives, rail bench, `signoff sim` of 2026-12-25). With no load at high temperature, the pass devices' leakage charges the rail most of the way to its regulated value, because the feedback network is then its only discharge. The rail must therefore not be taken as off while IBIAS is absent.
 - When the supply falls in 1 us or more, VOUT follows it within 35 mV. A 100 ns fall leaves VOUT 0.70 to 0.83 V above VDD at zero load, with up to 2.2 mA flowing back into the supply (runs/ramp_down).
 - The output noise from 10 Hz to 100 kHz is 51 to 64 uVrms (CI run of 2026-12-25), estimated from .noise, and flicker noise dominates below 1 kHz.
