@@ -135,8 +135,10 @@ $(VENV)/bin/python:
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 
 # LAYOUT
+# layout/rules.py checks the kit's rules that neither sign-off deck checks (lvtn.4b)
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+	$(PYTHON_EXE) layout/rules.py build/gds/core.gds
 
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core_layout.png

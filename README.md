@@ -45,11 +45,21 @@ These figures are from the third cut of the second generation, on the extracted 
 | Largest DCTRIM step, 27 C and at the corner (project rows) | 125 uV/V | 83 and 103 uV/V | ff_hot, sample 1 |
 | DCTRIM range about code 16 (project rows) | -650 and +650 uV/V | -652 and +728 uV/V | ff_hot, sample 4 |
 | Code writes through the decoder at full load (project rows) | 1.358 to 1.442 V | 1.373 to 1.406 V | ff_hot |
-| Core DRC, LVS and area | clean | clean, 13414 um2 | |
+| Core DRC of both sign-off decks, LVS and area | clean | clean, 13414 um2 | |
 | Stretch: PSG at 100 kHz | -60 dB | -58.5 dB (missed) | ff_hot, sample 7 |
 | Stretch: output noise, 10 Hz to 100 kHz | 60 uVrms | 63.5 uVrms (missed) | ff_hot |
 
 The planted faults are caught in the same run: the auxiliary Miller capacitor one unit short (model_match), the main Miller resistor drawn short (zero-load ringing), a slip in the tail NOR (logic bench), a slip in the DC thermometer (refused by the flow's check of the decode's paths) and SEL15 wired on SEL14 in the layout (LVS). Every open item, with its best figure, is in `signoff/pending`, which CI prints.
+
+## Known issues
+
+None is open. The one rule of the kit that this project checks outside the sign-off command, because neither of its decks does, is met on the core drawn by `make layout`:
+
+| Rule | Checked by | Result |
+|---|---|---|
+| lvtn.4b: lvtn encloses each gate that it marks by 0.18 um | `layout/rules.py`, run by `make layout` | met: 0 of 114 marked gates short (`make layout`, 2026-12-26) |
+
+`tests/test_layout_rules.py` plants a copy of the layout script whose marker ends 0.15 um past the gates, and the check refuses it.
 
 ## Sign-off
 
@@ -64,7 +74,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make BENCH CORNER=ss_cold` | one bench at one corner (trim, vout, line, loop, step, write, quiescent, noise, model, logic, flow) |
 | `make decoder` | runs the kit's stock OpenROAD flow (sky130hd) on `rtl/decoder.sv` in `build/decoder` (about 50 s) and writes `circuits/decoder.sp` from the routed netlist with `flow/write_spice.py`; `make signoff` does this first |
 | `make yield` | the model bench over 20 mismatch samples at tt, ss_cold and ff_hot (`YIELD_SAMPLES`, `YIELD_CORNERS`, and `YIELD_FLAGS` for `signoff sim`, such as `--schematic -j 3`), then the trimmed yield of 10,000 synthetic parts a corner with both trim arrays; the tables and the command go to `runs/yield/` |
-| `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py` |
+| `make layout` | draws the core into `build/gds/core.gds` with `layout/core.py`, then checks it with `layout/rules.py` for lvtn.4b, which neither sign-off deck checks |
 | `make layout-png` | renders that GDS into `doc/core_layout.png`, which is committed with its generator `layout/picture.py` |
 | `make headroom` | the saturation margin of every OTA device at full load 50 mV below the lowest supply, and of the main output cascode at zero load, on the schematic core at tt, ss_cold and ff_hot; the table goes to `runs/headroom/` |
 | `make crossings` | every bench once at the sixteen crossings of process, temperature, supply and passives, the loop bench also at IBIAS ±20%; the table, failures included, goes to `runs/crossings/` |
@@ -78,7 +88,7 @@ CI runs `.ci/run`, which installs the Python packages (numpy, scipy, pytest, and
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `ota`, `core`, `bias`, `decoder`, `lyntrim` |
-| `layout/` | the klayout.db script that draws the core, and its picture script |
+| `layout/` | the klayout.db script that draws the core, its own rule check and its picture script |
 | `benches/` | ngspice decks, and the Python command benches for trim and loop stability |
 | `rtl/` | the trim decoder in SystemVerilog |
 | `flow/` | the decoder's flow script, its constraints and the netlist writer |

@@ -67,7 +67,7 @@ The quadrature part is the capacitive mismatch of the two loops, and the in-phas
 
 | Part | Area | Source |
 |---|---|---|
-| Core (both amplifiers, both trim arrays and their switches) | 13414 um2 (155.35 x 86.35 um) | drawn, `make layout`, DRC clean and LVS matched (`signoff run signoff/core.toml`, 2026-12-25) |
+| Core (both amplifiers, both trim arrays and their switches) | 13414 um2 (155.35 x 86.35 um) | drawn, `make layout`; DRC of both sign-off decks clean and LVS matched (`signoff run signoff/core.toml --only drc,lvs,pex`, 2026-12-26); lvtn encloses every marked gate by 0.18 um or more (lvtn.4b, `layout/rules.py` in `make layout`, 2026-12-26) |
 | Decoder | 4900 um2 (70 x 70 um die) | placed and routed by the stock OpenROAD flow, `make decoder` |
 | MIM capacitors (100, 10, 2 x 4.0 pF) | 57900 um2 of capacitor | device areas, not drawn |
 | Macro | about 0.08 mm2 | estimate from the device areas, not drawn |
