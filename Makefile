@@ -135,7 +135,7 @@ $(VENV)/bin/python:
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy pytest klayout
 
 # LAYOUT
-# layout/rules.py checks the kit's rules that neither sign-off deck checks (lvtn.4b)
+# layout/rules.py checks lvtn.4b, which neither sign-off deck checks
 layout:
 	$(PYTHON_EXE) layout/core.py build/gds/core.gds
 	$(PYTHON_EXE) layout/rules.py build/gds/core.gds

@@ -222,7 +222,7 @@ def island(sheet, x, base, sign, kind, columns, gates, width, band, tap_net, dum
     implant = "psdm" if kind.startswith("p") else "nsdm"
     box(implant, x - 0.125, -TAP_GAP / 2, x + total + 0.125, width + 0.125)
     if kind.endswith("lvt"):
-        # lvtn encloses every gate by 0.2 um on all sides, over the kit's 0.18 (lvtn.4b)
+        # lvtn encloses every gate by 0.2 um or more on every side, over the kit's 0.18 (lvtn.4b)
         box("lvtn", x - margin, -0.2, x + total + margin, width + 0.2)
     return total, centres, rows
 

@@ -3,10 +3,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RULES = ROOT / "layout" / "rules.py"
+sys.path.insert(0, str(ROOT / "layout"))
+import rules  # noqa: E402
 FAULT = ROOT / "tests" / "faults" / "lvtn_short_of_gates.patch"
 
 
@@ -38,14 +41,20 @@ def test_lvtn_short_of_gates_is_refused(tmp_path):
     assert checked.stdout.startswith("lvtn.4b: ") and not checked.stdout.startswith("lvtn.4b: 0 of ")
 
 
-def test_gds_without_marked_gates_fails(tmp_path):
-    import klayout.db as db
-
+def one_gate(lvtn=None):
+    """A 1 by 1 um diffusion with poly across it, and lvtn over it if given."""
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell("bare")
+    cell = layout.create_cell("gate")
     cell.shapes(layout.layer(65, 20)).insert(db.DBox(0, 0, 1, 1))
-    cell.shapes(layout.layer(66, 20)).insert(db.DBox(0.4, -0.13, 0.55, 1.13))
+    cell.shapes(layout.layer(66, 20)).insert(db.DBox(0, -0.13, 1, 1.13))
+    if lvtn:
+        cell.shapes(layout.layer(125, 44)).insert(db.DBox(*lvtn))
+    return layout, cell
+
+
+def test_gds_without_marked_gates_fails(tmp_path):
+    layout, _ = one_gate()
     gds = tmp_path / "bare.gds"
     layout.write(str(gds))
     checked = subprocess.run([sys.executable, str(RULES), str(gds)], capture_output=True, text=True)
@@ -61,17 +70,6 @@ def test_gds_without_marked_gates_fails(tmp_path):
     ((0.1, -0.2, 1.2, 1.2), 1),  # part of the gate outside lvtn
 ])
 def test_lvtn_enclosure_of_one_gate(lvtn, misses):
-    import klayout.db as db
-
-    sys.path.insert(0, str(ROOT / "layout"))
-    import rules
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("gate")
-    cell.shapes(layout.layer(65, 20)).insert(db.DBox(0, 0, 1, 1))
-    cell.shapes(layout.layer(66, 20)).insert(db.DBox(0, -0.13, 1, 1.13))
-    cell.shapes(layout.layer(125, 44)).insert(db.DBox(*lvtn))
-    found, marked = rules.lvtn_enclosure(layout, cell)
+    found, marked = rules.lvtn_enclosure(*one_gate(lvtn))
     assert marked == 1
     assert len(found) == misses

@@ -146,7 +146,7 @@ The runs share 8 cores, so each takes about twice its time on an idle machine (a
 
 ## Core layout
 
-The core is drawn by `layout/core.py` (`make layout`), and `doc/core_layout.png` shows it. One OTA is drawn once as a subcell and placed twice, mirrored about the core's centre line, with the main OTA on the left. From the bottom, an OTA holds the sixteen tails in one row with a dummy at each end and their switches in a row just above, then the NMOS mirror, the input pair and the DC array side by side, and the PMOS row in its n-well. The input pair is four 10 um fingers in the order ABBA between dummy poly stripes. The PMOS row puts the mirror outputs on both sides of the two loads, with a turn cascode finger on each side of the loads and six output cascode fingers at each end of the row. Each row is strapped to one metal 2 track a net in the band beside it, and metal 3 risers join the bands. The sense, start-up and pull-up devices sit in one row under the OTAs, with the GM and GA parts mirrored. A p-tap ring on VSS encloses the core, and every n-well has an n-tap on VDD. The lvtn marker encloses every gate of the low-threshold rows by 0.2 um on all sides, and the DC sources by 0.2 um or more. Neither sign-off deck checks that enclosure (lvtn.4b, 0.18 um), so `layout/rules.py` checks it after every `make layout`.
+The core is drawn by `layout/core.py` (`make layout`), and `doc/core_layout.png` shows it. One OTA is drawn once as a subcell and placed twice, mirrored about the core's centre line, with the main OTA on the left. From the bottom, an OTA holds the sixteen tails in one row with a dummy at each end and their switches in a row just above, then the NMOS mirror, the input pair and the DC array side by side, and the PMOS row in its n-well. The input pair is four 10 um fingers in the order ABBA between dummy poly stripes. The PMOS row puts the mirror outputs on both sides of the two loads, with a turn cascode finger on each side of the loads and six output cascode fingers at each end of the row. Each row is strapped to one metal 2 track a net in the band beside it, and metal 3 risers join the bands. The sense, start-up and pull-up devices sit in one row under the OTAs, with the GM and GA parts mirrored. A p-tap ring on VSS encloses the core, and every n-well has an n-tap on VDD. The lvtn marker encloses every gate of the low-threshold rows and of the DC sources by 0.2 um or more on every side. Neither sign-off deck checks that enclosure (lvtn.4b, 0.18 um), so `layout/rules.py` checks it after every `make layout`.
 
 The loads, the mirror sources and the turn devices are single 24 um fingers, as in the schematic, because the extracted netlist simulates every finger at its own width. The output cascode has the twelve 16 um fingers of its schematic line, and the turn cascode is two 24 um fingers.
 
@@ -298,7 +298,7 @@ The figures of the whole design on the extracted core are in the README, from th
 
 **Zero-load ringing at the hot crossing.** With 3.5 pF and 7.7 kohm the schematic kept 48.7 deg at zero load at ss, 125 C, low capacitance and IBIAS 8 uA, but the extracted core kept 45.3 deg and its 20 uA step rang (ratio 0.243 against 0.233, `signoff run signoff/crossings.toml`). Extraction costs 3.4 deg there, more than the first generation's 2 deg, because the DC array adds wiring on the turn nodes. A larger R_M would buy the margin back but costs gain margin at full load. Going to 4.0 pF with 6.5 kohm and slightly more load-tracking tail gave 47.6 deg and a ratio of 0.223, with 11.3 dB of gain margin at 2 mA.
 
-**lvtn short of the gates.** The lvtn marker of the pair and of the PMOS row ended 0.15 um past the gates on the tap side, under the 0.18 um of lvtn.4b, at 48 of the core's 114 marked gates. Neither sign-off deck checks that rule, so the core passed DRC with it. The marker now ends 0.2 um past the gates on every side, and `layout/rules.py` checks the rule after every `make layout` (0 of 114 short). The extracted netlist was byte for byte the same before and after the change (`signoff run signoff/core.toml --only pex`, 2026-12-26).
+**lvtn short of the gates.** The lvtn marker of the pair and of the PMOS row ended 0.15 um past the gates on the tap side, under the 0.18 um of lvtn.4b, at 48 of the core's 114 marked gates. Neither sign-off deck checks that rule, so the core passed DRC with it. The marker now ends 0.2 um or more past the gates on every side, and `layout/rules.py` checks the rule after every `make layout` (0 of 114 short). The extracted netlist was byte for byte the same before and after the change (`signoff run signoff/core.toml --only pex`, 2026-12-26).
 
 **Fingered devices in the extracted netlist.** A mirror drawn as four 4 um fingers and loads as two 8 um fingers pass LVS against single devices, but the extracted netlist simulates each finger at its own width, with other mismatch draws and edge effects. That layout gave -42.0 dB of rail ripple at ss_cold against -50.1 dB with the fingers merged. The matched mirrors and loads are now single 16 um fingers, and only the widest DC cascodes are split.
 
